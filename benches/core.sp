@@ -1,0 +1,34 @@
+core emitter voltages over the DEM rotation from 0 to 110 C
+.include benches/frontend.inc
+
+* LEAKAGE PROBE
+* With every unit on PNP B, PNP A carries only the leakage into EA. Forcing EA to 0.5 V once gives the
+* PNP's saturation current, so the free EA voltage converts to a current.
+.param force = 0
+vforce FORCE 0 0.5
+rforce EA FORCE {force > 0 ? 1 : 1e15}
+
+.control
+foreach t 0 10 27 40 55 67 80 95 110
+  foreach s 0 1 2 3 4 5 6 7 8 9 10 11
+    alterparam dem_state = $s
+    reset
+    option temp = $t
+    op
+    let vea = v(ea)
+    let veb = v(eb)
+    echo "state $t $s $&vea $&veb"
+  end
+end
+alterparam dem_state = 12
+reset
+op
+let free = v(ea)
+echo "leak_free_v = $&free"
+alterparam force = 1
+reset
+op
+let forced = -i(vforce)
+echo "leak_forced_a = $&forced"
+.endc
+.end

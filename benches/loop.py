@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Bitstream of the whole circuit on transistors against its own front-end voltages.
+
+Runs 128 integrating cycles in each mode (convert, trim V, trim T) at the typical trim code and prints the
+ones, the ratio its own sampled voltages predict, and the worst count error of the three modes.
+"""
+
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+
+import measure  # noqa: E402
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+CYCLES = 128
+MODES = {0: "convert", 1: "trim_v", 2: "trim_t"}
+STOP_US = 6.5 + CYCLES + 4
+
+
+def read(path):
+    with open(path) as handle:
+        return handle.read()
+
+
+def typical_code():
+    for line in read(os.path.join(ROOT, "benches/typical_code.inc")).splitlines():
+        if line.startswith(".param code"):
+            return int(line.split("=")[1])
+    raise measure.MeasureError("no typical code")
+
+
+def deck(mode, code, data_path, heat=0):
+    testbench = read(os.path.join(ROOT, "benches/ilotrim_tb.inc")).replace("$ROOT", ROOT)
+    testbench = testbench.replace(".include cir/ilotrim.sp", f".include {ROOT}/cir/ilotrim.sp")
+    return f"""bitstream of the whole circuit, mode {mode}, heater {'on' if heat else 'off'}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+{testbench}
+.param mode = {mode}
+.param code = {code}
+.param heat = {heat}
+.control
+set num_threads=1
+save v(BS) v(RESET) v(VREF) v(VREFN) v(xdut.EA) v(xdut.EB) v(xdut.BASE)
+tran 50n {STOP_US}u
+wrdata {data_path} v(BS) v(RESET) v(VREF) v(VREFN) v(xdut.EA) v(xdut.EB) v(xdut.BASE)
+.endc
+.end
+"""
+
+
+def load(path):
+    """Columns of an ngspice wrdata file: time then value for each vector."""
+    times, rows = [], []
+    for line in read(path).splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        values = [float(x) for x in fields]
+        times.append(values[0])
+        rows.append(values[1::2])
+    if not times:
+        raise measure.MeasureError(f"no data in {path}")
+    return times, rows
+
+
+def at(times, rows, time):
+    """Linear interpolation of every column at one time."""
+    low, high = 0, len(times) - 1
+    if not times[0] <= time <= times[-1]:
+        raise measure.MeasureError(f"time {time} outside the run")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    weight = 0.0 if span == 0 else (time - times[low]) / span
+    return [a + weight * (b - a) for a, b in zip(rows[low], rows[high])]
+
+
+def bitstream_figures(times, rows, mode, code, vdd):
+    """Ones of the first CYCLES integrating cycles and the ratio predicted by the sampled voltages."""
+    # the first integrating cycle starts when the reset of the first half falls
+    reset_index = next((i for i in range(1, len(times)) if rows[i - 1][1] > vdd / 2 >= rows[i][1]), None)
+    if reset_index is None:
+        raise measure.MeasureError("integrator reset never released")
+    start = times[reset_index]
+    ones = 0
+    vbe = dvbe = vref = 0.0
+    for cycle in range(CYCLES):
+        cycle_start = start + cycle * 1e-6
+        bs = at(times, rows, cycle_start + 0.7e-6)[0]
+        _, _, ref, refn, ea, eb, base = at(times, rows, cycle_start + 0.47e-6)
+        ones += 1 if bs > vdd / 2 else 0
+        vbe += min(ea, eb) - base
+        dvbe += abs(ea - eb)
+        vref += ref - refn
+    vbe, dvbe, vref = vbe / CYCLES, dvbe / CYCLES, vref / CYCLES
+    alpha = measure.capacitor_alpha(code)
+    if mode == 0:
+        ratio = measure.mu(vbe, dvbe, alpha)
+    elif mode == 1:
+        ratio = vbe / vref
+    else:
+        ratio = alpha * dvbe / vref
+    return ones, ratio
+
+
+def run_cases(cases, work, vdd, code):
+    """Run (name, mode, heat) cases side by side, one ngspice thread each; return {name: (ones, ratio)}."""
+    processes = {}
+    for name, mode, heat in cases:
+        deck_path = os.path.join(work, f"{name}.sp")
+        with open(deck_path, "w") as handle:
+            handle.write(deck(mode, code, os.path.join(work, f"{name}.data"), heat))
+        log = open(os.path.join(work, f"{name}.log"), "w")
+        processes[name] = (mode, subprocess.Popen(["ngspice", "-b", deck_path], cwd=work, stdout=log,
+                                                  stderr=subprocess.STDOUT), log)
+    results = {}
+    for name, (mode, process, log) in processes.items():
+        if process.wait() != 0:
+            sys.exit(f"ngspice failed in {name}")
+        log.close()
+        times, rows = load(os.path.join(work, f"{name}.data"))
+        results[name] = bitstream_figures(times, rows, mode, code, vdd)
+    return results
+
+
+def main():
+    work = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    code = typical_code()
+    results = run_cases([(MODES[mode], mode, 0) for mode in MODES], work, vdd, code)
+    errors = []
+    for mode in MODES:
+        ones, ratio = results[MODES[mode]]
+        error = ones - CYCLES * ratio
+        errors.append(error)
+        print(f"ones_{MODES[mode]} = {ones}")
+        print(f"expected_{MODES[mode]} = {CYCLES * ratio:.3f}")
+        print(f"count_error_{MODES[mode]} = {error:.3f}")
+    print(f"count_error = {measure.worst(errors):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,38 @@
+noise of the sampled front end and the integrator OTA, from .noise
+.include benches/frontend.inc
+
+* OTA IN UNITY GAIN WITH THE INTEGRATOR'S OUTPUT LOAD
+xotanoise VDD 0 VCM ONOISE ONOISE NBIAS ota
+xcload ONOISE 0 sky130_fd_pr__cap_mim_m3_1 w=22.3607 l=22.3607
+
+* NOISE ANALYSIS REFERENCE
+* The analysis needs an AC source; the input-referred figure is not used.
+vnoiseref NOISEREF 0 dc 0 ac 1
+rnoiseref NOISEREF 0 1k
+
+* KLU breaks .noise, so this bench uses the sparse solver.
+.option sparse
+
+.control
+op
+noise v(EA) vnoiseref dec 10 1 1g
+setplot noise2
+let vbe_total = onoise_total
+echo "vbe_noise_v = $&vbe_total"
+setplot const
+noise v(EB, EA) vnoiseref dec 10 1 1g
+setplot noise4
+let dvbe_total = onoise_total
+echo "dvbe_noise_v = $&dvbe_total"
+setplot const
+noise v(ONOISE) vnoiseref dec 10 1 1g
+setplot noise6
+let ota_total = onoise_total
+echo "ota_noise_v = $&ota_total"
+op
+let vbe = v(EA)
+let dvbe = v(EB) - v(EA)
+echo "vbe_v = $&vbe"
+echo "dvbe_v = $&dvbe"
+.endc
+.end

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Figures computed from a bench's log: python3 benches/post.py BENCH (reads $SIGNOFF_DIR/run.log)."""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+
+import measure  # noqa: E402
+
+
+def corner_temp():
+    return float(os.environ["SIGNOFF_TEMP"])
+
+
+def core(log):
+    front = measure.frontend(measure.parse_states(log))
+    if 27.0 not in front or 67.0 not in front:
+        raise measure.MeasureError("core run lacks 27 C or 67 C")
+    alpha = measure.alpha_chord(front[27.0], front[67.0])
+    figures = measure.parse_figures(log, ["leak_free_v", "leak_forced_a"])
+    thermal = measure.BOLTZMANN_OVER_Q * (corner_temp() + 273.15)
+    leak = figures["leak_forced_a"] * math.exp((figures["leak_free_v"] - 0.5) / thermal)
+    vbe, dvbe = front[27.0]
+    return {
+        "alpha_chord": alpha,
+        "typical_code": measure.trim_code(alpha),
+        "vbe27_v": vbe,
+        "dvbe27_mv": 1e3 * dvbe,
+        "leak_na": 1e9 * leak,
+    }
+
+
+def dem(log):
+    front = measure.frontend(measure.parse_states(log))
+    if len(front) != 1:
+        raise measure.MeasureError("dem run must hold one temperature")
+    (vbe, dvbe), = front.values()
+    return {"ratio_error_pct": measure.ratio_error_pct(dvbe, corner_temp()), "dvbe_mv": 1e3 * dvbe}
+
+
+def supply(log):
+    import readout_constants
+
+    # the state lines of this bench carry the supply voltage in their first column
+    front = measure.frontend(measure.parse_states(log))
+    if len(front) != 2:
+        raise measure.MeasureError("supply run must hold two supplies")
+    code = readout_constants.TYPICAL_CODE
+    readings = {}
+    for vdd, (vbe, dvbe) in front.items():
+        value = measure.mu(vbe, dvbe, measure.capacitor_alpha(code))
+        value = measure.mu_prime(value, code)
+        constants = readout_constants.CONSTANTS
+        readings[vdd] = constants["A"] * value + constants["C"] * value * value - constants["B"]
+    low, high = readings[min(readings)], readings[max(readings)]
+    return {"shift_c": abs(high - low), "reading_low_c": low, "reading_high_c": high}
+
+
+def conversion(log):
+    import readout_constants
+
+    figures = measure.parse_figures(log, ["count", "cycles", "code", "done"])
+    if figures["done"] < 0.5:
+        raise measure.MeasureError("conversion did not finish")
+    reading = measure.temperature(int(figures["count"]), int(figures["cycles"]), int(figures["code"]),
+                                  readout_constants.CONSTANTS)
+    return {"reading_c": reading, "error_c": abs(reading - corner_temp())}
+
+
+def noise(log):
+    import readout_constants
+
+    figures = measure.parse_figures(log, ["vbe_noise_v", "dvbe_noise_v", "ota_noise_v", "vbe_v", "dvbe_v"])
+    code = readout_constants.TYPICAL_CODE
+    alpha = measure.capacitor_alpha(code)
+    kelvin = corner_temp() + 273.15
+    unit = 100e-15
+    # charge noise of one cycle, in volts on C_u
+    thermal = 2 * 1.380649e-23 * kelvin * (1 + alpha) / unit
+    front = figures["vbe_noise_v"] ** 2 + (alpha * figures["dvbe_noise_v"]) ** 2
+    # OTA noise at the summing node is held on C_V and C_A when phase 2 opens; the unity-gain run
+    # integrates it over a wider band than the integrator has, so this term is high
+    ota = (figures["ota_noise_v"] * (1 + alpha)) ** 2
+    cycle = math.sqrt(thermal + front + ota)
+    full_scale = figures["vbe_v"] + alpha * figures["dvbe_v"]
+    sigma_mu = cycle / (math.sqrt(8192) * full_scale)
+    value = measure.mu_prime(measure.mu(figures["vbe_v"], figures["dvbe_v"], alpha), code)
+    constants = readout_constants.CONSTANTS
+    slope = (constants["A"] + 2 * constants["C"] * value) * measure.TRIM_STEPS / (768 + code)
+    return {"cycle_noise_mv": 1e3 * cycle, "fine_rms_c": slope * sigma_mu}
+
+
+BENCHES = {"core": core, "dem": dem, "supply": supply, "conversion": conversion, "noise": noise}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit("usage: post.py " + "|".join(BENCHES))
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    with open(path) as handle:
+        log = handle.read()
+    for name, value in BENCHES[argv[1]](log).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

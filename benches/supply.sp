@@ -1,0 +1,17 @@
+front-end reading at both ends of the supply range
+.include benches/frontend.inc
+
+.control
+foreach supply 1.62 1.98
+  foreach s 0 1 2 3 4 5 6 7 8 9 10 11
+    alterparam vsupply = $supply
+    alterparam dem_state = $s
+    reset
+    op
+    let vea = v(ea)
+    let veb = v(eb)
+    echo "state $supply $s $&vea $&veb"
+  end
+end
+.endc
+.end

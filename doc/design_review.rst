@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again later from the specification alone. Each
+finding below is a failing case worked through the plan, with its fix and the run that covers it. Runs
+marked pending are listed in ``signoff/pending`` until they exist.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One W3p40L3p40 per side at 1 uA wants alpha near 13 for a flat VBE + alpha dVBE between 27 and
+       67 C, so the trim code clamps to 0 at every corner.
+     - critical
+     - Each PNP is several W3p40L3p40 in parallel; the count is set from the typical core bench so the
+       typical code lands in 32 +- 8.
+     - ``core`` bench, ``alpha_chord`` and ``typical_code`` at every corner
+   * - 2
+     - Heater current of 0.1 to 0.2 A returning in VSS shifts the references by about 1 mV at the
+       heated point only, moving alpha by 1.3 to 1.9 %.
+     - critical
+     - Heater on its own pins VHEAT and HEATN; VREF sampled against VREFN, VBE against the base tap.
+     - ``heater`` bench: X_V and X_T over 128 cycles, heater off and on
+   * - 3
+     - The trimmed-error budget summed to 2.0 to 3.0 C against 1.5 C.
+     - critical
+     - Density cut, second-order readout term, A and B fitted at the exact alpha, leakage held to
+       0.05 % of I_u, the locked row held in fine mode.
+     - ``model`` rows trimmed_error and trimmed_error_stretch (pending: the model is not built)
+   * - 4
+     - The chord alpha moves 0.066 % per kelvin of the trim ambient.
+     - major
+     - Trim at 27 C at every corner; the datasheet states the error of a 27 +- 2 C window.
+     - ``model`` trim at 27 C (pending)
+   * - 5
+     - A heater that did not heat still writes a code, up to 9 C wrong at 110 C.
+     - major
+     - The code is written only if X2T - X1T >= 1700, X1V - X2V > 0 and the code is in 0 to 63;
+       otherwise it stays at 32 and TRIM_FAIL is asserted.
+     - logic bench cases with no and negative rise (pending: the trim sequencer is not built)
+   * - 6
+     - Offset charge is alpha Vos on a dVBE packet and Vos on a VBE packet, so chopping leaves a
+       residue: -1.07 C at 5 mV of OTA offset.
+     - major
+     - Every capacitor of a mode has its top plate switched every cycle; only its bottom plate follows
+       the bitstream.
+     - ``tests/rtl/ctrl_tb.sv`` with a constant offset charge; ``make mismatch-loop`` (recorded)
+   * - 7
+     - The dVBE ratio row held about zero would read the model card's systematic 1.6 % excess.
+     - major
+     - The row is held as 3 sigma about the mean of the mismatch run.
+     - ``dem`` bench, row dvbe_ratio_error
+   * - 8
+     - The logic in kit cells inside the transistor transient costs about 50 s a cycle.
+     - major
+     - ``idd`` takes analog current from the transient and the logic's power from OpenSTA on the
+       synthesised netlist with Icarus activity.
+     - ``idd`` bench, row supply_current
+   * - 9
+     - The trim LSB of 1.8 fF is below the smallest drawable MIM capacitor.
+     - minor
+     - The LSB is two 3.6 fF capacitors in series, with the middle node cleared at reset.
+     - ``cir/sampler.sp``; DRC once drawn (pending)
+   * - 10
+     - Emitter switch leakage of 0.2 % of I_u at 110 C raises dVBE by about 0.1 %.
+     - minor
+     - Emitter switches keep their total leakage under 0.6 nA at the fast corner.
+     - ``core`` bench, ``leak_na`` at the fast corner
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, without simulation, gave four more cases. Each was
+worked against what is built now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - With no offset the second chopped half mirrors the first, so COUNT is always even and the
+       fast-mode reading moves in steps of two counts (1.22 C).
+     - major
+     - The comparator's decision on each half's final residue is added to COUNT as half a count, so
+       COUNT is kept in half counts (18 bits) and mu = COUNT / (2 N). The step is to be measured as the
+       widest temperature interval over which COUNT stays constant.
+     - ``tests/rtl/ctrl_tb.sv`` (counts against an ideal integrator); model rows fast_step and
+       fine_step (pending: the model is not built)
+   * - 12
+     - One DEM pointer stepped every cycle locks to the bitstream near mu = 0.5, so dVBE packets see only
+       even states and unit mismatch is not averaged.
+     - major
+     - Two pointers, one advanced only by dVBE packets and one only by VBE packets; each packet takes
+       its own pointer's state.
+     - ``tests/rtl/ctrl_tb.sv`` checks that each packet type visits the twelve states evenly; a model
+       sweep around mu = 0.5 with mismatched units is pending with the model
+   * - 13
+     - The die drifts between X2V and X2T, so the trim equation mixes temperatures and a wrong code
+       is accepted.
+     - major
+     - Convert V, T, V at each trim point, use the mean of the two V counts, and assert TRIM_FAIL when
+       they differ by more than 10 counts; the trim bench gets a drifting die.
+     - pending: the trim sequencer is not built
+   * - 14
+     - The trim modes, C_R and the VREF switches never run on transistors, so a packet sign error in
+       trim V or trim T passes every row.
+     - major
+     - The ``loop`` bench runs 128 cycles of convert, trim V and trim T on transistors and reports the
+       worst count error of the three.
+     - ``loop`` bench, row bitstream; the model difference of the three modes is pending with the model

@@ -1,0 +1,61 @@
+Design notes
+============
+
+Failures met while building the first whole circuit, with their cause and the fix taken. Figures name
+the run that gave them; every one here is from the schematic.
+
+PNP count per side
+------------------
+
+With seven W3p40L3p40 per side the ``core`` bench at tt gave an alpha_chord of 14.49, which puts the
+typical trim code at 37. Six per side gave 14.387 and code 31, so each PNP is six devices. Cause: the
+current density sets the curvature of VBE, and with it the chord alpha. (``signoff sim signoff/ilotrim.toml
+core --corner tt``, both counts.)
+
+Logic outputs lost above 32 bits
+--------------------------------
+
+The control logic first ran in d_cosim with a single 51-bit output vector. ngspice hung whenever any of
+bits 19 to 31 was high, and a 64-bit port carried only its low 32 bits. Cause: the Icarus bridge packs one
+32-bit word per port. Fix: the cosim wrapper drives two 32-bit output ports, padded with 13 unused bits.
+A port sweep of constant patterns in a logic-only deck showed both faults and the fix.
+
+Time reversal errors from the Icarus bridge
+-------------------------------------------
+
+A 40 us whole-circuit run printed "time reversal ... in Icarus Shim VPI" nine times. Cause: the bridge
+reports an error when the analog solver rejects a step and falls back by more than one logic tick, and the
+tick was 1 ps. Fix: the cosim wrapper sets a 100 ns timescale, longer than any step the benches allow
+(50 ns). Outputs still take the time of the input that caused them. The same run then printed no error.
+
+A missing logic image runs silently
+-----------------------------------
+
+When d_cosim cannot open its Icarus image, ngspice prints one line and simulates with every logic output
+held low. Every whole-circuit bench therefore checks that the logic ran: ``conversion`` needs DONE high
+and ``loop`` needs the integrator reset to be released, or the run fails.
+
+Transient run time
+------------------
+
+The first 40 us run took over 14 minutes of CPU. Causes: the benches used a 5 ns print step, which ngspice
+also takes as the largest time step, and XSPICE cuts TRTOL from 7 to 1 once digital bridges are present.
+Fixes: a 50 ns step, ``set xtrtol=7`` and the KLU solver. The same 40 us then took 54 s. The drivers
+lost their cross-coupled steering latches (two inverters now set the make-before-break order), which took
+36 transistors out of the transient.
+
+Integrator between phases
+-------------------------
+
+In phase 1 the summing node is held only by C_int, so the OTA runs at a feedback factor near one with a
+light load. The 40 us tt run shows the summing node wandering by up to 150 mV during phase 1 and a 34 mV
+step on OUT when PH2E falls, just as the comparator is strobed. Charge on C_int is kept, so phase 2
+settles to within 1 mV, and a comparator error of this size only moves the integrator's path. This is
+not fixed in the first cut and is listed in ``signoff/pending``; a hold capacitor on the summing node or
+a later strobe are the candidates.
+
+Noise bench input
+-----------------
+
+ngspice's ``noise`` needs an input source with an AC value even when only output noise is used, and failed
+on the supply source. The bench now has its own reference source.

@@ -1,0 +1,170 @@
+"""Measurements shared by the benches and the readout fit."""
+
+import math
+import re
+
+BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
+ALPHA_NOMINAL = 14.4
+TRIM_MID = 32
+TRIM_STEPS = 800                    # alpha(code) = 14.4 * (1 + (code - 32) / 800)
+DEM_STATES = 12
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$",
+                    re.IGNORECASE)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def parse_figures(text, required=()):
+    """Return the 'name = number' lines of a log as a dict; every required name must be there."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise MeasureError("missing figures: " + ", ".join(missing))
+    for name, value in figures.items():
+        if math.isnan(value) or math.isinf(value):
+            raise MeasureError(f"figure {name} is not a number")
+    return figures
+
+
+def parse_states(text):
+    """Read 'state KEY S VEA VEB' lines: swept condition (temperature or supply), DEM state, emitter voltages."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "state":
+            continue
+        if len(fields) != 5:
+            raise MeasureError(f"garbled state line: {line!r}")
+        temp, state, vea, veb = float(fields[1]), int(float(fields[2])), float(fields[3]), float(fields[4])
+        if not 0 <= state < DEM_STATES:
+            raise MeasureError(f"DEM state out of range: {line!r}")
+        rows.append((temp, state, vea, veb))
+    return rows
+
+
+def single_on_a(state):
+    return state < 6
+
+
+def frontend(rows):
+    """DEM averages per swept condition: {KEY: (VBE of the single-unit PNP, delta-VBE)}.
+
+    Every condition must carry all twelve states exactly once.
+    """
+    by_temp = {}
+    for temp, state, vea, veb in rows:
+        by_temp.setdefault(temp, {})
+        if state in by_temp[temp]:
+            raise MeasureError(f"DEM state {state} twice at {temp} C")
+        by_temp[temp][state] = (vea, veb)
+    result = {}
+    for temp, states in by_temp.items():
+        if sorted(states) != list(range(DEM_STATES)):
+            raise MeasureError(f"incomplete DEM rotation at {temp} C")
+        vbe = dvbe = 0.0
+        for state, (vea, veb) in states.items():
+            low, high = (vea, veb) if single_on_a(state) else (veb, vea)
+            vbe += low
+            dvbe += high - low
+        result[temp] = (vbe / DEM_STATES, dvbe / DEM_STATES)
+    return result
+
+
+def alpha_chord(point1, point2):
+    """Alpha that makes VBE + alpha * delta-VBE equal at two temperatures; points are (VBE, delta-VBE)."""
+    (vbe1, dvbe1), (vbe2, dvbe2) = point1, point2
+    if dvbe2 == dvbe1:
+        raise MeasureError("delta-VBE equal at both points")
+    return (vbe1 - vbe2) / (dvbe2 - dvbe1)
+
+
+def trim_code(alpha):
+    return TRIM_MID + round(TRIM_STEPS * (alpha / ALPHA_NOMINAL - 1))
+
+
+def alpha_of_code(code):
+    return ALPHA_NOMINAL * (1 + (code - TRIM_MID) / TRIM_STEPS)
+
+
+def capacitor_alpha(code):
+    """C_A / C_V as drawn: 13.824 units plus 0.018 units per code step."""
+    return 13.824 + 0.018 * code
+
+
+def mu(vbe, dvbe, alpha):
+    return alpha * dvbe / (vbe + alpha * dvbe)
+
+
+def mu_prime(mu_value, code):
+    return mu_value * TRIM_STEPS / (768 + code)
+
+
+def ideal_dvbe(temp_c, ratio=5):
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15) * math.log(ratio)
+
+
+def ratio_error_pct(dvbe, temp_c, ratio=5):
+    return 100.0 * (dvbe / ideal_dvbe(temp_c, ratio) - 1)
+
+
+def fit_readout(points, alpha):
+    """Least-squares A, C, B of T = A mu' + C mu'^2 - B over (T, VBE, delta-VBE) points at the exact alpha."""
+    if len(points) < 3:
+        raise MeasureError("need at least three temperatures")
+    rows = []
+    for temp, vbe, dvbe in points:
+        value = ALPHA_NOMINAL / alpha * mu(vbe, dvbe, alpha)
+        rows.append((value, value * value, -1.0, temp))
+    # normal equations, 3 x 3
+    matrix = [[sum(r[i] * r[j] for r in rows) for j in range(3)] for i in range(3)]
+    vector = [sum(r[i] * r[3] for r in rows) for i in range(3)]
+    a, c, b = solve3(matrix, vector)
+    return {"A": a, "C": c, "B": b}
+
+
+def solve3(matrix, vector):
+    m = [row[:] + [v] for row, v in zip(matrix, vector)]
+    for col in range(3):
+        pivot = max(range(col, 3), key=lambda r: abs(m[r][col]))
+        if abs(m[pivot][col]) < 1e-300:
+            raise MeasureError("singular fit")
+        m[col], m[pivot] = m[pivot], m[col]
+        for r in range(3):
+            if r != col:
+                factor = m[r][col] / m[col][col]
+                m[r] = [x - factor * y for x, y in zip(m[r], m[col])]
+    return [m[i][3] / m[i][i] for i in range(3)]
+
+
+def temperature(count, cycles, code, constants):
+    """Reading of a conversion: COUNT is in half counts, so mu = COUNT / (2 N)."""
+    if cycles <= 0:
+        raise MeasureError("no cycles")
+    if not 0 <= count <= 2 * cycles + 2:
+        raise MeasureError(f"count {count} out of range for {cycles} cycles")
+    value = mu_prime(count / (2 * cycles), code)
+    return constants["A"] * value + constants["C"] * value * value - constants["B"]
+
+
+def bits_value(levels, threshold):
+    """Integer from bit voltages, most significant first."""
+    value = 0
+    for level in levels:
+        if math.isnan(level):
+            raise MeasureError("bit level is not a number")
+        value = 2 * value + (1 if level > threshold else 0)
+    return value
+
+
+def worst(values):
+    """Largest magnitude of a list of signed errors."""
+    if not values:
+        raise MeasureError("no values")
+    return max(abs(v) for v in values)

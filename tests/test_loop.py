@@ -1,0 +1,82 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+VDD = 1.8
+
+
+def waveform(bits, vbe=0.6, dvbe=0.04, swap_every_cycle=True, vref=1.2):
+    """Samples every 10 ns: reset falls at 10 us, then one bit per 1 us cycle."""
+    times, rows = [], []
+    start = 10e-6
+    total = start + (len(bits) + 2) * 1e-6
+    step = 10e-9
+    count = int(total / step)
+    for index in range(count + 1):
+        time = index * step
+        reset = VDD if time < start else 0.0
+        cycle = int((time - start) // 1e-6) if time >= start else -1
+        bs = VDD if 0 <= cycle < len(bits) and bits[cycle] else 0.0
+        a_low = (cycle % 2 == 0) if swap_every_cycle else True
+        ea, eb = (vbe, vbe + dvbe) if a_low else (vbe + dvbe, vbe)
+        times.append(time)
+        rows.append([bs, reset, vref, 0.0, ea, eb, 0.0])
+    return times, rows
+
+
+def test_ones_counted_over_128_cycles():
+    bits = [1, 0] * 64 + [1] * 10
+    times, rows = waveform(bits)
+    ones, ratio = loop.bitstream_figures(times, rows, 0, 32, VDD)
+    assert ones == 64
+    assert ratio == pytest.approx(14.4 * 0.04 / (0.6 + 14.4 * 0.04))
+
+
+def test_trim_modes_use_reference():
+    times, rows = waveform([0] * 130)
+    _, ratio_v = loop.bitstream_figures(times, rows, 1, 32, VDD)
+    _, ratio_t = loop.bitstream_figures(times, rows, 2, 32, VDD)
+    assert ratio_v == pytest.approx(0.6 / 1.2)
+    assert ratio_t == pytest.approx(14.4 * 0.04 / 1.2)
+
+
+def test_code_changes_alpha():
+    times, rows = waveform([0] * 130)
+    _, low = loop.bitstream_figures(times, rows, 2, 24, VDD)
+    _, high = loop.bitstream_figures(times, rows, 2, 40, VDD)
+    assert high / low == pytest.approx(measure.capacitor_alpha(40) / measure.capacitor_alpha(24))
+
+
+def test_reset_never_released_fails():
+    times, rows = waveform([0] * 130)
+    rows = [[r[0], VDD] + r[2:] for r in rows]
+    with pytest.raises(measure.MeasureError):
+        loop.bitstream_figures(times, rows, 0, 32, VDD)
+
+
+def test_short_run_fails():
+    times, rows = waveform([0] * 20)
+    with pytest.raises(measure.MeasureError):
+        loop.bitstream_figures(times, rows, 0, 32, VDD)
+
+
+def test_load_reads_wrdata_columns(tmp_path):
+    path = tmp_path / "run.data"
+    path.write_text(" 0.0 1.0 0.0 2.0\n 1e-6 3.0 1e-6 4.0\n")
+    times, rows = loop.load(str(path))
+    assert times == [0.0, 1e-6]
+    assert rows == [[1.0, 2.0], [3.0, 4.0]]
+
+
+def test_load_empty_fails(tmp_path):
+    path = tmp_path / "run.data"
+    path.write_text("")
+    with pytest.raises(measure.MeasureError):
+        loop.load(str(path))

@@ -1,0 +1,92 @@
+# ilotrim
+
+ilotrim is an on-die temperature sensor macro for SKY130. Two pnp_05v5 transistors, biased at 1:5 from six
+cascoded PTAT unit sources that are rotated by dynamic element matching, give VBE and delta-VBE. A
+first-order incremental switched-capacitor delta-sigma modulator balances VBE against alpha times
+delta-VBE, so the bitstream density is
+
+    mu = alpha dVBE / (VBE + alpha dVBE)
+
+and the temperature is `T = A mu' + C mu'^2 - B` with `mu' = mu 800 / (768 + code)`. Alpha is trimmed once,
+in the analog domain, by a 6-bit bank on the delta-VBE sampling capacitor (steps of 0.125 %), and the
+code is meant to come from a heater-assisted bandgap trim. Each conversion runs as two chopped halves
+from a reset integrator: 1024 cycles with FINE low, 8192 with FINE high, at 1 MHz.
+
+This is the first cut: every block is on transistors and one conversion of the whole circuit reads the
+die temperature at the typical corner. The model, the trim sequencer, the layout and the digital flow
+are not built yet; they are listed in `signoff/pending`.
+
+```
+ PTAT bias --PBIAS/PCASC--> six unit sources --DEM--> PNP A, PNP B --EA/EB--+
+ (dVBE/R on res_high_po,      (cascoded PMOS)        (six W3p40L3p40      |
+  two-stage Miller op-amp,                            each)               v
+  start-up leg)      VREF/VREFN (trim only) --> sampler: C_V, C_R, C_A = 13.824 C_u + 6-bit bank
+                                                        |
+                                   folded-cascode OTA with C_int = 1 pF
+                                                        |
+                 StrongARM comparator + SR latch --> control logic --> COUNT, DONE
+                          ^                              | DEM state, mode, chop, packet selects
+  CLK 1 MHz --> non-overlap phases --> switch drivers <--+
+  heater (res_generic_po + nfet, VHEAT to HEATN) <-- HEAT_EN
+```
+
+## Results
+
+Figures from the schematic (no layout is drawn yet); no figure here comes from the model, which does
+not exist yet. The run that made each one is named beside it.
+
+RESULTS_TABLE
+
+## Using it
+
+On a fresh machine with the tools below:
+
+    make demo     # one 1024-cycle transistor conversion at tt, prints its count and temperature
+    make check    # everything CI runs: RTL, unit tests, readout check and `signoff run`
+
+`make check` is the test command; `.ci/run` installs what it needs and calls it.
+
+The project needs `signoff`, the sign-off tool of this design environment, with ngspice 45 (with
+d_cosim and the Icarus bridge), Icarus Verilog, Yosys with `read_slang`, OpenSTA and the SKY130 kit under
+`$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything failing stands in `signoff/pending` with its reason; the last CI run ended with LAST_VERDICT.
+
+Longer runs outside CI:
+
+    make readout        # refit the readout constants from the core bench at tt (results are committed)
+    make mismatch-loop  # loop bench over five mismatch samples at tt, recorded in doc/runs/
+    make heater-review  # X_V and X_T with the heater off and on, recorded in doc/runs/
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cir/` | one SPICE subcircuit per block; `ilotrim.sp` wires them into `ilotrim_analog` |
+| `rtl/` | `ilotrim_ctrl.sv`, the conversion control |
+| `benches/` | ngspice decks and command benches, one per sign-off row, and the d_cosim wrapper |
+| `scripts/` | measurement code and the readout fit; `readout_constants.py` is generated |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, logic benches in `tests/rtl/`, planted faults in `tests/faults/` |
+| `doc/` | design review table, design notes and recorded runs |
+
+## Pins of the analog level
+
+`ilotrim_analog` is the transistor part; the control logic is joined to it in the benches.
+
+| pin | dir | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VHEAT, HEATN | supply | heater drive and its own return, kept apart from VSS |
+| HEAT_EN | in | heater switch |
+| VREF, VREFN | in | 1.2 V bench reference and its sense return, sampled in the trim modes only |
+| CLK | in | 1 MHz |
+| V1_*, V2_*, A1_*, A2_*, R1_*, R2_* | in | input-plate selects of C_V, C_A and C_R for phase 1 and phase 2 |
+| USE_V, USE_A, USE_R | in | top plates switched in this mode |
+| RESET | in | integrator reset |
+| DEM_A0 to DEM_A5 | in | unit source i to PNP A when high |
+| TRIM0 to TRIM5 | in | trim code of C_A |
+| PH1 | out | logic clock, rises after the comparator has decided |
+| COMPARATOR | out | comparator decision |
+
+COUNT is 18 bits: the ones of both halves in half counts plus each half's final residue decision, so
+mu = COUNT / (2 N).
