@@ -53,10 +53,18 @@ def logic_current(work, vdd):
                      "read_vcd -scope ctrl_tb/dut activity.vcd\n"
                      "report_power\n")
     report = run(["sta", "-no_init", "-exit", "power.tcl"], work, "sta.log")
-    match = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", report, re.M)
+    return total_power(report) / vdd
+
+
+def total_power(report):
+    """Total power in watts from an OpenSTA report_power table."""
+    match = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", report, re.M)
     if not match:
-        sys.exit("no total power in the OpenSTA report")
-    return float(match.group(1)) / vdd
+        raise ValueError("no total power in the OpenSTA report")
+    internal, switching, leakage, total = (float(x) for x in match.groups())
+    if abs(internal + switching + leakage - total) > 0.02 * total + 1e-12:
+        raise ValueError("power report does not add up")
+    return total
 
 
 def analog_current(work, vdd):

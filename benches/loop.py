@@ -5,6 +5,7 @@ Runs 128 integrating cycles in each mode (convert, trim V, trim T) at the typica
 ones, the ratio its own sampled voltages predict, and the worst count error of the three modes.
 """
 
+import math
 import os
 import subprocess
 import sys
@@ -17,6 +18,8 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 CYCLES = 128
 MODES = {0: "convert", 1: "trim_v", 2: "trim_t"}
 STOP_US = 6.5 + CYCLES + 4
+PERIOD = 1e-6          # CLK period of the bench
+CLOCK_DELAY = 0.5e-6   # first CLK rise
 
 
 def read(path):
@@ -83,18 +86,22 @@ def at(times, rows, time):
 
 
 def bitstream_figures(times, rows, mode, code, vdd):
-    """Ones of the first CYCLES integrating cycles and the ratio predicted by the sampled voltages."""
+    """Ones of the first CYCLES integrating cycles and the ratio predicted by the sampled voltages.
+
+    A cycle starts on a CLK rise (0.5 us, then every 1 us). The emitters are read 20 ns before phase 1
+    ends, when the sampling capacitors have settled on them, and the packet bit in phase 2.
+    """
     # the first integrating cycle starts when the reset of the first half falls
     reset_index = next((i for i in range(1, len(times)) if rows[i - 1][1] > vdd / 2 >= rows[i][1]), None)
     if reset_index is None:
         raise measure.MeasureError("integrator reset never released")
-    start = times[reset_index]
+    start = CLOCK_DELAY + math.floor((times[reset_index] - CLOCK_DELAY) / PERIOD) * PERIOD
     ones = 0
     vbe = dvbe = vref = 0.0
     for cycle in range(CYCLES):
-        cycle_start = start + cycle * 1e-6
-        bs = at(times, rows, cycle_start + 0.7e-6)[0]
-        _, _, ref, refn, ea, eb, base = at(times, rows, cycle_start + 0.47e-6)
+        cycle_start = start + cycle * PERIOD
+        bs = at(times, rows, cycle_start + 0.7 * PERIOD)[0]
+        _, _, ref, refn, ea, eb, base = at(times, rows, cycle_start + 0.48 * PERIOD)
         ones += 1 if bs > vdd / 2 else 0
         vbe += min(ea, eb) - base
         dvbe += abs(ea - eb)

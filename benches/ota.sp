@@ -20,6 +20,7 @@ iprobe 0 INNOTA dc 0 ac 0
 xcint OUT SUM sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36  $ 1 pF
 xcs SUM SAMPLE sky130_fd_pr__cap_mim_m3_1 w=27.75 l=27.75  $ 1.54 pF, every sampling capacitor connected
 csum SUM 0 100f
+xchold SUM 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36  $ 1 pF hold capacitor on the summing node
 ccomp OUT 0 20f  $ comparator input
 cwire OUT 0 30f  $ route to the comparator
 
@@ -32,6 +33,9 @@ rswitch STEP SAMPLE 2k  $ switch on-resistance
 * A huge inductor closes the loop at DC only and the source in series parks OUT at VDD/2.
 lservo OUT PARKED 1e12
 vpark PARKED SUM dc {vdd/2-0.5}
+
+* The 1e12 H servo inductor does not start up under KLU, so this bench uses the sparse solver.
+.option sparse
 
 .control
 set noaskquit

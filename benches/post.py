@@ -80,9 +80,9 @@ def noise(log):
     # charge noise of one cycle, in volts on C_u
     thermal = 2 * 1.380649e-23 * kelvin * (1 + alpha) / unit
     front = figures["vbe_noise_v"] ** 2 + (alpha * figures["dvbe_noise_v"]) ** 2
-    # OTA noise at the summing node is held on C_V and C_A when phase 2 opens; the unity-gain run
-    # integrates it over a wider band than the integrator has, so this term is high
-    ota = (figures["ota_noise_v"] * (1 + alpha)) ** 2
+    # OTA noise at the summing node is held on C_V, C_A and the 1 pF hold capacitor when phase 2 opens;
+    # the unity-gain run integrates it over a wider band than the integrator has, so this term is high
+    ota = (figures["ota_noise_v"] * (1 + alpha + 10)) ** 2
     cycle = math.sqrt(thermal + front + ota)
     full_scale = figures["vbe_v"] + alpha * figures["dvbe_v"]
     sigma_mu = cycle / (math.sqrt(8192) * full_scale)

@@ -71,6 +71,11 @@ xprrefn PR R_REFN_P VREFN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xnrcm TR R_CM_N VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnrint TR R_INT_N INTN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* HOLD CAPACITOR
+* In phase 1 no sampling capacitor is on the summing node, and with C_int alone the OTA runs at a feedback
+* factor near one and rang for the whole phase. 1 pF holds the factor near 0.5 there and 0.27 in phase 2.
+xchold INTN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3607 l=22.3607
+
 * INTEGRATOR CAPACITOR AND RESET
 * Reset puts the OTA in unity gain and the output plate of C_int at VMID, so the integrator restarts at VMID with the OTA offset stored.
 xcint INTN CI sky130_fd_pr__cap_mim_m3_1 w=22.3607 l=22.3607  $ 1 pF, 65 mV steps for a VBE packet

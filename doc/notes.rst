@@ -47,12 +47,28 @@ lost their cross-coupled steering latches (two inverters now set the make-before
 Integrator between phases
 -------------------------
 
-In phase 1 the summing node is held only by C_int, so the OTA runs at a feedback factor near one with a
-light load. The 40 us tt run shows the summing node wandering by up to 150 mV during phase 1 and a 34 mV
-step on OUT when PH2E falls, just as the comparator is strobed. Charge on C_int is kept, so phase 2
-settles to within 1 mV, and a comparator error of this size only moves the integrator's path. This is
-not fixed in the first cut and is listed in ``signoff/pending``; a hold capacitor on the summing node or
-a later strobe are the candidates.
+In phase 1 no sampling capacitor is on the summing node, so with C_int alone the OTA ran at a feedback
+factor near one and a light load. The first 40 us tt run showed the summing node swinging by up to
+150 mV through phase 1, growing rather than decaying, and a 34 mV step on OUT when PH2E fell, just as
+the comparator is strobed. Phase 2 still settled to within 1 mV, but phase 1 took half of all time
+points. Fix: a fixed 1 pF hold capacitor from the summing node to VSS holds the feedback factor near 0.5
+in phase 1 and 0.27 in phase 2. The same run then held OUT within 15 mV through phase 1, settled phase 2
+to within 0.3 mV by its end, and needed 125 time points a cycle instead of 210. The ``ota`` bench carries
+the hold capacitor in its load (phase margin 74.5 degrees, unity gain 6.1 MHz, settling 143 ns at tt).
+
+Loop bench sampling instant
+---------------------------
+
+The first ``loop`` run at tt read the emitters 40 ns into phase 2, where C_V joining the low emitter
+pulls it down by 190 mV, and reported a count error of 35. Fix: the emitters are read 20 ns before phase 1
+ends, on the CLK grid. ``tests/test_loop.py`` now holds a waveform with a phase-2 dip. The same data then
+gave count errors of +2.45 (convert), -0.47 (trim V) and +1.86 (trim T).
+
+Solver tolerance
+----------------
+
+With ``reltol=2e-3`` the 128-cycle convert and trim T runs at tt gave 59 ones where ``reltol=1e-3`` gave
+64, so the tolerance was left at the default for every whole-circuit bench.
 
 Noise bench input
 -----------------

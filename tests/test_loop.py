@@ -12,10 +12,10 @@ import measure  # noqa: E402
 VDD = 1.8
 
 
-def waveform(bits, vbe=0.6, dvbe=0.04, swap_every_cycle=True, vref=1.2):
-    """Samples every 10 ns: reset falls at 10 us, then one bit per 1 us cycle."""
+def waveform(bits, vbe=0.6, dvbe=0.04, swap_every_cycle=True, vref=1.2, phase2_dip=0.0):
+    """Samples every 10 ns: CLK rises at 10.5 us, reset falls 30 ns later, then one bit per 1 us cycle."""
     times, rows = [], []
-    start = 10e-6
+    start = 10.53e-6
     total = start + (len(bits) + 2) * 1e-6
     step = 10e-9
     count = int(total / step)
@@ -26,6 +26,10 @@ def waveform(bits, vbe=0.6, dvbe=0.04, swap_every_cycle=True, vref=1.2):
         bs = VDD if 0 <= cycle < len(bits) and bits[cycle] else 0.0
         a_low = (cycle % 2 == 0) if swap_every_cycle else True
         ea, eb = (vbe, vbe + dvbe) if a_low else (vbe + dvbe, vbe)
+        # a capacitor joining the low emitter early in phase 2 pulls it down for a while
+        in_phase2 = cycle >= 0 and 0.0 <= (time - start) % 1e-6 - 0.47e-6 < 0.2e-6
+        if in_phase2:
+            ea, eb = (ea - phase2_dip, eb) if a_low else (ea, eb - phase2_dip)
         times.append(time)
         rows.append([bs, reset, vref, 0.0, ea, eb, 0.0])
     return times, rows
@@ -37,6 +41,13 @@ def test_ones_counted_over_128_cycles():
     ones, ratio = loop.bitstream_figures(times, rows, 0, 32, VDD)
     assert ones == 64
     assert ratio == pytest.approx(14.4 * 0.04 / (0.6 + 14.4 * 0.04))
+
+
+def test_emitters_are_read_in_phase_1():
+    bits = [1, 0] * 65
+    clean = loop.bitstream_figures(*waveform(bits), 0, 32, VDD)
+    dipped = loop.bitstream_figures(*waveform(bits, phase2_dip=0.2), 0, 32, VDD)
+    assert dipped[1] == pytest.approx(clean[1])
 
 
 def test_trim_modes_use_reference():

@@ -1,0 +1,90 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+
+import measure  # noqa: E402
+import post  # noqa: E402
+import readout_constants  # noqa: E402
+
+
+def rotation(key, vbe, dvbe):
+    lines = []
+    for state in range(12):
+        vea, veb = (vbe, vbe + dvbe) if state < 6 else (vbe + dvbe, vbe)
+        lines.append(f"state {key} {state} {vea} {veb}")
+    return "\n".join(lines)
+
+
+@pytest.fixture
+def corner(monkeypatch):
+    def set_temp(temp):
+        monkeypatch.setenv("SIGNOFF_TEMP", str(temp))
+    set_temp(27)
+    return set_temp
+
+
+def test_core_alpha_and_leakage(corner):
+    log = "\n".join([rotation(27, 0.65, 0.0420), rotation(67, 0.57, 0.0476),
+                     "leak_free_v = 0.4", "leak_forced_a = 1e-6"])
+    figures = post.core(log)
+    assert figures["alpha_chord"] == pytest.approx(0.08 / 0.0056)
+    thermal = measure.BOLTZMANN_OVER_Q * 300.15
+    assert figures["leak_na"] == pytest.approx(1e3 * math.exp(-0.1 / thermal))
+
+
+def test_core_without_67_fails(corner):
+    with pytest.raises(measure.MeasureError):
+        post.core(rotation(27, 0.65, 0.042) + "\nleak_free_v = 0.4\nleak_forced_a = 1e-6")
+
+
+def test_dem_ratio_error_against_corner_temperature(corner):
+    corner(110)
+    ideal = measure.ideal_dvbe(110)
+    assert post.dem(rotation(0, 0.5, ideal * 1.002))["ratio_error_pct"] == pytest.approx(0.2)
+
+
+def test_supply_shift_takes_magnitude(corner):
+    low = rotation(1.62, 0.6300, 0.0420)
+    high = rotation(1.98, 0.6301, 0.0420)
+    forward = post.supply(low + "\n" + high)
+    backward = post.supply(high + "\n" + low)
+    assert forward["shift_c"] == pytest.approx(backward["shift_c"])
+    assert forward["shift_c"] > 0
+    assert forward["reading_high_c"] < forward["reading_low_c"]
+
+
+def test_supply_needs_two_supplies(corner):
+    with pytest.raises(measure.MeasureError):
+        post.supply(rotation(1.62, 0.63, 0.042))
+
+
+def test_conversion_reading(corner):
+    code = readout_constants.TYPICAL_CODE
+    count = 1024
+    expected = measure.temperature(count, 1024, code, readout_constants.CONSTANTS)
+    corner(expected - 0.5)
+    figures = post.conversion(f"count = {count}\ncycles = 1024\ncode = {code}\ndone = 1\n")
+    assert figures["reading_c"] == pytest.approx(expected)
+    assert figures["error_c"] == pytest.approx(0.5)
+
+
+def test_conversion_not_done_fails(corner):
+    with pytest.raises(measure.MeasureError):
+        post.conversion("count = 1024\ncycles = 1024\ncode = 31\ndone = 0\n")
+
+
+def test_noise_scales_with_ota_noise(corner):
+    base = "vbe_noise_v = 1e-4\ndvbe_noise_v = 1e-4\nvbe_v = 0.63\ndvbe_v = 0.042\n"
+    quiet = post.noise(base + "ota_noise_v = 0\n")["fine_rms_c"]
+    loud = post.noise(base + "ota_noise_v = 1e-3\n")["fine_rms_c"]
+    assert loud > 2 * quiet > 0
+
+
+def test_noise_missing_figure_fails(corner):
+    with pytest.raises(measure.MeasureError):
+        post.noise("vbe_noise_v = 1e-4\n")
