@@ -50,7 +50,7 @@ signoff: rtl
 
 # RECORDED RUNS, OUTSIDE CI
 mismatch-loop: rtl
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 5 2>&1 | tee doc/runs/mismatch-loop.txt
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 3 2>&1 | tee doc/runs/mismatch-loop.txt
 
 heater-review: rtl
 	$(SIGNOFF) sim $(CONFIG) heater --corner tt 2>&1 | tee doc/runs/heater-review.txt

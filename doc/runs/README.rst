@@ -1,0 +1,23 @@
+Recorded runs
+=============
+
+Runs too long for CI, kept as the tool printed them. Each was made on the schematic with the commit
+that adds or changes its file; rerun the make target to renew it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Command
+     - What it shows
+   * - ``core-corners.txt``
+     - ``make core-corners``
+     - alpha_chord and the typical code at tt, slow and fast, and the emitter leakage (leak_na, about
+       0.05 nA at the fast corner against the 0.6 nA budget)
+   * - ``heater-review.txt``
+     - ``make heater-review``
+     - ones of 128 trim V and trim T cycles at tt with the heater off and at full current (about
+       95 mA), die temperature held; trim V agrees exactly and trim T by one count
+   * - ``mismatch-loop.txt``
+     - ``make mismatch-loop``
+     - the ``loop`` bench over three fixed-seed mismatch samples at tt, failures included

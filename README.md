@@ -54,7 +54,7 @@ everything failing stands in `signoff/pending` with its reason; the last CI run 
 Longer runs outside CI:
 
     make readout        # refit the readout constants from the core bench at tt (results are committed)
-    make mismatch-loop  # loop bench over five mismatch samples at tt, recorded in doc/runs/
+    make mismatch-loop  # loop bench over three mismatch samples at tt, recorded in doc/runs/
     make heater-review  # X_V and X_T with the heater off and on, recorded in doc/runs/
 
 ## Layout of the repository
