@@ -30,9 +30,9 @@ meas tran trim2 find v(TRIM2) at = 1039u
 meas tran trim3 find v(TRIM3) at = 1039u
 meas tran trim4 find v(TRIM4) at = 1039u
 meas tran trim5 find v(TRIM5) at = 1039u
-let count = (count0 > 0.9) * 1 + (count1 > 0.9) * 2 + (count2 > 0.9) * 4 + (count3 > 0.9) * 8 + (count4 > 0.9) * 16 + (count5 > 0.9) * 32 + (count6 > 0.9) * 64 + (count7 > 0.9) * 128 + (count8 > 0.9) * 256 + (count9 > 0.9) * 512 + (count10 > 0.9) * 1024 + (count11 > 0.9) * 2048 + (count12 > 0.9) * 4096 + (count13 > 0.9) * 8192 + (count14 > 0.9) * 16384 + (count15 > 0.9) * 32768 + (count16 > 0.9) * 65536 + (count17 > 0.9) * 131072
-let done = done > 0.9
-let code = (trim0 > 0.9) * 1 + (trim1 > 0.9) * 2 + (trim2 > 0.9) * 4 + (trim3 > 0.9) * 8 + (trim4 > 0.9) * 16 + (trim5 > 0.9) * 32
+let count = (count0 gt 0.9) * 1 + (count1 gt 0.9) * 2 + (count2 gt 0.9) * 4 + (count3 gt 0.9) * 8 + (count4 gt 0.9) * 16 + (count5 gt 0.9) * 32 + (count6 gt 0.9) * 64 + (count7 gt 0.9) * 128 + (count8 gt 0.9) * 256 + (count9 gt 0.9) * 512 + (count10 gt 0.9) * 1024 + (count11 gt 0.9) * 2048 + (count12 gt 0.9) * 4096 + (count13 gt 0.9) * 8192 + (count14 gt 0.9) * 16384 + (count15 gt 0.9) * 32768 + (count16 gt 0.9) * 65536 + (count17 gt 0.9) * 131072
+let done = done gt 0.9
+let code = (trim0 gt 0.9) * 1 + (trim1 gt 0.9) * 2 + (trim2 gt 0.9) * 4 + (trim3 gt 0.9) * 8 + (trim4 gt 0.9) * 16 + (trim5 gt 0.9) * 32
 echo "count = $&count"
 echo "code = $&code"
 echo "done = $&done"

@@ -75,3 +75,11 @@ Noise bench input
 
 ngspice's ``noise`` needs an input source with an AC value even when only output noise is used, and failed
 on the supply source. The bench now has its own reference source.
+
+Output redirect in a measure expression
+---------------------------------------
+
+The first full tt conversion finished its transient and its measures, then failed to print COUNT:
+ngspice's control language takes ``>`` inside ``let`` as an output redirect. The conversion deck now uses
+``gt``. Read from that run's measures by hand, COUNT was 1003 at code 31, a reading of 27.44 C at
+27 C (``signoff sim signoff/ilotrim.toml conversion --corner tt``, before the fix).
