@@ -96,10 +96,11 @@ worked against what is built now.
        fast-mode reading moves in steps of two counts (1.22 C).
      - major
      - The comparator's decision on each half's final residue is added to COUNT as half a count, so
-       COUNT is kept in half counts (18 bits) and mu = COUNT / (2 N). The step is to be measured as the
-       widest temperature interval over which COUNT stays constant.
-     - ``tests/rtl/ctrl_tb.sv`` (counts against an ideal integrator); model rows fast_step and
-       fine_step (pending: the model is not built)
+       COUNT is kept in half counts (18 bits) and mu = COUNT / (2 N). With mirrored halves the ones alone
+       step COUNT by four; the residue decisions fill in every second step, so mu resolves one count.
+       The step is to be measured as the widest temperature interval over which COUNT stays constant.
+     - ``tests/rtl/ctrl_tb.sv``, half-count sweep (fails when the residue decisions are left out);
+       model rows fast_step and fine_step (pending: the model is not built)
    * - 12
      - One DEM pointer stepped every cycle locks to the bitstream near mu = 0.5, so dVBE packets see only
        even states and unit mismatch is not averaged.

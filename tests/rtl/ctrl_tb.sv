@@ -149,6 +149,23 @@ module ctrl_tb;
     vbe = 0.55;
     convert(2'd0, 1'b0, alpha * dvbe / (vbe + alpha * dvbe), "convert hot");
     convert(2'd1, 1'b0, vbe / vref, "trim V");
+
+    // HALF COUNTS
+    // Without offset the second half mirrors the first, so the ones alone move COUNT in steps of four half
+    // counts; the residue decisions must fill in the steps between.
+    begin
+      int between_steps = 0;
+      for (int step = 0; step < 8; step++) begin
+        vbe = 0.6300 + 0.0004 * step;
+        convert(2'd0, 1'b0, alpha * dvbe / (vbe + alpha * dvbe), "convert, half-count sweep");
+        between_steps += count[1];
+      end
+      if (between_steps == 0) begin
+        failures++;
+        $display("MISS every fast COUNT of the sweep is a multiple of four");
+      end
+      vbe = 0.55;
+    end
     convert(2'd2, 1'b0, alpha * dvbe / vref, "trim T");
 
     $display("failures = %0d", failures);

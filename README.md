@@ -35,7 +35,26 @@ are not built yet; they are listed in `signoff/pending`.
 Figures from the schematic (no layout is drawn yet); no figure here comes from the model, which does
 not exist yet. The run that made each one is named beside it.
 
-RESULTS_TABLE
+| figure | tt | slow | fast | limit | source, run |
+|---|---|---|---|---|---|
+| conversion error, one 1024-cycle conversion at 27 C (C) | CONV_TT | | | 1.5 | schematic, `signoff run` (`make check`) |
+| alpha_chord / typical trim code | 14.387 / 31 | 14.374 / 31 | 14.403 / 32 | code in 32 +- 8 | schematic, `make core-corners` |
+| emitter switch leakage (nA) | 0.0045 | 0.0028 | 0.052 | 0.6 at fast | schematic, `make core-corners` |
+| front-end shift over 1.62 to 1.98 V (C) | 0.0075 | 0.0083 | 0.025 | 0.3 | schematic, `signoff run` |
+| bitstream, 128 cycles, worst of three modes (counts) | 0.59 | 0.95 | 0.53 | 3 | schematic, `signoff run` |
+| OTA DC gain with integrator load (dB) | 79.1 | 78.6 at 0 C, 79.4 at 110 C | | 72 at slow | schematic, `signoff run` |
+| OTA phase margin (deg) | 74.5 | OTA_SLOW_PM | OTA_FAST_PM | 55 | schematic, `signoff run` |
+| bias loop phase margin (deg) | 67.0 | 67.1 | 69.8 | 45 | schematic, `signoff run` |
+| start-up settling (us) | 11.1 | 24.6 | 8.3 | 100 | schematic, `signoff run` |
+| supply current, heater excluded (uA) | 45.3 (42.7 analog, 2.6 logic) | | | 80 at tt | schematic and OpenSTA, `signoff run` |
+| dVBE ratio error over one DEM rotation, 40 samples (%) | 3 sigma 0.0074, mean 1.179 | | | 0.15 as 3 sigma | schematic, `signoff run` and `scripts/dem_spread.py` |
+| fine-mode noise, estimate from .noise (C rms) | NOISE_TT | | | 0.05 (stretch) | schematic, `signoff run` |
+| heater on against off, 128 trim cycles (counts) | 0 (trim V), 1 (trim T) | | | 1 | schematic, `make heater-review` |
+
+The dVBE row is held by signoff as mean +- 3 sigma, which the kit model's deterministic 1.18 % excess
+fails; the spread alone is checked by `scripts/dem_spread.py` and the row stands in `signoff/pending`
+with a reason starting 'tool:'. The trimmed error, the quantization steps, the trim code and the model's
+agreement need the model and the trim sequencer, which are not built yet.
 
 ## Using it
 
