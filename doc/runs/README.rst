@@ -20,4 +20,8 @@ that adds or changes its file; rerun the make target to renew it.
        95 mA), die temperature held; trim V agrees exactly and trim T by one count
    * - ``mismatch-loop.txt``
      - ``make mismatch-loop``
-     - the ``loop`` bench over three fixed-seed mismatch samples at tt, failures included
+     - the ``loop`` bench over three fixed-seed mismatch samples at tt, failures included. The 128
+       cycles run in the first half alone, so nothing cancels the OTA and comparator offsets there: the
+       convert and trim T counts spread by 10 counts (sigma) and miss the 3-count limit, while trim V,
+       whose packets use only C_V and C_R, stays within 1.5 counts. A full conversion chops this offset
+       out; the model is to carry it for the model_agreement row

@@ -42,13 +42,13 @@ not exist yet. The run that made each one is named beside it.
 | emitter switch leakage (nA) | 0.0045 | 0.0028 | 0.052 | 0.6 at fast | schematic, `make core-corners` |
 | front-end shift over 1.62 to 1.98 V (C) | 0.0075 | 0.0083 | 0.025 | 0.3 | schematic, `signoff run` |
 | bitstream, 128 cycles, worst of three modes (counts) | 0.59 | 0.95 | 0.53 | 3 | schematic, `signoff run` |
-| OTA DC gain with integrator load (dB) | 79.1 | 78.6 at 0 C, 79.4 at 110 C | | 72 at slow | schematic, `signoff run` |
-| OTA phase margin (deg) | 74.5 | OTA_SLOW_PM | OTA_FAST_PM | 55 | schematic, `signoff run` |
+| OTA DC gain with integrator load (dB) | 79.1 | 78.7 at 0 C, 78.7 at 110 C | 79.4 | 72 at slow | schematic, `signoff run` |
+| OTA phase margin with integrator load (deg) | 74.5 | 76.9 at 0 C, 75.9 at 110 C | 71.4 | 55 | schematic, `signoff run` |
 | bias loop phase margin (deg) | 67.0 | 67.1 | 69.8 | 45 | schematic, `signoff run` |
 | start-up settling (us) | 11.1 | 24.6 | 8.3 | 100 | schematic, `signoff run` |
-| supply current, heater excluded (uA) | 45.3 (42.7 analog, 2.6 logic) | | | 80 at tt | schematic and OpenSTA, `signoff run` |
+| supply current, heater excluded (uA) | 45.2 (42.6 analog, 2.6 logic) | | | 80 at tt | schematic and OpenSTA, `signoff run` |
 | dVBE ratio error over one DEM rotation, 40 samples (%) | 3 sigma 0.0074, mean 1.179 | | | 0.15 as 3 sigma | schematic, `signoff run` and `scripts/dem_spread.py` |
-| fine-mode noise, estimate from .noise (C rms) | NOISE_TT | | | 0.05 (stretch) | schematic, `signoff run` |
+| fine-mode noise, estimate from .noise (C rms) | 0.069 | 0.062 | 0.078 | 0.05 (stretch) | schematic, `signoff run` |
 | heater on against off, 128 trim cycles (counts) | 0 (trim V), 1 (trim T) | | | 1 | schematic, `make heater-review` |
 
 The dVBE row is held by signoff as mean +- 3 sigma, which the kit model's deterministic 1.18 % excess
