@@ -6,7 +6,7 @@ CONFIG := signoff/ilotrim.toml
 RTL := rtl/ilotrim_ctrl.sv
 COSIM := build/rtl/ilotrim_ctrl_cosim.vvp
 
-.PHONY: all rtl test readout readout-check demo check signoff mismatch-loop heater-review core-corners clean
+.PHONY: all rtl test readout readout-check demo check signoff mismatch-loop mismatch-conversion heater-review core-corners clean
 
 all: rtl
 
@@ -53,6 +53,9 @@ signoff: rtl
 # RECORDED RUNS, OUTSIDE CI
 mismatch-loop: rtl
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 3 2>&1 | tee doc/runs/mismatch-loop.txt
+
+mismatch-conversion: rtl
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 2 2>&1 | tee doc/runs/mismatch-conversion.txt
 
 heater-review: rtl
 	$(SIGNOFF) sim $(CONFIG) heater --corner tt 2>&1 | tee doc/runs/heater-review.txt

@@ -60,7 +60,7 @@ agreement need the model and the trim sequencer, which are not built yet.
 
 On a fresh machine with the tools below:
 
-    make demo     # one 1024-cycle transistor conversion at tt, prints its count and temperature
+    make demo     # one 1024-cycle transistor conversion at tt (about 40 minutes), prints its count and temperature
     make check    # everything CI runs: RTL, unit tests, readout check and `signoff run`
 
 `make check` is the test command; `.ci/run` installs what it needs and calls it.
@@ -75,6 +75,8 @@ Longer runs outside CI:
     make readout        # refit the readout constants from the core bench at tt (results are committed)
     make mismatch-loop  # loop bench over three mismatch samples at tt, recorded in doc/runs/
     make heater-review  # X_V and X_T with the heater off and on, recorded in doc/runs/
+    make mismatch-conversion  # the tt conversion over two mismatch samples, recorded in doc/runs/
+    make core-corners   # alpha_chord and emitter leakage at the three corners, recorded in doc/runs/
 
 ## Layout of the repository
 
