@@ -37,7 +37,7 @@ not exist yet. The run that made each one is named beside it.
 
 | figure | tt | slow | fast | limit | source, run |
 |---|---|---|---|---|---|
-| conversion error, one 1024-cycle conversion at 27 C (C) | CONV_TT | | | 1.5 | schematic, `signoff run` (`make check`) |
+| conversion error, one 1024-cycle conversion at 27 C (C) | 0.44 (COUNT 1003 at code 31, reads 27.44) | | | 1.5 | schematic, `signoff run` (`make check`) |
 | alpha_chord / typical trim code | 14.387 / 31 | 14.374 / 31 | 14.403 / 32 | code in 32 +- 8 | schematic, `make core-corners` |
 | emitter switch leakage (nA) | 0.0045 | 0.0028 | 0.052 | 0.6 at fast | schematic, `make core-corners` |
 | front-end shift over 1.62 to 1.98 V (C) | 0.0075 | 0.0083 | 0.025 | 0.3 | schematic, `signoff run` |
@@ -53,7 +53,8 @@ not exist yet. The run that made each one is named beside it.
 
 The dVBE row is held by signoff as mean +- 3 sigma, which the kit model's deterministic 1.18 % excess
 fails; the spread alone is checked by `scripts/dem_spread.py` and the row stands in `signoff/pending`
-with a reason starting 'tool:'. The trimmed error, the quantization steps, the trim code and the model's
+with a reason starting 'tool:'. The noise estimate misses the stretch limit, which gates nothing; its OTA
+term is integrated at unity gain over a wider band than the integrator has, so it reads high. The trimmed error, the quantization steps, the trim code and the model's
 agreement need the model and the trim sequencer, which are not built yet.
 
 ## Using it
@@ -68,7 +69,9 @@ On a fresh machine with the tools below:
 The project needs `signoff`, the sign-off tool of this design environment, with ngspice 45 (with
 d_cosim and the Icarus bridge), Icarus Verilog, Yosys with `read_slang`, OpenSTA and the SKY130 kit under
 `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything failing stands in `signoff/pending` with its reason; the last CI run ended with LAST_VERDICT.
+everything failing stands in `signoff/pending` with its reason. The last full run, `bash .ci/run` on a
+clean clone with an empty HOME, ended with SIGNOFF OPEN and exit 0 after 44 minutes on 8 cores, while
+other simulations shared the machine.
 
 Longer runs outside CI:
 
