@@ -81,6 +81,11 @@ Longer runs outside CI:
     make mismatch-conversion  # the tt conversion over two mismatch samples, recorded in doc/runs/
     make core-corners   # alpha_chord and emitter leakage at the three corners, recorded in doc/runs/
 
+The comparator, phases, drivers and heater have block benches without locked rows (`comparator`,
+`phases`, `drivers`, `heater_current`); run them with `signoff sim signoff/ilotrim.toml BENCH --corner tt`.
+At tt they gave a 1 mV decision in 1.1 ns, non-overlap gaps of 20 ns, no wrong driver level and a
+heater current of 94.5 mA.
+
 ## Layout of the repository
 
 | folder | contents |
