@@ -54,8 +54,9 @@ First review of the plan
      - Every capacitor of a mode has its top plate switched every cycle; only its bottom plate follows
        the bitstream.
      - ``tests/rtl/ctrl_tb.sv`` with a constant offset charge (ideal integrator). ``make mismatch-loop``
-       (recorded) shows the unchopped offset on transistors, about 10 counts in 128 cycles; a chopped
-       conversion with mismatch on transistors is not run yet (pending)
+       (recorded) shows the unchopped offset on transistors, about 10 counts in 128 cycles;
+       ``make mismatch-conversion`` (recorded) shows two chopped conversions within 4 half counts of
+       the nominal one
    * - 7
      - The dVBE ratio row held about zero would read the model card's systematic 1.6 % excess.
      - major

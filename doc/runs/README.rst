@@ -25,3 +25,11 @@ that adds or changes its file; rerun the make target to renew it.
        convert and trim T counts spread by 10 counts (sigma) and miss the 3-count limit, while trim V,
        whose packets use only C_V and C_R, stays within 1.5 counts. A full conversion chops this offset
        out; the model is to carry it for the model_agreement row
+   * - ``mismatch-conversion.txt``
+     - ``make mismatch-conversion``
+     - the tt conversion over two fixed-seed mismatch samples, at the typical trim code: COUNT 1006 and
+       1007 against 1003 without mismatch, readings of 28.35 and 28.65 C at 27 C (the second is outside
+       the 1.5 C of the conversion row, which is held without mismatch). The unchopped offset of about
+       10 counts in 128 cycles would be about 80 half counts over a conversion, so chopping removes most
+       of it; what is left has not been separated from the front end's own mismatch, which a trim
+       would absorb
