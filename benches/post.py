@@ -77,12 +77,13 @@ def noise(log):
     alpha = measure.capacitor_alpha(code)
     kelvin = corner_temp() + 273.15
     unit = 100e-15
+    hold = 10                # hold capacitor on the summing node, in units of C_u
     # charge noise of one cycle, in volts on C_u
     thermal = 2 * 1.380649e-23 * kelvin * (1 + alpha) / unit
     front = figures["vbe_noise_v"] ** 2 + (alpha * figures["dvbe_noise_v"]) ** 2
     # OTA noise at the summing node is held on C_V, C_A and the 1 pF hold capacitor when phase 2 opens;
     # the unity-gain run integrates it over a wider band than the integrator has, so this term is high
-    ota = (figures["ota_noise_v"] * (1 + alpha + 10)) ** 2
+    ota = (figures["ota_noise_v"] * (1 + alpha + hold)) ** 2
     cycle = math.sqrt(thermal + front + ota)
     full_scale = figures["vbe_v"] + alpha * figures["dvbe_v"]
     sigma_mu = cycle / (math.sqrt(8192) * full_scale)
