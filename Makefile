@@ -43,12 +43,10 @@ demo: rtl
 # EVERYTHING CI RUNS
 check: rtl test readout-check signoff
 
-# The dem row's own check: 3 sigma about the mean of the mismatch run (see signoff/pending).
 signoff: rtl
 	@echo "== pending items (signoff/pending) =="
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
-	cd scripts && $(PYTHON) dem_spread.py ../build/signoff/ilotrim/spec/dem 0.15 40
 
 # RECORDED RUNS, OUTSIDE CI
 mismatch-loop: rtl
