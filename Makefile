@@ -52,8 +52,12 @@ signoff: rtl
 mismatch-loop: rtl
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 3 2>&1 | tee doc/runs/mismatch-loop.txt
 
+# Each sample's own figures follow the summary, so that its residue can be read beside its reading.
 mismatch-conversion: rtl
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 2 2>&1 | tee doc/runs/mismatch-conversion.txt
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 6 2>&1 | tee doc/runs/mismatch-conversion.txt
+	for run in build/signoff/ilotrim.sim.conversion/spec/conversion/tt_sample_*; do \
+	  echo "$$run"; grep -hE '^ *(count|reading_c|predicted_ratio|predicted_reading_c|residue_half_counts|vbe_mv|dvbe_mv) =' $$run/*.log; \
+	done 2>&1 | tee -a doc/runs/mismatch-conversion.txt
 
 heater-review: rtl
 	$(SIGNOFF) sim $(CONFIG) heater --corner tt 2>&1 | tee doc/runs/heater-review.txt

@@ -3,8 +3,9 @@ one 1024-cycle conversion of the whole circuit at the typical trim code
 .include benches/typical_code.inc
 
 .control
-save v(DONE) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(TRIM5) v(COUNT0) v(COUNT1) v(COUNT2) v(COUNT3) v(COUNT4) v(COUNT5) v(COUNT6) v(COUNT7) v(COUNT8) v(COUNT9) v(COUNT10) v(COUNT11) v(COUNT12) v(COUNT13) v(COUNT14) v(COUNT15) v(COUNT16) v(COUNT17)
+save v(RESET) v(xdut.EA) v(xdut.EB) v(xdut.BASE) v(DONE) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(TRIM5) v(COUNT0) v(COUNT1) v(COUNT2) v(COUNT3) v(COUNT4) v(COUNT5) v(COUNT6) v(COUNT7) v(COUNT8) v(COUNT9) v(COUNT10) v(COUNT11) v(COUNT12) v(COUNT13) v(COUNT14) v(COUNT15) v(COUNT16) v(COUNT17)
 tran 50n 1040u
+wrdata frontend.data v(RESET) v(xdut.EA) v(xdut.EB) v(xdut.BASE)
 meas tran done find v(DONE) at = 1039u
 meas tran count0 find v(COUNT0) at = 1039u
 meas tran count1 find v(COUNT1) at = 1039u

@@ -5,6 +5,7 @@ Runs 128 integrating cycles in each mode (convert, trim V, trim T) at the typica
 ones, the ratio its own sampled voltages predict, and the worst count error of the three modes.
 """
 
+import bisect
 import math
 import os
 import subprocess
@@ -46,9 +47,9 @@ def deck(mode, code, data_path, heat=0):
 .param heat = {heat}
 .control
 set num_threads=1
-save v(BS) v(RESET) v(VREF) v(VREFN) v(xdut.EA) v(xdut.EB) v(xdut.BASE)
+save v(BS) v(RESET) v(VREF) v(VREFN) v(xdut.EA) v(xdut.EB) v(xdut.BASE) v(xdut.PH2)
 tran 50n {STOP_US}u
-wrdata {data_path} v(BS) v(RESET) v(VREF) v(VREFN) v(xdut.EA) v(xdut.EB) v(xdut.BASE)
+wrdata {data_path} v(BS) v(RESET) v(VREF) v(VREFN) v(xdut.EA) v(xdut.EB) v(xdut.BASE) v(xdut.PH2)
 .endc
 .end
 """
@@ -85,23 +86,57 @@ def at(times, rows, time):
     return [a + weight * (b - a) for a, b in zip(rows[low], rows[high])]
 
 
+def first_cycle(times, rows, vdd):
+    """CLK rise that starts the first integrating cycle: the one in which the first half's reset falls."""
+    reset_index = next((i for i in range(1, len(times)) if rows[i - 1][1] > vdd / 2 >= rows[i][1]), None)
+    if reset_index is None:
+        raise measure.MeasureError("integrator reset never released")
+    return CLOCK_DELAY + math.floor((times[reset_index] - CLOCK_DELAY) / PERIOD) * PERIOD
+
+
+def settling_error(times, rows, vdd):
+    """Worst settling error of the single-unit emitter at the end of phase 2 of a VBE packet, in volts.
+
+    In the first half of a conversion C_V joins the low emitter in phase 2 of a VBE packet (bs = 1). The
+    emitter is unloaded through phase 1, so its VBE there is the final value that phase 2 must return to.
+    Phase 2 is taken to end 10 ns before PH2 falls.
+    """
+    start = first_cycle(times, rows, vdd)
+    worst = None
+    for cycle in range(CYCLES):
+        cycle_start = start + cycle * PERIOD
+        if at(times, rows, cycle_start + 0.7 * PERIOD)[0] < vdd / 2:
+            continue
+        row = at(times, rows, cycle_start + 0.48 * PERIOD)
+        low_on_a = row[4] < row[5]
+        final = (row[4] if low_on_a else row[5]) - row[6]
+        first = bisect.bisect_right(times, cycle_start + 0.55 * PERIOD)
+        last = bisect.bisect_left(times, cycle_start + PERIOD)
+        fall = next((times[i] for i in range(first, last) if rows[i - 1][7] >= vdd / 2 > rows[i][7]), None)
+        if fall is None:
+            raise measure.MeasureError(f"PH2 never falls in cycle {cycle}")
+        row = at(times, rows, fall - 10e-9)
+        error = (row[4] if low_on_a else row[5]) - row[6] - final
+        if worst is None or abs(error) > abs(worst):
+            worst = error
+    if worst is None:
+        raise measure.MeasureError("no VBE packet in the run")
+    return worst
+
+
 def bitstream_figures(times, rows, mode, code, vdd):
     """Ones of the first CYCLES integrating cycles and the ratio predicted by the sampled voltages.
 
     A cycle starts on a CLK rise (0.5 us, then every 1 us). The emitters are read 20 ns before phase 1
     ends, when the sampling capacitors have settled on them, and the packet bit in phase 2.
     """
-    # the first integrating cycle starts when the reset of the first half falls
-    reset_index = next((i for i in range(1, len(times)) if rows[i - 1][1] > vdd / 2 >= rows[i][1]), None)
-    if reset_index is None:
-        raise measure.MeasureError("integrator reset never released")
-    start = CLOCK_DELAY + math.floor((times[reset_index] - CLOCK_DELAY) / PERIOD) * PERIOD
+    start = first_cycle(times, rows, vdd)
     ones = 0
     vbe = dvbe = vref = 0.0
     for cycle in range(CYCLES):
         cycle_start = start + cycle * PERIOD
         bs = at(times, rows, cycle_start + 0.7 * PERIOD)[0]
-        _, _, ref, refn, ea, eb, base = at(times, rows, cycle_start + 0.48 * PERIOD)
+        _, _, ref, refn, ea, eb, base = at(times, rows, cycle_start + 0.48 * PERIOD)[:7]
         ones += 1 if bs > vdd / 2 else 0
         vbe += min(ea, eb) - base
         dvbe += abs(ea - eb)
@@ -134,6 +169,8 @@ def run_cases(cases, work, vdd, code):
         log.close()
         times, rows = load(os.path.join(work, f"{name}.data"))
         results[name] = bitstream_figures(times, rows, mode, code, vdd)
+        if mode == 0:
+            results["settling"] = settling_error(times, rows, vdd)
     return results
 
 
@@ -151,6 +188,7 @@ def main():
         print(f"expected_{MODES[mode]} = {CYCLES * ratio:.3f}")
         print(f"count_error_{MODES[mode]} = {error:.3f}")
     print(f"count_error = {measure.worst(errors):.3f}")
+    print(f"vbe_settling_mv = {1e3 * results['settling']:.4f}")
 
 
 if __name__ == "__main__":

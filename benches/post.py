@@ -58,15 +58,56 @@ def supply(log):
     return {"shift_c": abs(high - low), "reading_low_c": low, "reading_high_c": high}
 
 
-def conversion(log):
+def sampled_frontend(times, rows, vdd):
+    """Mean VBE and delta-VBE over the integrating cycles; columns RESET, EA, EB, BASE.
+
+    A cycle integrates when RESET is low at the end of its phase 1, where the emitters are read as in loop.
+    """
+    import loop
+
+    cycles = 0
+    vbe = dvbe = 0.0
+    start = loop.CLOCK_DELAY
+    while start + 0.48 * loop.PERIOD <= times[-1]:
+        reset, ea, eb, base = loop.at(times, rows, start + 0.48 * loop.PERIOD)
+        if reset < vdd / 2:
+            cycles += 1
+            vbe += min(ea, eb) - base
+            dvbe += abs(ea - eb)
+        start += loop.PERIOD
+    if cycles == 0:
+        raise measure.MeasureError("no integrating cycle in the run")
+    return cycles, vbe / cycles, dvbe / cycles
+
+
+def conversion(log, data_path=None):
+    import loop
     import readout_constants
 
     figures = measure.parse_figures(log, ["count", "cycles", "code", "done"])
     if figures["done"] < 0.5:
         raise measure.MeasureError("conversion did not finish")
-    reading = measure.temperature(int(figures["count"]), int(figures["cycles"]), int(figures["code"]),
-                                  readout_constants.CONSTANTS)
-    return {"reading_c": reading, "error_c": abs(reading - corner_temp())}
+    count, cycles, code = int(figures["count"]), int(figures["cycles"]), int(figures["code"])
+    reading = measure.temperature(count, cycles, code, readout_constants.CONSTANTS)
+
+    # RATIO PREDICTED BY THE SAMPLED FRONT END
+    if data_path is None:
+        data_path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "frontend.data")
+    times, rows = loop.load(data_path)
+    integrating, vbe, dvbe = sampled_frontend(times, rows, float(os.environ["SIGNOFF_VDD"]))
+    if integrating != cycles:
+        raise measure.MeasureError(f"{integrating} integrating cycles, expected {cycles}")
+    ratio = measure.mu(vbe, dvbe, measure.capacitor_alpha(code))
+    predicted = measure.temperature_of_mu(ratio, code, readout_constants.CONSTANTS)
+    return {
+        "reading_c": reading,
+        "error_c": abs(reading - corner_temp()),
+        "predicted_ratio": ratio,
+        "predicted_reading_c": predicted,
+        "residue_half_counts": count - 2 * cycles * ratio,
+        "vbe_mv": 1e3 * vbe,
+        "dvbe_mv": 1e3 * dvbe,
+    }
 
 
 def noise(log):

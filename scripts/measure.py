@@ -149,7 +149,11 @@ def temperature(count, cycles, code, constants):
         raise MeasureError("no cycles")
     if not 0 <= count <= 2 * cycles + 2:
         raise MeasureError(f"count {count} out of range for {cycles} cycles")
-    value = mu_prime(count / (2 * cycles), code)
+    return temperature_of_mu(count / (2 * cycles), code, constants)
+
+
+def temperature_of_mu(mu_value, code, constants):
+    value = mu_prime(mu_value, code)
     return constants["A"] * value + constants["C"] * value * value - constants["B"]
 
 

@@ -12,7 +12,7 @@ import measure  # noqa: E402
 VDD = 1.8
 
 
-def waveform(bits, vbe=0.6, dvbe=0.04, swap_every_cycle=True, vref=1.2, phase2_dip=0.0):
+def waveform(bits, vbe=0.6, dvbe=0.04, swap_every_cycle=True, vref=1.2, phase2_dip=0.0, dip_length=0.2e-6):
     """Samples every 10 ns: CLK rises at 10.5 us, reset falls 30 ns later, then one bit per 1 us cycle."""
     times, rows = [], []
     start = 10.53e-6
@@ -27,11 +27,13 @@ def waveform(bits, vbe=0.6, dvbe=0.04, swap_every_cycle=True, vref=1.2, phase2_d
         a_low = (cycle % 2 == 0) if swap_every_cycle else True
         ea, eb = (vbe, vbe + dvbe) if a_low else (vbe + dvbe, vbe)
         # a capacitor joining the low emitter early in phase 2 pulls it down for a while
-        in_phase2 = cycle >= 0 and 0.0 <= (time - start) % 1e-6 - 0.47e-6 < 0.2e-6
+        in_phase2 = cycle >= 0 and 0.0 <= (time - start) % 1e-6 - 0.47e-6 < dip_length
+        in_phase2 = in_phase2 and bs > 0
         if in_phase2:
             ea, eb = (ea - phase2_dip, eb) if a_low else (ea, eb - phase2_dip)
+        ph2 = VDD if 0.5e-6 <= (time - 0.5e-6) % 1e-6 < 0.97e-6 else 0.0
         times.append(time)
-        rows.append([bs, reset, vref, 0.0, ea, eb, 0.0])
+        rows.append([bs, reset, vref, 0.0, ea, eb, 0.0, ph2])
     return times, rows
 
 
@@ -91,3 +93,23 @@ def test_load_empty_fails(tmp_path):
     path.write_text("")
     with pytest.raises(measure.MeasureError):
         loop.load(str(path))
+
+
+def test_settling_reads_end_of_phase_2_of_vbe_packets():
+    bits = [1, 0] * 65
+    assert loop.settling_error(*waveform(bits, phase2_dip=0.2), VDD) == pytest.approx(0.0)
+    late = loop.settling_error(*waveform(bits, phase2_dip=0.2, dip_length=0.6e-6), VDD)
+    assert late == pytest.approx(-0.2)
+
+
+def test_settling_ignores_delta_vbe_packets():
+    times, rows = waveform([0] * 130, phase2_dip=0.2, dip_length=0.6e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.settling_error(times, rows, VDD)
+
+
+def test_settling_without_ph2_fails():
+    times, rows = waveform([1] * 130)
+    rows = [r[:7] + [0.0] for r in rows]
+    with pytest.raises(measure.MeasureError):
+        loop.settling_error(times, rows, VDD)

@@ -63,14 +63,47 @@ def test_supply_needs_two_supplies(corner):
         post.supply(rotation(1.62, 0.63, 0.042))
 
 
-def test_conversion_reading(corner):
+def conversion_data(path, cycles, vbe=0.63, dvbe=0.042, idle=3, vdd=1.8):
+    """wrdata columns RESET, EA, EB, BASE every 0.1 us; idle cycles in reset on each side, A low then B."""
+    lines = []
+    total = idle + cycles + idle
+    for index in range(int((0.5 + total) * 10) + 1):
+        time = index * 1e-7
+        cycle = int((time - 0.5e-6) // 1e-6) if time >= 0.5e-6 else -1
+        reset = 0.0 if idle <= cycle < idle + cycles else vdd
+        ea, eb = (vbe, vbe + dvbe) if cycle % 2 == 0 else (vbe + dvbe, vbe)
+        lines.append(f"{time:.4e} {reset} {time:.4e} {ea} {time:.4e} {eb} {time:.4e} 0.0")
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_conversion_reading_and_residue(corner, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     code = readout_constants.TYPICAL_CODE
-    count = 1024
+    data = conversion_data(tmp_path / "frontend.data", 1024)
+    ratio = measure.mu(0.63, 0.042, measure.capacitor_alpha(code))
+    count = round(2048 * ratio) + 3
     expected = measure.temperature(count, 1024, code, readout_constants.CONSTANTS)
     corner(expected - 0.5)
-    figures = post.conversion(f"count = {count}\ncycles = 1024\ncode = {code}\ndone = 1\n")
+    figures = post.conversion(f"count = {count}\ncycles = 1024\ncode = {code}\ndone = 1\n", data)
     assert figures["reading_c"] == pytest.approx(expected)
     assert figures["error_c"] == pytest.approx(0.5)
+    assert figures["predicted_ratio"] == pytest.approx(ratio)
+    assert figures["residue_half_counts"] == pytest.approx(count - 2048 * ratio)
+    assert figures["dvbe_mv"] == pytest.approx(42.0)
+
+
+def test_conversion_cycle_count_must_match(corner, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    data = conversion_data(tmp_path / "frontend.data", 1000)
+    with pytest.raises(measure.MeasureError):
+        post.conversion("count = 1000\ncycles = 1024\ncode = 31\ndone = 1\n", data)
+
+
+def test_conversion_without_data_fails(corner, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(OSError):
+        post.conversion("count = 1000\ncycles = 1024\ncode = 31\ndone = 1\n", str(tmp_path / "none.data"))
 
 
 def test_conversion_not_done_fails(corner):
