@@ -1,0 +1,140 @@
+sampler trim bank: C_A(code)/C_V at every code
+
+* SUPPLY AND FIXED LEVELS
+vdd VDD 0 {vdd}
+vcm VCM 0 0.5
+vmid VMID 0 {vdd/2}
+vout OUT 0 {vdd/2}
+vref VREF 0 {vref}
+veb EB 0 0.6
+vbase BASE 0 0
+
+* DRIVEN AND HELD PLATES
+* EA drives the bottom plate under test through its emitter switch, and the source on INTN holds the top
+* plate under test through its integrator switch. The other capacitor's top plate is held at VCM, because
+* the VCM source also carries the current of the bank's idle plates.
+vea EA 0 dc 0.6 ac 1
+vint INTN 0 dc 0.5
+
+* SELECTS
+* Every switch starts open. The control section closes those of each measurement.
+vvean V_EA_N 0 0
+vveap V_EA_P 0 {vdd}
+vvint V_INT_N 0 0
+vvcm V_CM_N 0 0
+vaean A_EA_N 0 0
+vaeap A_EA_P 0 {vdd}
+vaint A_INT_N 0 0
+vacm A_CM_N 0 0
+vt0n T0_N 0 0
+vt0p T0_P 0 {vdd}
+vt1n T1_N 0 0
+vt1p T1_P 0 {vdd}
+vt2n T2_N 0 0
+vt2p T2_P 0 {vdd}
+vt3n T3_N 0 0
+vt3p T3_P 0 {vdd}
+vt4n T4_N 0 0
+vt4p T4_P 0 {vdd}
+vt5n T5_N 0 0
+vt5p T5_P 0 {vdd}
+
+* SAMPLER, RESET RELEASED
+xdut VDD 0 EA EB BASE VREF 0 VCM VMID INTN OUT
++ 0 VDD V_EA_N V_EA_P 0 VDD A_EA_N A_EA_P 0 VDD
++ 0 VDD 0 VDD V_CM_N VDD V_INT_N VDD A_CM_N VDD A_INT_N VDD 0 VDD 0 VDD
++ 0 VDD 0 VDD T0_N T0_P T1_N T1_P T2_N T2_P T3_N T3_P T4_N T4_P T5_N T5_P sampler
+
+.csparam supply_level={vdd}
+
+.control
+set noaskquit
+
+* RESULTS
+* Vectors that outlive an analysis are made before the first one and written by index. A plain let after
+* an analysis makes a new vector in that analysis's plot, which the next analysis hides.
+let failed = 0
+let drive_hz = 1e6
+let alpha = vector(64)
+let c_v = 0
+let code = 0
+let alpha_32 = 0
+let step = 0
+let dnl_worst = 0
+let inl_worst = 0
+let high = supply_level
+
+* C_V
+alter vvean dc = $&high
+alter vveap dc = 0
+alter vvint dc = $&high
+alter vacm dc = $&high
+* Each capacitance is taken across its own plates, so the switch resistance drops out.
+ac lin 1 $&drive_hz $&drive_hz
+let c_v[0] = imag(i(vint)/(v(xdut.pv) - v(xdut.tv)))/(2*pi*drive_hz)
+
+* C_A AT EVERY CODE
+alter vvean dc = 0
+alter vveap dc = $&high
+alter vvint dc = 0
+alter vvcm dc = $&high
+alter vacm dc = 0
+alter vaean dc = $&high
+alter vaeap dc = 0
+alter vaint dc = $&high
+let code[0] = 0
+while code lt 64
+  foreach bit 0 1 2 3 4 5
+    let on = floor(code/2^$bit) - 2*floor(code/2^($bit + 1))
+    let gate_n = on*high
+    let gate_p = (1 - on)*high
+    alter vt{$bit}n dc = $&gate_n
+    alter vt{$bit}p dc = $&gate_p
+  end
+  ac lin 1 $&drive_hz $&drive_hz
+  let c_a = imag(i(vint)/(v(xdut.pa) - v(xdut.ta)))/(2*pi*drive_hz)
+  let alpha[code] = c_a/c_v
+  let code[0] = code + 1
+end
+
+* LINEARITY
+* Steps are counted in the ideal step of this corner, 1/800 of its own alpha(32).
+let alpha_32[0] = alpha[32]
+let step[0] = alpha_32/800
+let code[0] = 0
+while code lt 64
+  let inl = (alpha[code] - alpha_32*(1 + (code - 32)/800))/step
+  if abs(inl) gt abs(inl_worst)
+    let inl_worst[0] = inl
+  end
+  if code gt 0
+    let dnl = (alpha[code] - alpha[code - 1])/step - 1
+    if abs(dnl) gt abs(dnl_worst)
+      let dnl_worst[0] = dnl
+    end
+  end
+  let code[0] = code + 1
+end
+if c_v le 0 or alpha_32 le 0
+  echo "error: a capacitance came out non-positive"
+  let failed[0] = 1
+end
+
+* FIGURES
+if failed = 0
+  let error_pct = (alpha_32/14.4 - 1)*100
+  let c_v_ff = c_v*1e15
+  echo "c_v_ff = $&c_v_ff"
+  echo "alpha_32 = $&alpha_32"
+  echo "alpha_32_error_pct = $&error_pct"
+  echo "dnl_worst_step = $&dnl_worst"
+  echo "inl_worst_step = $&inl_worst"
+  let code[0] = 0
+  while code lt 64
+    let value = alpha[code]
+    echo "alpha_code_$&code = $&value"
+    let code[0] = code + 1
+  end
+end
+.endc
+.end
