@@ -6,7 +6,7 @@ CONFIG := signoff/ilotrim.toml
 RTL := rtl/ilotrim_ctrl.sv
 COSIM := build/rtl/ilotrim_ctrl_cosim.vvp
 
-.PHONY: all rtl test readout readout-check demo check signoff mismatch-loop mismatch-conversion heater-review core-corners clean
+.PHONY: all rtl test readout readout-check demo check signoff mismatch-loop mismatch-conversion heater-review core-corners bank-corners clean
 
 all: rtl
 
@@ -60,6 +60,13 @@ heater-review: rtl
 
 core-corners:
 	for corner in tt slow fast; do $(SIGNOFF) sim $(CONFIG) core --corner $$corner; done 2>&1 | tee doc/runs/core-corners.txt
+
+# The summary line stops after the first figures, so the deck's own lines follow it.
+bank-corners:
+	for corner in tt slow fast; do \
+	  $(SIGNOFF) sim $(CONFIG) bank --corner $$corner; \
+	  grep -E '^[a-z0-9_]+ = ' build/signoff/ilotrim.sim.bank/spec/bank/$$corner/run.log; \
+	done 2>&1 | tee doc/runs/bank-corners.txt
 
 clean:
 	rm -rf build

@@ -11,7 +11,9 @@ xnvcm TV V_CM_N VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xnvint TV V_INT_N INTN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * C_A, 13.824 C_u PLUS THE TRIM BANK
-* Thirteen unit capacitors and one 0.824 C_u part keep C_A/C_V exact at the capacitor corners.
+* The kit's MIM model widens every side by a fixed edge that moves with the capacitor corner, and the
+* bank's small squares carry far more of it than the unit. The two large squares carry less, sized so that
+* the fixed part and bit 5 together have the unit's edge share, which holds C_A(32)/C_V at both corners.
 xca0 TA PA sky130_fd_pr__cap_mim_m3_1 w=7.0711 l=7.0711
 xca1 TA PA sky130_fd_pr__cap_mim_m3_1 w=7.0711 l=7.0711
 xca2 TA PA sky130_fd_pr__cap_mim_m3_1 w=7.0711 l=7.0711
@@ -20,12 +22,8 @@ xca4 TA PA sky130_fd_pr__cap_mim_m3_1 w=7.0711 l=7.0711
 xca5 TA PA sky130_fd_pr__cap_mim_m3_1 w=7.0711 l=7.0711
 xca6 TA PA sky130_fd_pr__cap_mim_m3_1 w=7.0711 l=7.0711
 xca7 TA PA sky130_fd_pr__cap_mim_m3_1 w=7.0711 l=7.0711
-xca8 TA PA sky130_fd_pr__cap_mim_m3_1 w=7.0711 l=7.0711
-xca9 TA PA sky130_fd_pr__cap_mim_m3_1 w=7.0711 l=7.0711
-xca10 TA PA sky130_fd_pr__cap_mim_m3_1 w=7.0711 l=7.0711
-xca11 TA PA sky130_fd_pr__cap_mim_m3_1 w=7.0711 l=7.0711
-xca12 TA PA sky130_fd_pr__cap_mim_m3_1 w=7.0711 l=7.0711
-xcaf TA PA sky130_fd_pr__cap_mim_m3_1 w=6.4187 l=6.4187  $ 0.824 C_u
+xca8 TA PA sky130_fd_pr__cap_mim_m3_1 w=14.0353 l=14.0353  $ 3.859 C_u
+xca9 TA PA sky130_fd_pr__cap_mim_m3_1 w=9.9725 l=9.9725  $ 1.965 C_u
 xnaea PA A_EA_N EA VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ C_A settles through the 26 kohm emitter; Ron well under 5 kohm at the slow corner
 xpaea PA A_EA_P EA VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnaeb PA A_EB_N EB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -34,15 +32,43 @@ xnacm TA A_CM_N VCM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xnaint TA A_INT_N INTN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TRIM BANK
-* Bit k adds 0.018 C_u * 2^k. Bit 0 is two drawable 3.6 fF capacitors in series; reset clears their middle node.
-xct0a TA M0 sky130_fd_pr__cap_mim_m3_1 w=1.3416 l=1.3416  $ 3.6 fF
-xct0b M0 K0 sky130_fd_pr__cap_mim_m3_1 w=1.3416 l=1.3416
+* Bit k adds 0.018 C_u * 2^k. Every bit is built from the same square of two steps (3.75 fF at tt), so the
+* steps stay equal when the edge moves. Bit 0 is two of them in series, grown slightly for the
+* switch capacitance on their middle node, which reset clears.
+xct0a TA M0 sky130_fd_pr__cap_mim_m3_1 w=1.2543 l=1.2543
+xct0b M0 K0 sky130_fd_pr__cap_mim_m3_1 w=1.2543 l=1.2543
+xct1_0 TA K1 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct2_0 TA K2 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct2_1 TA K2 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct3_0 TA K3 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct3_1 TA K3 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct3_2 TA K3 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct3_3 TA K3 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct4_0 TA K4 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct4_1 TA K4 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct4_2 TA K4 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct4_3 TA K4 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct4_4 TA K4 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct4_5 TA K4 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct4_6 TA K4 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct4_7 TA K4 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_0 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_1 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_2 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_3 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_4 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_5 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_6 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_7 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_8 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_9 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_10 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_11 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_12 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_13 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_14 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
+xct5_15 TA K5 sky130_fd_pr__cap_mim_m3_1 w=1.2201 l=1.2201
 xnm0 M0 RST_N VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ keeps the series node defined
-xct1 TA K1 sky130_fd_pr__cap_mim_m3_1 w=1.3416 l=1.3416  $ 3.6 fF
-xct2 TA K2 sky130_fd_pr__cap_mim_m3_1 w=1.8974 l=1.8974  $ 7.2 fF
-xct3 TA K3 sky130_fd_pr__cap_mim_m3_1 w=2.6833 l=2.6833  $ 14.4 fF
-xct4 TA K4 sky130_fd_pr__cap_mim_m3_1 w=3.7947 l=3.7947  $ 28.8 fF
-xct5 TA K5 sky130_fd_pr__cap_mim_m3_1 w=5.3666 l=5.3666  $ 57.6 fF
 xnt0 K0 T0_N PA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpt0 K0 T0_P PA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnk0 K0 T0_P VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

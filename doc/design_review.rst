@@ -71,7 +71,7 @@ First review of the plan
    * - 9
      - The trim LSB of 1.8 fF is below the smallest drawable MIM capacitor.
      - minor
-     - The LSB is two 3.6 fF capacitors in series, with the middle node cleared at reset.
+     - The LSB is two 3.9 fF capacitors in series, with the middle node cleared at reset.
      - ``cir/sampler.sp``; DRC once drawn (pending)
    * - 10
      - Emitter switch leakage of 0.2 % of I_u at 110 C raises dVBE by about 0.1 %.

@@ -83,3 +83,38 @@ The first full tt conversion finished its transient and its measures, then faile
 ngspice's control language takes ``>`` inside ``let`` as an output redirect. The conversion deck now uses
 ``gt``. Read from that run's measures by hand, COUNT was 1003 at code 31, a reading of 27.44 C at
 27 C (``signoff sim signoff/ilotrim.toml conversion --corner tt``, before the fix).
+
+Trim bank against the MIM edge
+------------------------------
+
+The first ``bank`` runs had code 31 above code 32 at every corner, with ``dnl_worst_step`` at -1.68 (tt),
+-2.78 (slow) and -0.58 (fast) and alpha_32 at 14.411, 14.418 and 14.404. Cause: the kit's MIM model is
+an area term on (W + dW)(L + dW), with dW = 0.15 um at tt, 0.245 um with cap high and 0.055 um with cap
+low. The bank's small squares carry far more of this edge than the unit, and the excess moves with the
+corner.
+
+Single squares sized for their exact value at tt, with a fixed part of the unit's edge share, held
+alpha_32 within 0.034 % at both corners but gave a DNL of -1.02 at slow and +1.11 at fast, both at
+code 32. The 31 steps of bits 0 to 4 carry more edge than the 32 of bit 5, and this transition is where
+the typical codes sit.
+
+Fix: every bit is built from the same 1.2201 um square of two steps (3.75 fF at tt), and bit 0 is two
+1.2543 um squares in series, grown for the switch capacitance on their middle node. The steps are then
+equal at every corner. Bit 5's sixteen squares carry more edge than 0.576 C_u of unit squares, so the fixed
+part carries less: 8 unit squares and squares of 14.0353 um and 9.9725 um (3.859 and 1.965 C_u), solved
+so that the fixed part and bit 5 together have the unit's area and edge at tt. ``make bank-corners``
+then gave:
+
+======  ========  ==================  ==============  ==============
+corner  alpha_32  alpha_32_error_pct  dnl_worst_step  inl_worst_step
+======  ========  ==================  ==============  ==============
+tt      14.4000   -0.0001             0.001           -0.001
+slow    14.4020   +0.0137             +0.117          -3.64
+fast    14.4020   +0.0138             -0.115          +3.54
+======  ========  ==================  ==============  ==============
+
+The step itself follows the small squares' edge (11.4 % larger at slow, 11.1 % smaller at fast), which
+is the whole DNL and gives the INL at the ends of the code range. Near code 32 the INL grows by 0.11
+step for each code away from 32. The ``core`` bench at tt gave the same alpha_chord (14.387) and typical
+code (31) as before, and ``make readout-check`` passed. The 1.22 um squares meet the kit's capm.1 width
+rule (1.0 um) but lie below the 2.0 um smallest size of its Magic cell generator for cap_mim_m3_1.

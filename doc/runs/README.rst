@@ -14,6 +14,10 @@ that adds or changes its file; rerun the make target to renew it.
      - ``make core-corners``
      - alpha_chord and the typical code at tt, slow and fast, and the emitter leakage (leak_na, about
        0.05 nA at the fast corner against the 0.6 nA budget)
+   * - ``bank-corners.txt``
+     - ``make bank-corners``
+     - C_A(code)/C_V at every code at tt, slow and fast, with alpha_32, its error against 14.4 and the
+       worst DNL and INL. The tool's summary line stops after 25 codes, and the deck's own lines follow it
    * - ``heater-review.txt``
      - ``make heater-review``
      - ones of 128 trim V and trim T cycles at tt with the heater off and at full current (about
