@@ -3,10 +3,14 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ilotrim.toml
+CORE_CONFIG := signoff/core.toml
 RTL := rtl/ilotrim_ctrl.sv
 COSIM := build/rtl/ilotrim_ctrl_cosim.vvp
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/core.gds
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl test readout readout-check demo check signoff mismatch-loop mismatch-conversion heater-review core-corners clean
+.PHONY: all rtl layout layout-png test readout readout-check demo check signoff mismatch-loop mismatch-conversion heater-review core-corners clean
 
 all: rtl
 
@@ -18,18 +22,30 @@ $(COSIM): benches/cosim/ilotrim_ctrl_cosim.sv $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
 
+# CORE LAYOUT
+# Always redrawn, because a patched script may be older than the GDS that it replaces.
+layout:
+	@mkdir -p build/layout
+	rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
+	@test -s $(LAYOUT) || { tail -20 build/layout/core.log; echo "layout: $(LAYOUT) was not written" >&2; exit 1; }
+	@grep "magic drc errors" build/layout/core.log
+
+layout-png: layout
+	$(PYTHON_KLAYOUT) scripts/layout_png.py $(LAYOUT) doc/core_layout.png
+
 # UNIT TESTS
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # READOUT CONSTANTS
 # Fitted from the core bench at the typical corner; the results are committed.
-readout:
+readout: layout
 	$(SIGNOFF) sim $(CONFIG) core --corner tt
 	cd scripts && $(PYTHON) fit_readout.py ../build/signoff/ilotrim.sim.core/spec/core/tt/run.log .
 	mv scripts/typical_code.inc benches/typical_code.inc
 
-readout-check:
+readout-check: layout
 	@mkdir -p build/readout
 	$(SIGNOFF) sim $(CONFIG) core --corner tt
 	cd scripts && $(PYTHON) fit_readout.py ../build/signoff/ilotrim.sim.core/spec/core/tt/run.log ../build/readout
@@ -37,28 +53,29 @@ readout-check:
 	diff -u benches/typical_code.inc build/readout/typical_code.inc
 
 # SHORT TRANSISTOR CONVERSION
-demo: rtl
+demo: rtl layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
 # EVERYTHING CI RUNS
 check: rtl test readout-check signoff
 
-signoff: rtl
+signoff: rtl layout
 	@echo "== pending items (signoff/pending) =="
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG)
 
 # RECORDED RUNS, OUTSIDE CI
-mismatch-loop: rtl
+mismatch-loop: rtl layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 3 2>&1 | tee doc/runs/mismatch-loop.txt
 
-mismatch-conversion: rtl
+mismatch-conversion: rtl layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 2 2>&1 | tee doc/runs/mismatch-conversion.txt
 
-heater-review: rtl
+heater-review: rtl layout
 	$(SIGNOFF) sim $(CONFIG) heater --corner tt 2>&1 | tee doc/runs/heater-review.txt
 
-core-corners:
+core-corners: layout
 	for corner in tt slow fast; do $(SIGNOFF) sim $(CONFIG) core --corner $$corner; done 2>&1 | tee doc/runs/core-corners.txt
 
 clean:

@@ -47,9 +47,4 @@ xqb2 VSS BASE EB sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqb3 VSS BASE EB sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqb4 VSS BASE EB sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqb5 VSS BASE EB sky130_fd_pr__pnp_05v5_W3p40L3p40
-
-* WIRE LOADS
-ce0 EA VSS 30f  $ estimated 150 um of met2 from the array to the sampler
-ce1 EB VSS 30f
-cb0 BASE VSS 20f
 .ends

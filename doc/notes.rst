@@ -2,7 +2,7 @@ Design notes
 ============
 
 Failures met while building the first whole circuit, with their cause and the fix taken. Figures name
-the run that gave them; every one here is from the schematic.
+the run that gave them. The sections before the drawn core are from the schematic.
 
 PNP count per side
 ------------------
@@ -83,3 +83,31 @@ The first full tt conversion finished its transient and its measures, then faile
 ngspice's control language takes ``>`` inside ``let`` as an output redirect. The conversion deck now uses
 ``gt``. Read from that run's measures by hand, COUNT was 1003 at code 31, a reading of 27.44 C at
 27 C (``signoff sim signoff/ilotrim.toml conversion --corner tt``, before the fix).
+
+Contacts drawn as bare areas
+----------------------------
+
+The first draft of ``layout/core.tcl`` painted each via as an area with its metals drawn to the same edge.
+Magic's full rules then gave 268 errors, all of them metal enclosure of mcon, via1 and via2. Cause: Magic
+places the cuts inside a contact area with only the minimum surround, and the 0.06 um enclosure on two
+sides (met1.5, via.5a) and the via2 surround need metal beyond the area. Fix: the script draws both metals
+0.06 um beyond every contact area, and the switch gate pads were widened to 0.4 um so that via1 and via2
+keep their least width, which moved the unit columns to a 5.2 um pitch to keep metal3 lines 0.3 um apart.
+Magic's DRC at the end of the script then found nothing.
+
+Base shorted to the substrate
+-----------------------------
+
+The first extraction failed with "the ports VSS and BASE are shorted (that net is the substrate's)"
+(``signoff extract signoff/core.toml core``). Cause: the base contact of each array column was one mcon area
+from the bottom to the top active row. A contact area carries local interconnect, so between two rows it
+joined the base rings to the collector rings that lie there. Fix: one contact area per transistor, inside
+its own base strip. The same command then matched.
+
+Guard ring implant spacing
+--------------------------
+
+With the substrate ring 0.5 um from the PNP array, KLayout's deck gave 26 violations of psdm.1 (p+ implant
+spacing 0.38 um) along the array's edge, while Magic's rules passed. Cause: the kit's PNP cell carries its
+p+ implant out to the cell's edge, and the ring's own implant grows 0.125 um beyond its tap, which left
+0.375 um between them. Fix: the ring sits 0.7 um from the array. ``signoff run signoff/core.toml --only drc,lvs,pex`` then passed all three.
