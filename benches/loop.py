@@ -99,7 +99,7 @@ def settling_error(times, rows, vdd):
 
     In the first half of a conversion C_V joins the low emitter in phase 2 of a VBE packet (bs = 1). The
     emitter is unloaded through phase 1, so its VBE there is the final value that phase 2 must return to.
-    Phase 2 is taken to end 10 ns before PH2 falls.
+    Phase 2 is taken to end 10 ns before PH2 falls, which is just after the next CLK rise.
     """
     start = first_cycle(times, rows, vdd)
     worst = None
@@ -110,8 +110,8 @@ def settling_error(times, rows, vdd):
         row = at(times, rows, cycle_start + 0.48 * PERIOD)
         low_on_a = row[4] < row[5]
         final = (row[4] if low_on_a else row[5]) - row[6]
-        first = bisect.bisect_right(times, cycle_start + 0.55 * PERIOD)
-        last = bisect.bisect_left(times, cycle_start + PERIOD)
+        first = bisect.bisect_right(times, cycle_start + 0.6 * PERIOD)
+        last = bisect.bisect_left(times, cycle_start + 1.3 * PERIOD)
         fall = next((times[i] for i in range(first, last) if rows[i - 1][7] >= vdd / 2 > rows[i][7]), None)
         if fall is None:
             raise measure.MeasureError(f"PH2 never falls in cycle {cycle}")

@@ -31,7 +31,9 @@ def waveform(bits, vbe=0.6, dvbe=0.04, swap_every_cycle=True, vref=1.2, phase2_d
         in_phase2 = in_phase2 and bs > 0
         if in_phase2:
             ea, eb = (ea - phase2_dip, eb) if a_low else (ea, eb - phase2_dip)
-        ph2 = VDD if 0.5e-6 <= (time - 0.5e-6) % 1e-6 < 0.97e-6 else 0.0
+        # PH2 rises 40 ns into the second half of a CLK period and falls 8 ns after the next CLK rise
+        clock_phase = (time - 0.5e-6) % 1e-6
+        ph2 = VDD if clock_phase >= 0.54e-6 or clock_phase < 0.008e-6 else 0.0
         times.append(time)
         rows.append([bs, reset, vref, 0.0, ea, eb, 0.0, ph2])
     return times, rows
