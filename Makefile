@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/core.gds
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout layout-png test readout readout-check demo check signoff mismatch-loop mismatch-conversion heater-review core-corners bank-corners clean
+.PHONY: all rtl layout layout-png test readout readout-check demo check signoff mismatch-loop mismatch-conversion heater-review settling-slow core-corners bank-corners clean
 
 all: rtl
 
@@ -75,6 +75,10 @@ mismatch-conversion: rtl layout
 	for run in build/signoff/ilotrim.sim.conversion/spec/conversion/tt_sample_*; do \
 	  echo "$$run"; grep -hE '^ *(count|reading_c|predicted_ratio|predicted_reading_c|residue_half_counts|vbe_mv|dvbe_mv) =' $$run/*.log; \
 	done 2>&1 | tee -a doc/runs/mismatch-conversion.txt
+
+# Gear integration, because trapezoidal integration rings by about 2 mV point to point on the emitters.
+settling-slow: rtl layout
+	LOOP_INTEGRATION=gear $(SIGNOFF) sim $(CONFIG) loop --corner slow 2>&1 | tee doc/runs/settling-slow.txt
 
 heater-review: rtl layout
 	$(SIGNOFF) sim $(CONFIG) heater --corner tt 2>&1 | tee doc/runs/heater-review.txt

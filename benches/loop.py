@@ -35,6 +35,14 @@ def typical_code():
     raise measure.MeasureError("no typical code")
 
 
+def integration():
+    """Gear for a recorded settling run: trapezoidal integration rings point to point on the emitters."""
+    method = os.environ.get("LOOP_INTEGRATION", "trap")
+    if method not in ("trap", "gear"):
+        raise measure.MeasureError(f"unknown integration method {method}")
+    return f".options method={method}"
+
+
 def deck(mode, code, data_path, heat=0):
     testbench = read(os.path.join(ROOT, "benches/ilotrim_tb.inc")).replace("$ROOT", ROOT)
     testbench = testbench.replace(".include cir/ilotrim.sp", f".include {ROOT}/cir/ilotrim.sp")
@@ -45,6 +53,7 @@ def deck(mode, code, data_path, heat=0):
 .param mode = {mode}
 .param code = {code}
 .param heat = {heat}
+{integration()}
 .control
 set num_threads=1
 save v(BS) v(RESET) v(VREF) v(VREFN) v(xdut.EA) v(xdut.EB) v(xdut.BASE) v(xdut.PH2)
