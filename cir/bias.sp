@@ -62,7 +62,7 @@ xmidcap VMID VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF against the sampli
 
 * START-UP
 xsupull SENSE NBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-up, nearly off once NBIAS is up
-xsusense SENSE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quarter of a unit, so the leg lets go only near the final current
+xsusense SENSE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ three quarters of a unit, so the leg lets go below the final current however strong the pull-up
 xsupb PBIAS SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsupc PCASC SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
