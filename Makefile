@@ -6,7 +6,7 @@ CONFIG := signoff/ilotrim.toml
 RTL := rtl/ilotrim_ctrl.sv
 COSIM := build/rtl/ilotrim_ctrl_cosim.vvp
 
-.PHONY: all rtl test readout readout-check demo check signoff mismatch-loop mismatch-conversion heater-review core-corners clean
+.PHONY: all rtl test readout readout-check demo check signoff mismatch-loop mismatch-conversion heater-review core-corners crossed clean
 
 all: rtl
 
@@ -60,6 +60,10 @@ heater-review: rtl
 
 core-corners:
 	for corner in tt slow fast; do $(SIGNOFF) sim $(CONFIG) core --corner $$corner; done 2>&1 | tee doc/runs/core-corners.txt
+
+# Block benches at the crossings of the specification's ranges, on three cores.
+crossed:
+	$(SIGNOFF) run signoff/crossed.toml -j 3 2>&1 | tee doc/runs/crossed.txt
 
 clean:
 	rm -rf build
