@@ -83,3 +83,40 @@ The first full tt conversion finished its transient and its measures, then faile
 ngspice's control language takes ``>`` inside ``let`` as an output redirect. The conversion deck now uses
 ``gt``. Read from that run's measures by hand, COUNT was 1003 at code 31, a reading of 27.44 C at
 27 C (``signoff sim signoff/ilotrim.toml conversion --corner tt``, before the fix).
+
+Grouped devices in the OTA
+--------------------------
+
+The OTA's tail was one device with m=16 and each folding sink one with m=11. ngspice gives all copies
+of an m device one mismatch draw, so each group had the mismatch of a single unit, 3.3 to 4 times
+that of the drawn group. The unchopped 128-cycle loop over three mismatch samples at tt spread by 10.4
+counts (sigma) in convert and trim T. Fix: every unit of the tail and the sinks is its own instance,
+of the same w and l, since the width bins shift Vth. The tt ``ota`` and ``bias`` figures did not move
+(79.1 dB, 74.5 degrees, 67.0 degrees for the bias loop), and the same loop run then spread by 4.0
+counts in convert and 3.5 in trim T (``make mismatch-loop``, both records in ``doc/runs``). Its worst
+sample still misses the 3-count bitstream limit by 3.4 counts, because nothing chops the offset in
+those 128 cycles.
+
+Start-up cycling at a fast, cold, high supply
+---------------------------------------------
+
+The first crossed-corner run (``signoff run signoff/crossed.toml``) found the bias cycling at ff, 0 C
+and 1.98 V. After the 10 us supply ramp the unit current rose to about 3.3 uA, fell back to zero, and
+the leg fired again about 200 us later, so ``startup`` read 10000 us. Started from the held
+zero-current state, the same corner settled in 8 us. The startup deck was then run by hand over ff,
+tt, ss, sf and fs at 0 and 110 C, 1.62 and 1.98 V, with high, low and typical passives. It cycled only
+at 0 C and 1.98 V: at ff with high and typical passives, and at tt and fs with high passives.
+
+Cause: the start-up pull-up is driven by VDD minus NBIAS, so its current is largest at a fast, cold,
+high supply (about 130 nA at the operating point there, against 3 nA at the slow corner). The
+quarter-unit sense device overcame it only near the final current. By then the leg had pulled PBIAS
+and PCASC far enough to overshoot the final current, the op-amp drove PBIAS back through the
+operating point into the zero-current state, and the leg waited for NBIAS to sag before firing again.
+
+Fix: the sense device is three quarters of a unit (w=3 l=8). The same sweep then settled at every
+point, within 48.5 us (ss, 0 C, 1.62 V, typical passives), and the second crossed-corner run
+(``make crossed``) met every row. A sense device of w=1.5 still cycled at ff, 0 C, 1.98 V with high
+passives, and one of w=2 passed, so w=3 was taken for margin. The leg now lets go at a lower current,
+which slows the start at the slow corner from 24.6 to 46.1 us (limit 100) and at tt from 11.1 to
+20.4 us (``signoff sim signoff/ilotrim.toml startup``). The planted start-up fault still leaves the
+bias at zero current.

@@ -40,3 +40,149 @@ that adds or changes its file; rerun the make target to renew it.
        10 counts in 128 cycles would be about 80 half counts over a conversion, so chopping removes most
        of it; what is left has not been separated from the front end's own mismatch, which a trim
        would absorb. Made with the OTA's grouped devices
+   * - ``crossed.txt``
+     - ``make crossed``
+     - the block benches at five crossings of the specification's ranges and the start-up after a 1 ms
+       supply ramp at the slow corner, from ``signoff/crossed.toml``. Every row is met, and the figures
+       at each crossing are in the table below. The run took 48 CPU-minutes (2891 s), 17.5 minutes on
+       three cores, most of it in the ``drivers`` bench (about 5 minutes at each corner)
+
+Crossed corners
+---------------
+
+The crossings are ss at 110 C and 1.62 V with low passives, ff at 110 C and 1.62 V, ff at 0 C and
+1.98 V (both with typical passives), and tt at 27 C and 1.8 V with high and with low passives. The
+hot slow crossing takes low passives because the OTA rows of the main configuration already run the
+slow corner's high ones at 110 C, and low ones give the most unit current at the lowest supply. The
+figures below were read from the run logs of ``make crossed``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss 110 C 1.62 V low
+     - ff 110 C 1.62 V
+     - ff 0 C 1.98 V
+     - tt high
+     - tt low
+     - Limit
+   * - bias loop phase margin (deg)
+     - 74.7
+     - 70.1
+     - 65.9
+     - 66.7
+     - 67.6
+     - 45
+   * - bias loop gain (dB)
+     - 59.6
+     - 73.2
+     - 79.2
+     - 77.9
+     - 77.2
+     -
+   * - unit current (uA)
+     - 1.478
+     - 1.177
+     - 0.890
+     - 0.878
+     - 1.172
+     -
+   * - start-up settling (us)
+     - 31.0
+     - 20.8
+     - 13.9
+     - 23.3
+     - 18.5
+     - 100
+   * - OTA DC gain (dB)
+     - 78.7
+     - 77.3
+     - 78.5
+     - 79.1
+     - 79.1
+     - 72
+   * - OTA phase margin (deg)
+     - 71.7
+     - 74.2
+     - 74.1
+     - 76.4
+     - 72.4
+     - 55
+   * - OTA settling (ns)
+     - 114
+     - 130
+     - 149
+     - 168
+     - 121
+     -
+   * - alpha_chord / typical code
+     - 14.37 / 30
+     - 14.41 / 32
+     - 14.40 / 32
+     - 14.39 / 31
+     - 14.38 / 31
+     - code 24 to 40
+   * - emitter leakage (nA)
+     - 0.035
+     - 0.042
+     - 0.005
+     - 0.004
+     - 0.005
+     - 0.6
+   * - front-end shift over 1.62 to 1.98 V (C)
+     - 0.082
+     - 0.009
+     - 0.001
+     - 0.010
+     - 0.017
+     - 0.3
+   * - dVBE ratio error over one rotation, no mismatch (%)
+     - 1.31
+     - 1.29
+     - 1.14
+     - 1.21
+     - 1.15
+     -
+   * - comparator decision at 1 mV (ns)
+     - 1.39
+     - 0.96
+     - 0.97
+     - 1.15
+     - 1.15
+     -
+   * - non-overlap gaps (ns)
+     - 17.7
+     - 22.3
+     - 19.3
+     - 25.4
+     - 15.7
+     - above 0
+   * - wrong driver levels out of 14 checks
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - heater current on (mA)
+     - 90.4
+     - 86.1
+     - 102.7
+     - 84.8
+     - 103.7
+     -
+   * - heater switch drop (mV)
+     - 472
+     - 370
+     - 256
+     - 289
+     - 395
+     -
+
+After a 1 ms ramp at ss, 0 C and 1.62 V with high passives, the bias follows the supply and is settled
+when the ramp ends. Held at zero current until then, it settles in 46.1 us.
+
+At the hot slow crossing the bias op-amp's tail is left 0.10 V, which costs 18 dB of loop gain, and
+the drain-range check of the ``bias`` bench puts a unit 60 mV out of saturation at a drain of
+VDD - 0.85 V (0.77 V). The emitters sit near 0.5 V at 110 C, well below that drain, and the unit
+current moves by 0.06 % over the whole range, so neither is a failure.
