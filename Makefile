@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/core.gds
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout layout-png test readout readout-check demo check signoff mismatch-loop mismatch-conversion heater-review settling-slow core-corners bank-corners clean
+.PHONY: all rtl layout layout-png test readout readout-check demo check signoff mismatch-loop mismatch-conversion heater-review settling-slow core-corners bank-corners crossed clean
 
 all: rtl
 
@@ -92,6 +92,10 @@ bank-corners:
 	  $(SIGNOFF) sim $(CONFIG) bank --corner $$corner; \
 	  grep -E '^[a-z0-9_]+ = ' build/signoff/ilotrim.sim.bank/spec/bank/$$corner/run.log; \
 	done 2>&1 | tee doc/runs/bank-corners.txt
+
+# Block benches at the crossings of the specification's ranges, on three cores.
+crossed:
+	$(SIGNOFF) run signoff/crossed.toml -j 3 2>&1 | tee doc/runs/crossed.txt
 
 clean:
 	rm -rf build
