@@ -94,7 +94,7 @@ bank-corners:
 	done 2>&1 | tee doc/runs/bank-corners.txt
 
 # Block benches at the crossings of the specification's ranges, on three cores.
-crossed:
+crossed: layout
 	$(SIGNOFF) run signoff/crossed.toml -j 3 2>&1 | tee doc/runs/crossed.txt
 
 clean:
