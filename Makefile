@@ -76,7 +76,7 @@ mismatch-conversion: rtl layout
 	  echo "$$run"; grep -hE '^ *(count|reading_c|predicted_ratio|predicted_reading_c|residue_half_counts|vbe_mv|dvbe_mv) =' $$run/*.log; \
 	done 2>&1 | tee -a doc/runs/mismatch-conversion.txt
 
-# Gear integration, because trapezoidal integration rings by about 2 mV point to point on the emitters.
+# Gear integration, because trapezoidal integration alternates by about 4 mV from step to step on the emitters.
 settling-slow: rtl layout
 	LOOP_INTEGRATION=gear $(SIGNOFF) sim $(CONFIG) loop --corner slow 2>&1 | tee doc/runs/settling-slow.txt
 

@@ -36,7 +36,7 @@ def typical_code():
 
 
 def integration():
-    """Gear for a recorded settling run: trapezoidal integration rings point to point on the emitters."""
+    """Gear for a recorded settling run: trapezoidal integration alternates from step to step on the emitters."""
     method = os.environ.get("LOOP_INTEGRATION", "trap")
     if method not in ("trap", "gear"):
         raise measure.MeasureError(f"unknown integration method {method}")

@@ -60,7 +60,7 @@ First review of the plan
    * - 7
      - The dVBE ratio row held about zero would read the model card's systematic 1.6 % excess.
      - major
-     - The row is held as 3 sigma about the mean of the mismatch run.
+     - The row is held on the spread of the mismatch run, as one sigma of at most 0.05 % (finding 15).
      - ``dem`` bench, row dvbe_ratio_error
    * - 8
      - The logic in kit cells inside the transistor transient costs about 50 s a cycle.
@@ -126,3 +126,70 @@ worked against what is built now.
      - The ``loop`` bench runs 128 cycles of convert, trim V and trim T on transistors and reports the
        worst count error of the three.
      - ``loop`` bench, row bitstream; the model difference of the three modes is pending with the model
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as built, with the plan updated for the trim sequence, the model, the
+layout and the budgets. Findings 15 to 20 are on the circuit and its runs, and 21 on the trim bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The dVBE ratio row was held as 3 sigma, which signoff bounds as mean +- 3 sigma, so the model's
+       deterministic 1.18 % mean could never pass, and a project script recomputed the statistic.
+     - major
+     - The locked row is held as sigma of at most 0.05 %, the specification's 0.15 % as 3 sigma. The
+       script is gone. The same row is held on the drawn core alone.
+     - ``dem`` row dvbe_ratio_error in ``signoff/ilotrim.toml`` and in ``signoff/core.toml`` (extracted
+       core, 40 samples)
+   * - 16
+     - The OTA's tail (m=16) and folding sinks (m=11) drew one mismatch sample per group, which
+       overstates the group's offset by up to 4 times. The unchopped 128-cycle loop spread by 10.4
+       counts (sigma).
+     - major
+     - Every unit of the tail and the sinks is its own instance. No other device whose matching sets a
+       figure used m. The same loop then spread by 4.0 counts in convert and 3.5 in trim T.
+     - ``make mismatch-loop``, both records in ``doc/runs``
+   * - 17
+     - Trapezoidal integration rings point to point in the whole-circuit transients, which costs time
+       points and puts about 2 mV of alternation on the emitters at the slow corner.
+     - minor
+     - Tried and not kept for CI: gear gave the same 128-cycle counts within one at tt but took 1.7 times
+       the CPU, and a looser charge tolerance halved the CPU but moved the fast convert count by 8.
+       Gear is used for the recorded settling run.
+     - ``doc/runs/integration.rst``
+   * - 18
+     - CI would not fit a 2-core machine once the rest is built.
+     - major
+     - CPU and wall time of the clean-clone CI run are measured and stated in the README against the
+       budgets of 150 CPU-minutes and 45 minutes on 8 cores, with ``.ci/run`` printing both.
+     - ``.ci/run``; README
+   * - 19
+     - The mismatch conversion's error is not split into the front end's share and the modulator's
+       residue.
+     - major
+     - The conversion bench prints the ratio its own sampled VBE and dVBE predict at the code's alpha
+       and the residue in half counts; six fixed-seed samples are recorded.
+     - ``make mismatch-conversion``, recorded
+   * - 20
+     - The VBE packet's settling is shown only at tt.
+     - minor
+     - The loop bench prints the single-unit emitter's error at the end of phase 2 of VBE packets,
+       against its unloaded value in phase 1.
+     - ``make settling-slow``, recorded
+   * - 21
+     - The kit's MIM edge gives the bank's small squares more than their share, so code 31 lay above
+       code 32 at every corner and C_A(32)/C_V moved with the capacitor corner.
+     - major
+     - Every bit is made of one small square size, and the fixed part is sized so that it and bit 5
+       carry the unit's edge share. Single squares sized with the edge term, as first proposed, held
+       alpha(32) but gave a DNL of -1.02 step at slow, at code 32.
+     - ``bank`` bench, ``make bank-corners``: DNL within 0.12 step and alpha(32) within 0.014 % of tt
