@@ -1,8 +1,9 @@
 Recorded runs
 =============
 
-Runs too long for CI, kept as the tool printed them. Each was made on the schematic with the commit
-that adds or changes its file; rerun the make target to renew it.
+Runs too long for CI, kept as the tool printed them. Each was made with the commit that adds or changes
+its file; rerun the make target to renew it. Runs made after the core was drawn simulate its extracted
+layout and say so; the others are on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -44,6 +45,17 @@ that adds or changes its file; rerun the make target to renew it.
        10 counts in 128 cycles would be about 80 half counts over a conversion, so chopping removes most
        of it; what is left has not been separated from the front end's own mismatch, which a trim
        would absorb. Made with the OTA's grouped devices
+   * - ``settling-slow.txt``
+     - ``make settling-slow``
+     - the ``loop`` bench at the slow corner with gear integration, extracted core. In the VBE packets
+       of the 128 convert cycles the single-unit emitter, 10 ns before phase 2 ends, is within
+       0.0095 mV of its unloaded value in phase 1 (vbe_settling_mv), against 0.1 mV. The trapezoidal
+       run of the same circuit read -3.3 mV, because that method alternates by about 4 mV from step to
+       step on the emitter. Both methods gave 56, 73 and 57 ones
+   * - ``integration.rst``
+     - by hand, as written there
+     - the trials of gear integration and of a looser charge tolerance on the whole-circuit benches,
+       neither kept for CI
    * - ``crossed.txt``
      - ``make crossed``
      - the block benches at five crossings of the specification's ranges and the start-up after a 1 ms
