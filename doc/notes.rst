@@ -183,3 +183,15 @@ passives, and one of w=2 passed, so w=3 was taken for margin. The leg now lets g
 which slows the start at the slow corner from 24.6 to 46.1 us (limit 100) and at tt from 11.1 to
 20.4 us (``signoff sim signoff/ilotrim.toml startup``). The planted start-up fault still leaves the
 bias at zero current.
+
+Settling of the VBE packet read through ringing
+-----------------------------------------------
+
+The ``loop`` bench's new settling figure read -3.3 mV at the slow corner on the extracted core, against
+0.1 mV: the single-unit emitter, read 10 ns before phase 2 ends in a VBE packet, sat well below its value
+in phase 1. Its raw points showed why. Through phase 2 the emitter alternated between about 685 and
+689.5 mV from one 45 ns step to the next, around 687.5 mV, which is trapezoidal integration ringing on a
+node whose time constant (26 kohm and about 110 fF) is far shorter than the step. Fix: the recorded
+settling run integrates with gear (``make settling-slow``), which read 0.0095 mV with the same 56, 73
+and 57 ones as the trapezoidal run. The CI runs stay trapezoidal, so their settling figure is not the one
+to read; gear costs twice the CPU there (``doc/runs/integration.rst``).

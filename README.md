@@ -12,8 +12,9 @@ in the analog domain, by a 6-bit bank on the delta-VBE sampling capacitor (steps
 code is meant to come from a heater-assisted bandgap trim. Each conversion runs as two chopped halves
 from a reset integrator: 1024 cycles with FINE low, 8192 with FINE high, at 1 MHz.
 
-This is the first cut: every block is on transistors and one conversion of the whole circuit reads the
-die temperature at the typical corner. The model, the trim sequencer, the layout and the digital flow
+Every block is on transistors, the bipolar core and its source array are drawn and extracted, and one
+conversion of the whole circuit reads the die temperature at the typical corner. Every row of the
+models configuration simulates the extracted core. The model, the trim sequencer and the digital flow
 are not built yet; they are listed in `signoff/pending`.
 
 ```
