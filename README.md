@@ -33,59 +33,113 @@ are not built yet; they are listed in `signoff/pending`.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet); no figure here comes from the model, which does
-not exist yet. The run that made each one is named beside it.
+No figure here comes from the model, which does not exist yet. Every figure names the run that made it
+and says whether the core was the extracted layout (`extracted`) or the schematic (`schematic`); the
+other blocks are always schematics. `CI` is the clean-clone run of `bash .ci/run` described below, and
+the mismatch column is the fixed-seed mismatch run at tt.
 
-| figure | tt | slow | fast | limit | source, run |
-|---|---|---|---|---|---|
-| conversion error, one 1024-cycle conversion at 27 C (C) | 0.44 (COUNT 1003 at code 31, reads 27.44) | | | 1.5 | schematic, `signoff run` (`make check`) |
-| alpha_chord / typical trim code | 14.387 / 31 | 14.374 / 31 | 14.403 / 32 | code in 32 +- 8 | schematic, `make core-corners` |
-| emitter switch leakage (nA) | 0.0045 | 0.0028 | 0.052 | 0.6 at fast | schematic, `make core-corners` |
-| front-end shift over 1.62 to 1.98 V (C) | 0.0075 | 0.0083 | 0.025 | 0.3 | schematic, `signoff run` |
-| bitstream, 128 cycles, worst of three modes (counts) | 0.59 | 0.95 | 0.53 | 3 | schematic, `signoff run` |
-| OTA DC gain with integrator load (dB) | 79.1 | 78.7 at 0 C, 78.7 at 110 C | 79.4 | 72 at slow | schematic, `signoff run` |
-| OTA phase margin with integrator load (deg) | 74.5 | 76.9 at 0 C, 75.9 at 110 C | 71.4 | 55 | schematic, `signoff run` |
-| bias loop phase margin (deg) | 67.0 | 67.1 | 69.8 | 45 | schematic, `signoff run` |
-| start-up settling (us) | 11.1 | 24.6 | 8.3 | 100 | schematic, `signoff run` |
-| supply current, heater excluded (uA) | 45.2 (42.6 analog, 2.6 logic) | | | 80 at tt | schematic and OpenSTA, `signoff run` |
-| dVBE ratio error over one DEM rotation, 40 samples (%) | 3 sigma 0.0074, mean 1.179 | | | 0.15 as 3 sigma | schematic, `signoff run` and `scripts/dem_spread.py` |
-| fine-mode noise, estimate from .noise (C rms) | 0.069 | 0.062 | 0.078 | 0.05 (stretch) | schematic, `signoff run` |
-| heater on against off, 128 trim cycles (counts) | 0 (trim V), 1 (trim T) | | | 1 | schematic, `make heater-review` |
+| figure | tt | slow | fast | mismatch run (tt) | limit | source, run |
+|---|---|---|---|---|---|---|
+| conversion error, one 1024-cycle conversion at 27 C (C) | 0.14 (COUNT 1002 at code 31, reads 27.14) | | | see below | 1.5 | extracted, CI |
+| front end's own prediction of that conversion | ratio 0.489423, reads 27.25, residue -0.34 half count | | | see below | | extracted, CI |
+| alpha_chord / typical trim code | 14.387 / 31 | 14.374 / 31 | 14.403 / 32 | | code in 32 +- 8 | extracted, `make core-corners` |
+| emitter switch leakage (nA) | 0.0045 | 0.0028 | 0.052 | | 0.6 at fast | extracted, `make core-corners` |
+| front-end shift over 1.62 to 1.98 V (C) | 0.0075 | 0.0083 | 0.025 | | 0.3 | extracted, CI |
+| bitstream, 128 cycles, worst of three modes (counts) | 1.57 | 1.78 | 0.92 | worst 6.4, sigma 2.6 | 3 | extracted, CI; mismatch on the schematic core, `make mismatch-loop` |
+| VBE packet settling, end of phase 2 (mV) | | 0.0095 | | | 0.1 (plan) | extracted, gear, `make settling-slow` |
+| OTA DC gain with integrator load (dB) | 79.1 | 78.7 at 0 C, 78.7 at 110 C | 79.4 | | 72 at slow | CI |
+| OTA phase margin with integrator load (deg) | 74.5 | 76.9 at 0 C, 75.9 at 110 C | 71.4 | | 55 | CI |
+| bias loop phase margin (deg) | 67.1 | 67.2 | 69.8 | | 45 | CI |
+| start-up settling (us) | 20.4 | 46.1 | 10.6 | | 100 | CI |
+| supply current, heater excluded (uA) | 45.2 (42.6 analog, 2.6 logic) | | | | 80 at tt | extracted and OpenSTA, CI |
+| dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0022, mean 1.178 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
+| C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.0001 / 0.001 | +0.014 / +0.117 | +0.014 / -0.115 | | +-0.05 of tt / +-0.5 | sampler schematic, `make bank-corners` |
+| fine-mode noise, estimate from .noise (C rms) | 0.068 | 0.061 | 0.078 | | 0.05 (stretch) | extracted, CI |
+| heater on against off, 128 trim cycles (counts) | 0 (trim V), 1 (trim T) | | | | 1 | schematic, before the core was drawn, `make heater-review` |
 
-The dVBE row is held by signoff as mean +- 3 sigma, which the kit model's deterministic 1.18 % excess
-fails; the spread alone is checked by `scripts/dem_spread.py` and the row stands in `signoff/pending`
-with a reason starting 'tool:'. The noise estimate misses the stretch limit, which gates nothing; its OTA
-term is integrated at unity gain over a wider band than the integrator has, so it reads high. The trimmed error, the quantization steps, the trim code and the model's
-agreement need the model and the trim sequencer, which are not built yet.
+The bitstream row holds without mismatch at every corner. With mismatch the 128 unchopped cycles carry the
+OTA's and the comparator's offsets, which nothing cancels within one half, so `make mismatch-loop`
+spreads by 4.0 counts (sigma) in convert and misses the 3-count limit in one sample; a conversion chops
+that offset out. The settling figure that CI prints from the trapezoidal `loop` runs is not the one to
+read, because that method alternates by about 4 mV from step to step on the emitter; the gear run
+above is (`doc/notes.rst`). The noise estimate misses the stretch limit, which gates nothing; its OTA
+term is integrated at unity gain over a wider band than the integrator has, so it reads high. The
+trimmed error, the quantization steps, the trim code and the model's agreement need the model and the
+trim sequencer, which are not built yet.
+
+### Mismatch of the whole conversion
+
+{mismatch}
+
+### Crossed corners
+
+`signoff/crossed.toml` runs the block benches at five crossings of the specification's ranges (ss at
+110 C and 1.62 V, ff at 110 C and 1.62 V, ff at 0 C and 1.98 V, tt with high and with low passives)
+and the start-up after a 1 ms supply ramp at the slow corner. Every row held there once the bias start-up was mended: at ff, 0 C and 1.98 V its leg had held on
+until the unit current overshot, and the loop cycled (`doc/notes.rst`). The figures at each crossing
+are tabled in `doc/runs/README.rst`. It costs about 48 CPU-minutes, so CI does not run it (listed in
+`signoff/pending`); `make crossed` does.
+
+## The drawn core
+
+![Drawn bipolar core](doc/core_layout.png)
+
+`layout/core.tcl` draws the core with Magic's device generators and plain wires: the twelve PNPs in a
+4 x 3 common-centroid array (rows ABBA, BAAB, ABBA) inside a ring of 18 dummy PNPs and a substrate ring,
+and above them eight columns (a dummy, six unit sources, a dummy), each a source over its cascode with
+its two DEM switches, inside an n-well tie ring. The cell is 42.6 x 58.2 um. `signoff/core.toml` holds
+it to zero DRC errors in KLayout's deck and Magic's rules, an LVS match, a C-only extraction and the
+dVBE ratio row on the extracted core alone. In CI it passed both DRC decks with no violation, matched 36 devices and 19 ports,
+extracted 252.7 fF of wiring, and gave a dVBE ratio error of sigma 0.0022 % over 40 samples. The planted layout fault
+(`tests/faults/core_ea_track_short.patch`) stops the EA emitter tracks one pitch short, and LVS
+catches it. The picture is generated by `scripts/layout_png.py` (`make layout-png`) with KLayout's
+Python module.
+
+## Run time
+
+The last clean-clone run of `bash .ci/run`, with an empty HOME on 8 cores, ended with SIGNOFF OPEN for
+`signoff/ilotrim.toml` and SIGNOFF PASS for `signoff/core.toml`, and exit 0. It used 135 CPU-minutes
+(8030 s user, 57 s system) and 57 minutes of wall time. The tt conversion is the long pole, at
+50.6 minutes of wall time; for its last 33 minutes seven more conversions shared the machine. The plan's
+budgets are 150 CPU-minutes and 45 minutes on 8 cores, with 25 minutes for the conversion, so the CPU
+total is met and the wall time and the conversion are not (listed in `signoff/pending`). Gear
+integration and a looser charge tolerance were tried and not kept (`doc/runs/integration.rst`). On a
+2-core machine the CPU total alone needs about 68 minutes, inside CI's 120.
 
 ## Using it
 
 On a fresh machine with the tools below:
 
     make demo     # one 1024-cycle transistor conversion at tt (about 40 minutes), prints its count and temperature
-    make check    # everything CI runs: RTL, unit tests, readout check and `signoff run`
+    make check    # everything CI runs: RTL, layout, unit tests, readout check and `signoff run` on both configurations
 
-`make check` is the test command; `.ci/run` installs what it needs and calls it.
+`make check` is the test command; `.ci/run` installs what it needs, calls it, and prints its own wall
+and CPU time.
 
 The project needs `signoff`, the sign-off tool of this design environment, with ngspice 45 (with
-d_cosim and the Icarus bridge), Icarus Verilog, Yosys with `read_slang`, OpenSTA and the SKY130 kit under
-`$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything failing stands in `signoff/pending` with its reason. The last full run, `bash .ci/run` on a
-clean clone with an empty HOME, ended with SIGNOFF OPEN and exit 0 after 44 minutes on 8 cores, while
-other simulations shared the machine.
+d_cosim and the Icarus bridge), Icarus Verilog, Yosys with `read_slang`, OpenSTA, Magic, Netgen,
+KLayout and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything failing stands in `signoff/pending` with its reason.
+`make check` runs `signoff run` on `signoff/ilotrim.toml` (kind models, every row of the macro) and
+`signoff/core.toml` (kind analog, the drawn core). The third configuration, `signoff/crossed.toml`, is
+run by `make crossed` only, because of its cost.
 
-Longer runs outside CI:
+Longer runs outside CI, each recorded in `doc/runs/` (its README says which circuit made each):
 
-    make readout        # refit the readout constants from the core bench at tt (results are committed)
-    make mismatch-loop  # loop bench over three mismatch samples at tt, recorded in doc/runs/
-    make heater-review  # X_V and X_T with the heater off and on, recorded in doc/runs/
-    make mismatch-conversion  # the tt conversion over two mismatch samples, recorded in doc/runs/
-    make core-corners   # alpha_chord and emitter leakage at the three corners, recorded in doc/runs/
+    make readout              # refit the readout constants from the core bench at tt (results are committed)
+    make mismatch-loop        # loop bench over three mismatch samples at tt
+    make mismatch-conversion  # the tt conversion over six mismatch samples, each with its residue
+    make settling-slow        # loop bench at slow with gear integration, for the VBE packet's settling
+    make crossed              # block benches at the crossed corners
+    make bank-corners         # C_A(code)/C_V at every code at the three corners
+    make core-corners         # alpha_chord and emitter leakage at the three corners
+    make heater-review        # X_V and X_T with the heater off and on
 
-The comparator, phases, drivers and heater have block benches without locked rows (`comparator`,
-`phases`, `drivers`, `heater_current`); run them with `signoff sim signoff/ilotrim.toml BENCH --corner tt`.
-At tt they gave a 1 mV decision in 1.1 ns, non-overlap gaps of 20 ns, no wrong driver level and a
-heater current of 94.5 mA.
+The comparator, phases, drivers, heater and bank have block benches without locked rows (`comparator`,
+`phases`, `drivers`, `heater_current`, `bank`); run them with
+`signoff sim signoff/ilotrim.toml BENCH --corner tt`. At tt the first four gave a 1 mV decision in
+1.1 ns, non-overlap gaps of 20 ns, no wrong driver level and a heater current of 94.5 mA, on the
+circuit before the core was drawn.
 
 ## Layout of the repository
 
@@ -94,8 +148,9 @@ heater current of 94.5 mA.
 | `cir/` | one SPICE subcircuit per block; `ilotrim.sp` wires them into `ilotrim_analog` |
 | `rtl/` | `ilotrim_ctrl.sv`, the conversion control |
 | `benches/` | ngspice decks and command benches, one per sign-off row, and the d_cosim wrapper |
-| `scripts/` | measurement code and the readout fit; `readout_constants.py` is generated |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/` | measurement code, the readout fit and the layout picture; `readout_constants.py` is generated |
+| `layout/` | `core.tcl`, the Magic script that draws the bipolar core |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, logic benches in `tests/rtl/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes and recorded runs |
 
