@@ -14,7 +14,8 @@ layout and say so; the others are on the schematic.
    * - ``core-corners.txt``
      - ``make core-corners``
      - alpha_chord and the typical code at tt, slow and fast, and the emitter leakage (leak_na, about
-       0.05 nA at the fast corner against the 0.6 nA budget)
+       0.05 nA at the fast corner against the 0.6 nA budget), extracted core. The figures equal those
+       of the schematic run before it to the fourth digit
    * - ``bank-corners.txt``
      - ``make bank-corners``
      - C_A(code)/C_V at every code at tt, slow and fast, with alpha_32, its error against 14.4 and the
