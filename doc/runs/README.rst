@@ -40,29 +40,21 @@ layout and say so; the others are on the schematic.
        ones_trim_t, 1 for ones_trim_v and 5.1 for count_error (worst 12.6)
    * - ``mismatch-conversion.txt``
      - ``make mismatch-conversion``
-     - the tt conversion over two fixed-seed mismatch samples, at the typical trim code: COUNT 1006 and
-       1007 against 1003 without mismatch, readings of 28.35 and 28.65 C at 27 C (the second is outside
-       the 1.5 C of the conversion row, which is held without mismatch). The unchopped offset of about
-       10 counts in 128 cycles would be about 80 half counts over a conversion, so chopping removes most
-       of it; what is left has not been separated from the front end's own mismatch, which a trim
-       would absorb. Made with the OTA's grouped devices
-   * - ``settling-slow.txt``
-     - ``make settling-slow``
-     - the ``loop`` bench at the slow corner with gear integration, extracted core. In the VBE packets
-       of the 128 convert cycles the single-unit emitter, 10 ns before phase 2 ends, is within
-       0.0095 mV of its unloaded value in phase 1 (vbe_settling_mv), against 0.1 mV. The trapezoidal
-       run of the same circuit read -3.3 mV, because that method alternates by about 4 mV from step to
-       step on the emitter. Both methods gave 56, 73 and 57 ones
-   * - ``integration.rst``
-     - by hand, as written there
-     - the trials of gear integration and of a looser charge tolerance on the whole-circuit benches,
-       neither kept for CI
+     - the tt conversion at the typical code without mismatch and over six fixed-seed mismatch samples,
+       extracted core, each sample's figures after the summary. The residue is COUNT less 2 N times the
+       ratio that the run's own sampled VBE and dVBE predict, in half counts: -0.34 without mismatch and
+       +1.88, +3.84, +3.26, +2.72, +2.35 and +3.22 in the samples, every one beyond the one half count
+       allowed. The samples read 27.74 to 28.35 C at 27 C, where their front ends alone predict 27.07 to
+       27.53 C, so most of each error is the residue and not a front-end error that a trim absorbs. The
+       run took 6.4 CPU-hours, about 62 minutes on seven cores
    * - ``crossed.txt``
      - ``make crossed``
      - the block benches at five crossings of the specification's ranges and the start-up after a 1 ms
-       supply ramp at the slow corner, from ``signoff/crossed.toml``. Every row is met, and the figures
-       at each crossing are in the table below. The run took 48 CPU-minutes (2891 s), 17.5 minutes on
-       three cores, most of it in the ``drivers`` bench (about 5 minutes at each corner)
+       supply ramp at the slow corner, from ``signoff/crossed.toml``, extracted core. Every row is met
+       (SIGNOFF PASS), and the figures at each crossing are in the table below. The run on the schematic
+       core before it gave the same figures to the digits tabled, in 48 CPU-minutes (2891 s) and 17.5
+       minutes on three cores; this one took 61 CPU-minutes and 26 minutes while seven conversions
+       shared the machine. Most of it is the ``drivers`` bench, about 5 minutes at each corner
 
 Crossed corners
 ---------------

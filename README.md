@@ -69,7 +69,26 @@ trim sequencer, which are not built yet.
 
 ### Mismatch of the whole conversion
 
-{mismatch}
+`make mismatch-conversion` runs the tt conversion over six fixed-seed mismatch samples on the extracted
+core, and each sample's residue is COUNT less 2 N times the ratio that its own sampled VBE and dVBE
+predict, in half counts.
+
+| run | COUNT | reading (C) | front end's prediction (C) | residue (half counts) |
+|---|---|---|---|---|
+| no mismatch | 1002 | 27.14 | 27.25 | -0.34 |
+| sample 1 | 1004 | 27.74 | 27.18 | +1.88 |
+| sample 2 | 1006 | 28.35 | 27.19 | +3.84 |
+| sample 3 | 1005 | 28.05 | 27.07 | +3.26 |
+| sample 4 | 1006 | 28.35 | 27.53 | +2.72 |
+| sample 5 | 1005 | 28.05 | 27.34 | +2.35 |
+| sample 6 | 1005 | 28.05 | 27.08 | +3.22 |
+
+Every sample's residue lies beyond the one half count allowed, and all six have the same sign, so most
+of each sample's error is the modulator's and not the front end's, which a trim would absorb. A Python
+sketch of an ideal chopped loop, run by hand, gives COUNT 1004 at this mu (a residue of +1.04 from the
+quantization alone) and does not move with a constant offset of up to 5 mV of packet charge. The
+samples lie 0.8 to 2.8 half counts above that, so the cause is something that chopping does not
+cancel. It has not been found yet and stands in `signoff/pending`.
 
 ### Crossed corners
 
@@ -78,7 +97,7 @@ trim sequencer, which are not built yet.
 and the start-up after a 1 ms supply ramp at the slow corner. Every row held there once the bias
 start-up was mended: at ff, 0 C and 1.98 V its leg had held on until the unit current overshot, and
 the loop cycled (`doc/notes.rst`). The figures at each crossing
-are tabled in `doc/runs/README.rst`. It costs about 48 CPU-minutes, so CI does not run it (listed in
+are tabled in `doc/runs/README.rst`. It costs 48 to 61 CPU-minutes, so CI does not run it (listed in
 `signoff/pending`); `make crossed` does.
 
 ## The drawn core
