@@ -171,20 +171,22 @@ layout and the budgets. Findings 15 to 20 are on the circuit and its runs, and 2
      - major
      - CPU and wall time of the clean-clone CI run are measured and stated in the README against the
        budgets of 150 CPU-minutes and 45 minutes on 8 cores, with ``.ci/run`` printing both.
-     - ``.ci/run``; README
+     - ``.ci/run``; README: 135 CPU-minutes and 57 minutes in the last clean-clone run, so the wall
+       time and the conversion's 25 minutes are missed (listed in ``signoff/pending``)
    * - 19
      - The mismatch conversion's error is not split into the front end's share and the modulator's
        residue.
      - major
      - The conversion bench prints the ratio its own sampled VBE and dVBE predict at the code's alpha
        and the residue in half counts; six fixed-seed samples are recorded.
-     - ``make mismatch-conversion``, recorded
+     - ``make mismatch-conversion``, recorded: residues of +1.9 to +3.8 half counts in all six samples,
+       -0.34 without mismatch; the cause is open and listed in ``signoff/pending``
    * - 20
      - The VBE packet's settling is shown only at tt.
      - minor
      - The loop bench prints the single-unit emitter's error at the end of phase 2 of VBE packets,
        against its unloaded value in phase 1.
-     - ``make settling-slow``, recorded
+     - ``make settling-slow``, recorded: 0.0095 mV at the slow corner with gear integration
    * - 21
      - The kit's MIM edge gives the bank's small squares more than their share, so code 31 lay above
        code 32 at every corner and C_A(32)/C_V moved with the capacitor corner.
