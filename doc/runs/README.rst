@@ -20,6 +20,12 @@ layout and say so; the others are on the schematic.
      - ``make bank-corners``
      - C_A(code)/C_V at every code at tt, slow and fast, with alpha_32, its error against 14.4 and the
        worst DNL and INL. The tool's summary line stops after 25 codes, and the deck's own lines follow it
+   * - ``bank-mismatch.txt``
+     - ``signoff sim signoff/ilotrim.toml bank --corner tt --samples 6``, by hand
+     - the bank bench over six fixed-seed mismatch samples, run to test whether the sampler's own
+       capacitor mismatch explains the mismatch conversion's residue. alpha_32 spreads by 0.061 %
+       (sigma) with either sign and a mean 0.009 % above nominal, worth about +-0.6 half count of
+       COUNT, so it does not explain a residue of +1.9 to +3.8 half counts in every sample
    * - ``heater-review.txt``
      - ``make heater-review``
      - ones of 128 trim V and trim T cycles at tt with the heater off and at full current (about
