@@ -29,7 +29,8 @@ layout and say so; the others are on the schematic.
    * - ``heater-review.txt``
      - ``make heater-review``
      - ones of 128 trim V and trim T cycles at tt with the heater off and at full current (about
-       95 mA), die temperature held; trim V agrees exactly and trim T by one count
+       95 mA), die temperature held, extracted core; trim V (68) and trim T (63) agree exactly. The
+       schematic run before the core was drawn agreed in trim V and by one count in trim T
    * - ``mismatch-loop.txt``
      - ``make mismatch-loop``
      - the ``loop`` bench over three fixed-seed mismatch samples at tt, with the OTA's tail and folding
