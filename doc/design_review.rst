@@ -180,7 +180,8 @@ layout and the budgets. Findings 15 to 20 are on the circuit and its runs, and 2
      - The conversion bench prints the ratio its own sampled VBE and dVBE predict at the code's alpha
        and the residue in half counts; six fixed-seed samples are recorded.
      - ``make mismatch-conversion``, recorded: residues of +1.9 to +3.8 half counts in all six samples,
-       -0.34 without mismatch; the cause is open and listed in ``signoff/pending``
+       -0.34 without mismatch. An OTA offset of either sign reproduces it (``doc/runs/offset-probe.rst``);
+       the fix is open and listed in ``signoff/pending``
    * - 20
      - The VBE packet's settling is shown only at tt.
      - minor

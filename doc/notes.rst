@@ -195,3 +195,14 @@ node whose time constant (26 kohm and about 110 fF) is far shorter than the step
 settling run integrates with gear (``make settling-slow``), which read 0.0095 mV with the same 56, 73
 and 57 ones as the trapezoidal run. The CI runs stay trapezoidal, so their settling figure is not the one
 to read; gear costs twice the CPU there (``doc/runs/integration.rst``).
+
+Residue of the mismatch conversion
+----------------------------------
+
+The six-sample mismatch conversion (``make mismatch-conversion``, extracted core) left residues of +1.9 to
++3.8 half counts in every sample, against -0.34 without mismatch, so the samples read 0.7 to 1.3 C high
+while their front ends alone predict 0.1 to 0.5 C. The bank bench over six mismatch samples ruled out the
+sampler's capacitors (alpha_32 sigma 0.061 %, either sign). Probe runs with a known offset found the
+cause in the OTA: +3 mV and -3 mV at its input raise the residue to +1.83 and +2.68 half counts, so an
+even-order effect of the OTA offset survives the chopping, while the comparator's offset moves it by
+about one half count per 10 mV with its own sign. No fix has been tried yet.

@@ -26,6 +26,10 @@ layout and say so; the others are on the schematic.
        capacitor mismatch explains the mismatch conversion's residue. alpha_32 spreads by 0.061 %
        (sigma) with either sign and a mean 0.009 % above nominal, worth about +-0.6 half count of
        COUNT, so it does not explain a residue of +1.9 to +3.8 half counts in every sample
+   * - ``offset-probe.rst``
+     - by hand, as written there
+     - the tt conversion with a known OTA or comparator offset. An OTA offset of +3 or -3 mV raises the
+       residue by 2.2 to 3.0 half counts, which matches the mismatch samples
    * - ``heater-review.txt``
      - ``make heater-review``
      - ones of 128 trim V and trim T cycles at tt with the heater off and at full current (about

@@ -88,7 +88,9 @@ of each sample's error is the modulator's and not the front end's, which a trim 
 sketch of an ideal chopped loop, run by hand, gives COUNT 1004 at this mu (a residue of +1.04 from the
 quantization alone) and does not move with a constant offset of up to 5 mV of packet charge. The
 samples lie 0.8 to 2.8 half counts above that, so the cause is something that chopping does not
-cancel. It has not been found yet and stands in `signoff/pending`.
+cancel. A probe run with a known offset (`doc/runs/offset-probe.rst`) points at the OTA: +3 mV and
+-3 mV at its input, without mismatch, raise the residue from -0.34 to +1.83 and +2.68 half counts. The
+mechanism has not been traced and no fix has been tried yet; the item stands in `signoff/pending`.
 
 ### Crossed corners
 
