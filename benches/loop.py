@@ -21,6 +21,8 @@ MODES = {0: "convert", 1: "trim_v", 2: "trim_t"}
 STOP_US = 6.5 + CYCLES + 4
 PERIOD = 1e-6          # CLK period of the bench
 CLOCK_DELAY = 0.5e-6   # first CLK rise
+READ_PHASE = 0.48      # emitters read 20 ns before phase 1 ends, as a fraction of the period
+PACKET_PHASE = 0.7     # packet bit read in phase 2
 
 
 def read(path):
@@ -95,6 +97,11 @@ def at(times, rows, time):
     return [a + weight * (b - a) for a, b in zip(rows[low], rows[high])]
 
 
+def frontend_sample(ea, eb, base):
+    """VBE of the single-unit PNP and delta-VBE from one reading of the emitters and the base."""
+    return min(ea, eb) - base, abs(ea - eb)
+
+
 def first_cycle(times, rows, vdd):
     """CLK rise that starts the first integrating cycle: the one in which the first half's reset falls."""
     reset_index = next((i for i in range(1, len(times)) if rows[i - 1][1] > vdd / 2 >= rows[i][1]), None)
@@ -114,9 +121,9 @@ def settling_error(times, rows, vdd):
     worst = None
     for cycle in range(CYCLES):
         cycle_start = start + cycle * PERIOD
-        if at(times, rows, cycle_start + 0.7 * PERIOD)[0] < vdd / 2:
+        if at(times, rows, cycle_start + PACKET_PHASE * PERIOD)[0] < vdd / 2:
             continue
-        row = at(times, rows, cycle_start + 0.48 * PERIOD)
+        row = at(times, rows, cycle_start + READ_PHASE * PERIOD)
         low_on_a = row[4] < row[5]
         final = (row[4] if low_on_a else row[5]) - row[6]
         first = bisect.bisect_right(times, cycle_start + 0.6 * PERIOD)
@@ -144,11 +151,12 @@ def bitstream_figures(times, rows, mode, code, vdd):
     vbe = dvbe = vref = 0.0
     for cycle in range(CYCLES):
         cycle_start = start + cycle * PERIOD
-        bs = at(times, rows, cycle_start + 0.7 * PERIOD)[0]
-        _, _, ref, refn, ea, eb, base = at(times, rows, cycle_start + 0.48 * PERIOD)[:7]
+        bs = at(times, rows, cycle_start + PACKET_PHASE * PERIOD)[0]
+        _, _, ref, refn, ea, eb, base = at(times, rows, cycle_start + READ_PHASE * PERIOD)[:7]
         ones += 1 if bs > vdd / 2 else 0
-        vbe += min(ea, eb) - base
-        dvbe += abs(ea - eb)
+        sample_vbe, sample_dvbe = frontend_sample(ea, eb, base)
+        vbe += sample_vbe
+        dvbe += sample_dvbe
         vref += ref - refn
     vbe, dvbe, vref = vbe / CYCLES, dvbe / CYCLES, vref / CYCLES
     alpha = measure.capacitor_alpha(code)

@@ -68,12 +68,13 @@ def sampled_frontend(times, rows, vdd):
     cycles = 0
     vbe = dvbe = 0.0
     start = loop.CLOCK_DELAY
-    while start + 0.48 * loop.PERIOD <= times[-1]:
-        reset, ea, eb, base = loop.at(times, rows, start + 0.48 * loop.PERIOD)
+    while start + loop.READ_PHASE * loop.PERIOD <= times[-1]:
+        reset, ea, eb, base = loop.at(times, rows, start + loop.READ_PHASE * loop.PERIOD)
         if reset < vdd / 2:
             cycles += 1
-            vbe += min(ea, eb) - base
-            dvbe += abs(ea - eb)
+            sample_vbe, sample_dvbe = loop.frontend_sample(ea, eb, base)
+            vbe += sample_vbe
+            dvbe += sample_dvbe
         start += loop.PERIOD
     if cycles == 0:
         raise measure.MeasureError("no integrating cycle in the run")
