@@ -73,7 +73,7 @@ mismatch-loop: rtl layout
 mismatch-conversion: rtl layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 6 2>&1 | tee doc/runs/mismatch-conversion.txt
 	for run in build/signoff/ilotrim.sim.conversion/spec/conversion/tt_sample_*; do \
-	  echo "$$run"; grep -hE '^ *(count|reading_c|predicted_ratio|predicted_reading_c|residue_half_counts|vbe_mv|dvbe_mv) =' $$run/*.log; \
+	  echo "$$run"; grep -hE '^ *(count|reading_c|predicted_ratio|predicted_reading_c|residue_half_counts|count_residue_half_counts|vbe_mv|dvbe_mv) =' $$run/*.log; \
 	done 2>&1 | tee -a doc/runs/mismatch-conversion.txt
 
 # Gear integration, because trapezoidal integration alternates by about 4 mV from step to step on the emitters.

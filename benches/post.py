@@ -105,7 +105,9 @@ def conversion(log, data_path=None):
         "error_c": abs(reading - corner_temp()),
         "predicted_ratio": ratio,
         "predicted_reading_c": predicted,
-        "residue_half_counts": count - 2 * cycles * ratio,
+        # the readout's mu against the front end's ratio, and COUNT against it as it stands
+        "residue_half_counts": 2 * cycles * (measure.mu_of_count(count, cycles) - ratio),
+        "count_residue_half_counts": count - 2 * cycles * ratio,
         "vbe_mv": 1e3 * vbe,
         "dvbe_mv": 1e3 * dvbe,
     }

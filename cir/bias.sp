@@ -47,9 +47,21 @@ xunit5 VDD PBIAS SRC5 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.5
 xcasc5 SRC5 PCASC CMREF VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmres CMREF VQ5 VSS sky130_fd_pr__res_high_po_0p35 l=410  $ PTAT drop cancels the fall of VBE minus the follower VGS
 xq5 VSS VSS VQ5 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xcmfol VDD CMREF VCM VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ weak inversion, 1/gm near 40 k
-xcmsink VCM NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Every phase 1 the returning bottom plates kick VCM through the sampling capacitors on it (+15 mV after a
+* dVBE packet, -10 to -16 mV after a VBE packet), and the top plates sample VCM at the end of phase 1.
+* One unit of follower current left 1.8 mV of the kick there, a different amount after each packet, so
+* the packet charge depended on the packet before it. Four units (1/gm near 10 k on 4 pF) with a held
+* gate leave under 0.05 mV of difference (doc/runs/residue-trace.rst).
+xcmfol0 VDD CMREF VCM VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ four of these at four units keep the one-unit VGS
+xcmfol1 VDD CMREF VCM VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcmfol2 VDD CMREF VCM VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcmfol3 VDD CMREF VCM VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcmsink0 VCM NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmsink1 VCM NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmsink2 VCM NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmsink3 VCM NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmcap VCM VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF against the sampling kicks
+xcmrefcap CMREF VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF holds the follower's gate, which the kicks reach through its Cgs
 
 * VMID BUFFER
 xmtail1 MTAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

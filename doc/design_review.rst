@@ -179,9 +179,11 @@ layout and the budgets. Findings 15 to 20 are on the circuit and its runs, and 2
      - major
      - The conversion bench prints the ratio its own sampled VBE and dVBE predict at the code's alpha
        and the residue in half counts; six fixed-seed samples are recorded.
-     - ``make mismatch-conversion``, recorded: residues of +1.9 to +3.8 half counts in all six samples,
-       -0.34 without mismatch. An OTA offset of either sign reproduces it (``doc/runs/offset-probe.rst``);
-       the fix is open and listed in ``signoff/pending``
+     - ``make mismatch-conversion``, recorded: first +1.9 to +3.8 half counts in all six samples. The
+       trace (``doc/runs/residue-trace.rst``) found the ideal loop's bias of about one half count, now
+       removed in the readout, and VCM left unsettled at the sampling instant by the packet that came
+       before, now held by a four-unit follower with a held gate; after both the six residues lie
+       within -0.62 to +0.87 half count
    * - 20
      - The VBE packet's settling is shown only at tt.
      - minor

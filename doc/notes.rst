@@ -202,7 +202,22 @@ Residue of the mismatch conversion
 The six-sample mismatch conversion (``make mismatch-conversion``, extracted core) left residues of +1.9 to
 +3.8 half counts in every sample, against -0.34 without mismatch, so the samples read 0.7 to 1.3 C high
 while their front ends alone predict 0.1 to 0.5 C. The bank bench over six mismatch samples ruled out the
-sampler's capacitors (alpha_32 sigma 0.061 %, either sign). Probe runs with a known offset found the
-cause in the OTA: +3 mV and -3 mV at its input raise the residue to +1.83 and +2.68 half counts, so an
-even-order effect of the OTA offset survives the chopping, while the comparator's offset moves it by
-about one half count per 10 mV with its own sign. No fix has been tried yet.
+sampler's capacitors (alpha_32 sigma 0.061 %, either sign), and probe runs with a known OTA offset of +3
+or -3 mV raised the residue of the nominal run by 2.2 to 3.0 half counts (``doc/runs/offset-probe.rst``).
+The trace (``doc/runs/residue-trace.rst``) found two causes.
+
+First, the residue as defined carries the ideal loop's own bias: each half starts from the threshold
+with a dVBE packet, so COUNT exceeds 2 N mu by 2 (1 - mu) half counts on average, about one, and spans 0
+to 2 (``scripts/ideal_loop.py``). Fix: the readout takes mu = (COUNT - 2) / (2 N - 2).
+
+Second, VCM was not settled where the top plates sample it. At the start of phase 1 the returning bottom
+plates kick VCM through C_A and C_V, upward after a dVBE packet and downward after a VBE packet, and the
+one-unit weak-inversion follower (1/gm near 40 kohm on 4 pF) left 1.8 to 2.5 mV of it at the end of phase
+1, a different amount after each packet. The packet charge thus depended on the packet before it by
+2.6 mV of integrator step in 60, and an OTA offset, which shifts the two chopped halves' densities apart,
+changed how often each pair occurred. A four-unit follower settled faster but let the kick reach its
+gate, CMREF, through the larger gate capacitance, and VCM then overshot and crept back through phase 1
+(1.5 mV of packet dependence left; residues -1.22 to +2.82 over the six samples). Fix: four units of
+follower current and a 4 pF capacitor holding CMREF. VCM at the end of phase 1 then differs by 0.01 to
+0.05 mV between the packets, and the integrator's step no longer depends on the packet before it (62.339
+against 62.355 mV).

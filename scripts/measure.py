@@ -143,13 +143,25 @@ def solve3(matrix, vector):
     return [m[i][3] / m[i][i] for i in range(3)]
 
 
-def temperature(count, cycles, code, constants):
-    """Reading of a conversion: COUNT is in half counts, so mu = COUNT / (2 N)."""
-    if cycles <= 0:
+def mu_of_count(count, cycles):
+    """mu of a conversion of N cycles from COUNT in half counts: (COUNT - 2) / (2 N - 2).
+
+    Each chopped half starts from a reset integrator at the comparator's threshold with a dVBE packet,
+    and its final decision adds half a count. In an ideal loop the final integrator state is spread
+    evenly over one packet, so the mean of COUNT is 2 N mu + 2 (1 - mu) half counts, one half count
+    at mu = 0.5. This estimate removes that bias; what is left is the quantization, within about
+    +-1 half count (scripts/ideal_loop.py).
+    """
+    if cycles <= 1:
         raise MeasureError("no cycles")
     if not 0 <= count <= 2 * cycles + 2:
         raise MeasureError(f"count {count} out of range for {cycles} cycles")
-    return temperature_of_mu(count / (2 * cycles), code, constants)
+    return (count - 2) / (2 * cycles - 2)
+
+
+def temperature(count, cycles, code, constants):
+    """Reading of a conversion from COUNT in half counts."""
+    return temperature_of_mu(mu_of_count(count, cycles), code, constants)
 
 
 def temperature_of_mu(mu_value, code, constants):

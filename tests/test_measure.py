@@ -119,10 +119,16 @@ def test_fit_readout_reproduces_temperature():
 
 def test_temperature_from_count_uses_half_counts():
     constants = {"A": 600.0, "C": 0.0, "B": 273.0}
-    # mu = 0.5 at code 32 gives mu' = 0.5, so 27 C
-    assert measure.temperature(1024, 1024, 32, constants) == pytest.approx(27.0)
-    # one half count moves the reading by 600 / 2048
-    assert measure.temperature(1025, 1024, 32, constants) - 27.0 == pytest.approx(600 / 2048)
+    # mu = 0.5 at code 32 gives mu' = 0.5, so 27 C; COUNT carries one half count of bias there
+    assert measure.temperature(1025, 1024, 32, constants) == pytest.approx(27.0)
+    # one half count moves the reading by 600 / 2046
+    assert measure.temperature(1026, 1024, 32, constants) - 27.0 == pytest.approx(600 / 2046)
+
+
+def test_mu_of_count_removes_the_ideal_loop_bias():
+    # mean of COUNT in an ideal loop: 2 N mu + 2 (1 - mu)
+    for mu in (0.3, 0.49, 0.6):
+        assert measure.mu_of_count(2048 * mu + 2 * (1 - mu), 1024) == pytest.approx(mu)
 
 
 def test_temperature_count_out_of_range_fails():

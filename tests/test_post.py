@@ -89,7 +89,8 @@ def test_conversion_reading_and_residue(corner, tmp_path, monkeypatch):
     assert figures["reading_c"] == pytest.approx(expected)
     assert figures["error_c"] == pytest.approx(0.5)
     assert figures["predicted_ratio"] == pytest.approx(ratio)
-    assert figures["residue_half_counts"] == pytest.approx(count - 2048 * ratio)
+    assert figures["residue_half_counts"] == pytest.approx(2048 * ((count - 2) / 2046 - ratio))
+    assert figures["count_residue_half_counts"] == pytest.approx(count - 2048 * ratio)
     assert figures["dvbe_mv"] == pytest.approx(42.0)
 
 

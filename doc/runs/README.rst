@@ -30,6 +30,22 @@ layout and say so; the others are on the schematic.
      - by hand, as written there
      - the tt conversion with a known OTA or comparator offset. An OTA offset of +3 or -3 mV raises the
        residue by 2.2 to 3.0 half counts, which matches the mismatch samples
+   * - ``residue-trace.rst``
+     - by hand, as written there (``tests/cases/residue_trace.py``)
+     - the mismatch conversion's residue followed to its causes: the ideal loop's own bias, which the
+       readout now removes, and VCM left unsettled at the sampling instant by the kicks of the
+       returning bottom plates, with the fixes tried and their runs
+   * - ``residue-follower.txt``
+     - ``make mismatch-conversion`` in a copy with the second fix of ``residue-trace.rst`` only (a
+       four-unit VCM follower without the held gate)
+     - kept for the record of that attempt: residues of -1.22 to +2.82 half counts
+   * - ``crossed-bias.txt``
+     - ``signoff sim signoff/crossed.toml bias``, ``startup`` and ``startup_ramp``, from a copy whose
+       ``cir/bias.sp`` is the committed one (it also carried the residue-trace patches, which these
+       benches do not read)
+     - the bias block's rows at the crossed corners after the VCM follower and its held gate were
+       changed: phase margin 66.0 to 74.8 degrees, start-up 14.1 to 29.3 us, and 58.8 us after the
+       slow 1 ms ramp. ``crossed.txt`` predates that change
    * - ``heater-review.txt``
      - ``make heater-review``
      - ones of 128 trim V and trim T cycles at tt with the heater off and at full current (about

@@ -70,27 +70,27 @@ trim sequencer, which are not built yet.
 ### Mismatch of the whole conversion
 
 `make mismatch-conversion` runs the tt conversion over six fixed-seed mismatch samples on the extracted
-core, and each sample's residue is COUNT less 2 N times the ratio that its own sampled VBE and dVBE
-predict, in half counts.
+core. Each sample's residue is the readout's mu less the ratio that its own sampled VBE and dVBE
+predict, in half counts of 2 N (`residue_half_counts`); an ideal loop leaves about +-1 there from its
+quantization (`scripts/ideal_loop.py`). The bench also prints COUNT less 2 N times that ratio
+(`count_residue_half_counts`), which in an ideal loop lies between 0 and about 2.
 
-| run | COUNT | reading (C) | front end's prediction (C) | residue (half counts) |
-|---|---|---|---|---|
-| no mismatch | 1002 | 27.14 | 27.25 | -0.34 |
-| sample 1 | 1004 | 27.74 | 27.18 | +1.88 |
-| sample 2 | 1006 | 28.35 | 27.19 | +3.84 |
-| sample 3 | 1005 | 28.05 | 27.07 | +3.26 |
-| sample 4 | 1006 | 28.35 | 27.53 | +2.72 |
-| sample 5 | 1005 | 28.05 | 27.34 | +2.35 |
-| sample 6 | 1005 | 28.05 | 27.08 | +3.22 |
+| run | COUNT | reading (C) | front end's prediction (C) | residue (half counts) | COUNT less 2 N ratio |
+|---|---|---|---|---|---|
+| no mismatch | 1003 | 27.14 | 27.10 | +0.12 | +1.14 |
+| sample 1 | 1003 | 27.14 | 27.13 | +0.04 | +1.06 |
+| sample 2 | 1003 | 27.14 | 26.99 | +0.48 | +1.51 |
+| sample 3 | 1003 | 27.14 | 26.88 | +0.84 | +1.86 |
+| sample 4 | 1003 | 27.14 | 27.32 | -0.62 | +0.40 |
+| sample 5 | 1004 | 27.44 | 27.18 | +0.87 | +1.89 |
+| sample 6 | 1003 | 27.14 | 27.07 | +0.24 | +1.26 |
 
-Every sample's residue lies beyond the one half count allowed, and all six have the same sign, so most
-of each sample's error is the modulator's and not the front end's, which a trim would absorb. A Python
-sketch of an ideal chopped loop, run by hand, gives COUNT 1004 at this mu (a residue of +1.04 from the
-quantization alone) and does not move with a constant offset of up to 5 mV of packet charge. The
-samples lie 0.8 to 2.8 half counts above that, so the cause is something that chopping does not
-cancel. A probe run with a known offset (`doc/runs/offset-probe.rst`) points at the OTA: +3 mV and
--3 mV at its input, without mismatch, raise the residue from -0.34 to +1.83 and +2.68 half counts. The
-mechanism has not been traced and no fix has been tried yet; the item stands in `signoff/pending`.
+Every residue lies within one half count. Before the fixes of `doc/runs/residue-trace.rst` the same six
+samples left +1.9 to +3.8 half counts of COUNT less 2 N ratio and read 27.74 to 28.35 C. Two causes were
+found: the ideal loop's own bias of about one half count, which the readout now removes
+(mu = (COUNT - 2) / (2 N - 2)), and VCM left unsettled at the end of phase 1 by the kick of the returning
+bottom plates, a different amount after each packet, which a four-unit VCM follower with a held gate
+removes (`cir/bias.sp`, `doc/notes.rst`).
 
 ### Crossed corners
 
@@ -196,5 +196,7 @@ circuit before the core was drawn.
 | PH1 | out | logic clock, rises after the comparator has decided |
 | COMPARATOR | out | comparator decision |
 
-COUNT is 18 bits: the ones of both halves in half counts plus each half's final residue decision, so
-mu = COUNT / (2 N).
+COUNT is 18 bits: the ones of both halves in half counts plus each half's final residue decision. The
+readout takes mu = (COUNT - 2) / (2 N - 2), which removes the bias that COUNT carries in an ideal loop,
+2 (1 - mu) half counts on average, because each half starts from the threshold with a dVBE packet
+(`doc/runs/residue-trace.rst`, `scripts/ideal_loop.py`).
