@@ -68,12 +68,13 @@ layout and say so; the others are on the schematic.
    * - ``mismatch-conversion.txt``
      - ``make mismatch-conversion``
      - the tt conversion at the typical code without mismatch and over six fixed-seed mismatch samples,
-       extracted core, each sample's figures after the summary. The residue is COUNT less 2 N times the
-       ratio that the run's own sampled VBE and dVBE predict, in half counts: -0.34 without mismatch and
-       +1.88, +3.84, +3.26, +2.72, +2.35 and +3.22 in the samples, every one beyond the one half count
-       allowed. The samples read 27.74 to 28.35 C at 27 C, where their front ends alone predict 27.07 to
-       27.53 C, so most of each error is the residue and not a front-end error that a trim absorbs. The
-       run took 6.4 CPU-hours, about 62 minutes on seven cores
+       extracted core, each sample's figures after the summary, with the VCM follower and the readout
+       of ``residue-trace.rst``. The residue of the readout's mu against the ratio that the run's own
+       sampled VBE and dVBE predict is +0.12 half count without mismatch and +0.04, +0.48, +0.84,
+       -0.62, +0.87 and +0.24 in the samples; the samples read 27.14 to 27.44 C at 27 C. The first
+       run of this file, before those fixes, left +1.9 to +3.8 half counts of COUNT less 2 N ratio; its
+       figures are tabled in ``residue-trace.rst``. The run shared the machine with another run of its
+       size and took about 75 minutes
    * - ``crossed.txt``
      - ``make crossed``
      - the block benches at five crossings of the specification's ranges and the start-up after a 1 ms

@@ -40,21 +40,21 @@ the mismatch column is the fixed-seed mismatch run at tt.
 
 | figure | tt | slow | fast | mismatch run (tt) | limit | source, run |
 |---|---|---|---|---|---|---|
-| conversion error, one 1024-cycle conversion at 27 C (C) | 0.14 (COUNT 1002 at code 31, reads 27.14) | | | see below | 1.5 | extracted, CI |
-| front end's own prediction of that conversion | ratio 0.489423, reads 27.25, residue -0.34 half count | | | see below | | extracted, CI |
+| conversion error, one 1024-cycle conversion at 27 C (C) | 0.14 (COUNT 1003 at code 31, reads 27.14) | | | see below | 1.5 | extracted, CI |
+| front end's own prediction of that conversion | ratio 0.489189, reads 27.10, residue +0.12 half count (COUNT less 2 N ratio +1.14) | | | see below | | extracted, CI |
 | alpha_chord / typical trim code | 14.387 / 31 | 14.374 / 31 | 14.403 / 32 | | code in 32 +- 8 | extracted, `make core-corners` |
 | emitter switch leakage (nA) | 0.0045 | 0.0028 | 0.052 | | 0.6 at fast | extracted, `make core-corners` |
 | front-end shift over 1.62 to 1.98 V (C) | 0.0075 | 0.0083 | 0.025 | | 0.3 | extracted, CI |
-| bitstream, 128 cycles, worst of three modes (counts) | 1.57 | 1.78 | 0.92 | worst 6.4, sigma 2.6 | 3 | extracted, CI; mismatch on the schematic core, `make mismatch-loop` |
-| VBE packet settling, end of phase 2 (mV) | | 0.0095 | | | 0.1 (plan) | extracted, gear, `make settling-slow` |
+| bitstream, 128 cycles, worst of three modes (counts) | 0.59 | 0.99 | 0.43 | worst 6.4, sigma 2.6 | 3 | extracted, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
+| VBE packet settling, end of phase 2 (mV) | | 0.0095 | | | 0.1 (plan) | extracted, gear, `make settling-slow`, before the VCM change |
 | OTA DC gain with integrator load (dB) | 79.1 | 78.7 at 0 C, 78.7 at 110 C | 79.4 | | 72 at slow | CI |
 | OTA phase margin with integrator load (deg) | 74.5 | 76.9 at 0 C, 75.9 at 110 C | 71.4 | | 55 | CI |
 | bias loop phase margin (deg) | 67.1 | 67.2 | 69.8 | | 45 | CI |
-| start-up settling (us) | 20.4 | 46.1 | 10.6 | | 100 | CI |
-| supply current, heater excluded (uA) | 45.2 (42.6 analog, 2.6 logic) | | | | 80 at tt | extracted and OpenSTA, CI |
-| dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0022, mean 1.178 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
+| start-up settling (us) | 18.8 | 58.8 | 10.5 | | 100 | CI |
+| supply current, heater excluded (uA) | 48.2 (45.6 analog, 2.6 logic) | | | | 80 at tt | extracted and OpenSTA, CI |
+| dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0027 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
 | C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.0001 / 0.001 | +0.014 / +0.117 | +0.014 / -0.115 | | +-0.05 of tt / +-0.5 | sampler schematic, `make bank-corners` |
-| fine-mode noise, estimate from .noise (C rms) | 0.068 | 0.061 | 0.078 | | 0.05 (stretch) | extracted, CI |
+| fine-mode noise, estimate from .noise (C rms) | 0.047 | 0.043 | 0.056 | | 0.05 (stretch) | extracted, CI |
 | heater on against off, 128 trim cycles (counts) | 0 (trim V), 0 (trim T) | | | | 1 | extracted, `make heater-review` |
 
 The bitstream row holds without mismatch at every corner. With mismatch the 128 unchopped cycles carry the
@@ -99,8 +99,10 @@ removes (`cir/bias.sp`, `doc/notes.rst`).
 and the start-up after a 1 ms supply ramp at the slow corner. Every row held there once the bias
 start-up was mended: at ff, 0 C and 1.98 V its leg had held on until the unit current overshot, and
 the loop cycled (`doc/notes.rst`). The figures at each crossing
-are tabled in `doc/runs/README.rst`. It costs 48 to 61 CPU-minutes, so CI does not run it (listed in
-`signoff/pending`); `make crossed` does.
+are tabled in `doc/runs/README.rst`. That run predates the VCM follower's change; after it the bias
+block's benches were rerun at the crossings and held (phase margin 66.0 to 74.8 degrees, start-up 14.1
+to 29.3 us, `doc/runs/crossed-bias.txt`), and the other blocks were not rerun. It costs 48 to 61
+CPU-minutes, so CI does not run it (listed in `signoff/pending`); `make crossed` does.
 
 ## The drawn core
 
@@ -112,7 +114,7 @@ and above them eight columns (a dummy, six unit sources, a dummy), each a source
 its two DEM switches, inside an n-well tie ring. The cell is 42.6 x 58.2 um. `signoff/core.toml` holds
 it to zero DRC errors in KLayout's deck and Magic's rules, an LVS match, a C-only extraction and the
 dVBE ratio row on the extracted core alone. In CI it passed both DRC decks with no violation, matched
-36 devices and 19 ports, extracted 252.7 fF of wiring, and gave a dVBE ratio error of sigma 0.0022 %
+36 devices and 19 ports, extracted 252.7 fF of wiring, and gave a dVBE ratio error of sigma 0.0027 %
 over 40 samples. The planted layout fault
 (`tests/faults/core_ea_track_short.patch`) stops the EA emitter tracks one pitch short, which leaves
 two A transistors unwired, and LVS catches it. The picture is generated by `scripts/layout_png.py` (`make layout-png`) with KLayout's
@@ -120,14 +122,14 @@ Python module.
 
 ## Run time
 
-The last clean-clone run of `bash .ci/run`, with an empty HOME on 8 cores, ended with SIGNOFF OPEN for
-`signoff/ilotrim.toml` and SIGNOFF PASS for `signoff/core.toml`, and exit 0. It used 135 CPU-minutes
-(8030 s user, 57 s system) and 57 minutes of wall time. The tt conversion is the long pole, at
-50.6 minutes of wall time; for its last 33 minutes seven more conversions shared the machine. The plan's
-budgets are 150 CPU-minutes and 45 minutes on 8 cores, with 25 minutes for the conversion, so the CPU
-total is met and the wall time and the conversion are not (listed in `signoff/pending`). Gear
-integration and a looser charge tolerance were tried and not kept (`doc/runs/integration.rst`). On a
-2-core machine the CPU total alone needs about 68 minutes, inside CI's 120.
+The last clean-clone run of `bash .ci/run` (commit 449a0cf), with an empty HOME on an otherwise quiet
+machine of 8 cores, ended with SIGNOFF OPEN for `signoff/ilotrim.toml` and SIGNOFF PASS for
+`signoff/core.toml`, and exit 0. It used 110 CPU-minutes (6534 s user, 50 s system) and 38.3 minutes of
+wall time. The tt conversion is the long pole, at 33.9 minutes. The plan's budgets are 150 CPU-minutes
+and 45 minutes on 8 cores, with 25 minutes for the conversion, so the CPU total and the wall time are
+met and the conversion is not (listed in `signoff/pending`). Gear integration and a looser charge
+tolerance were tried and not kept (`doc/runs/integration.rst`). On a 2-core machine the CPU total alone
+needs about 55 minutes, inside CI's 120.
 
 ## Using it
 
