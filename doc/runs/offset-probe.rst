@@ -20,3 +20,6 @@ An OTA offset of either sign raises the residue by 2.2 to 3.0 half counts, as mi
 sample of ``mismatch-conversion.txt`` (+1.9 to +3.8). Chopping cancels the offset's first-order charge,
 but an even-order effect of it remains. The comparator's offset moves the residue by about one half count
 for 10 mV, with its own sign. The mechanism inside the integrator has not been traced yet.
+
+These runs predate the fixes of ``residue-trace.rst`` (the readout without the ideal loop's bias and the
+held VCM follower) and were not rerun after them.
