@@ -23,8 +23,10 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import ideal_loop  # noqa: E402
+import loop  # noqa: E402
 import measure  # noqa: E402
 
 HALF = 128
@@ -52,7 +54,7 @@ def deck(work, name, ota_mv, comparator_mv, header, netlist):
 .include {netlist}
 {bench}
 .param mode = 0
-.param code = 31
+.param code = {loop.typical_code()}
 .control
 set num_threads=1
 save {VECTORS}
@@ -88,12 +90,11 @@ def trace(path, ota_mv):
         last = int(at(times, col["COMPARATOR"], starts[-1] + 0.75e-6) > VDD / 2) ^ half
         count += 2 * sum(packets) + last
         # front end, read as the conversion bench reads it
-        cycle0 = 0.5e-6 + np.floor((release - 0.5e-6) / 1e-6) * 1e-6
+        cycle0 = loop.CLOCK_DELAY + np.floor((release - loop.CLOCK_DELAY) / loop.PERIOD) * loop.PERIOD
         reads = []
         for k in range(HALF):
-            t = cycle0 + k * 1e-6 + 0.48e-6
-            ea, eb, base = (at(times, col[c], t) for c in ("EA", "EB", "BASE"))
-            reads.append(measure_sample(ea, eb, base))
+            t = cycle0 + (k + loop.READ_PHASE) * loop.PERIOD
+            reads.append(loop.frontend_sample(*(at(times, col[c], t) for c in ("EA", "EB", "BASE"))))
         vbe, dvbe = np.mean(reads, axis=0)
         vbe_sum += vbe
         dvbe_sum += dvbe
@@ -118,15 +119,11 @@ def trace(path, ota_mv):
             f"packet {p} {1e3 * np.mean(v):+.3f} mV" for p, v in settle.items() if v))
         print("    integrator step by (previous, present) packet: " + ", ".join(
             f"{key} {1e3 * np.mean(v):+.3f} mV x{len(v)}" for key, v in sorted(steps.items())))
-    alpha = measure.capacitor_alpha(31)
+    alpha = measure.capacitor_alpha(loop.typical_code())
     ratio = measure.mu(vbe_sum / 2, dvbe_sum / 2, alpha)
     offset = (1 + alpha) * ota_mv * 1e-3 / (vbe_sum / 2 + alpha * dvbe_sum / 2)
     ideal = ideal_loop.count(ratio, 2 * HALF, offset)
     print(f"  COUNT {count}, 2 N ratio {2 * 2 * HALF * ratio:.3f}, ideal loop COUNT {ideal}")
-
-
-def measure_sample(ea, eb, base):
-    return min(ea, eb) - base, abs(ea - eb)
 
 
 def main(argv):
@@ -142,7 +139,7 @@ def main(argv):
         log = open(os.path.join(work, f"{name}.log"), "w")
         processes.append(subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log,
                                           stderr=subprocess.STDOUT))
-    if any(process.wait() != 0 for process in processes):
+    if any([process.wait() != 0 for process in processes]):
         sys.exit("ngspice failed")
     for name, ota_mv, _ in cases:
         print(name)
