@@ -40,7 +40,7 @@ module ilotrim_ctrl (
   logic [1:0]  active_mode;
   logic        active_fine;
   logic [16:0] ones;
-  logic [1:0]  residue;
+  logic        first_residue;         // decision on the first half's final residue
   logic        packet;                // packet of the current cycle: 1 selects the bs = 1 packet
   logic        charge;                // 0 during a reset cycle: no input plate moves in phase 2
   logic [3:0]  pointer_dvbe;          // DEM state for delta-VBE packets
@@ -79,7 +79,7 @@ module ilotrim_ctrl (
       active_mode  <= MODE_CONVERT;
       active_fine  <= 1'b0;
       ones         <= '0;
-      residue      <= '0;
+      first_residue <= 1'b0;
       packet       <= 1'b0;
       charge       <= 1'b0;
       pointer_dvbe <= '0;
@@ -101,7 +101,7 @@ module ilotrim_ctrl (
             active_fine  <= fine;
             chop         <= 1'b0;
             ones         <= '0;
-            residue      <= '0;
+            first_residue <= 1'b0;
             pointer_dvbe <= '0;
             pointer_vbe  <= '0;
             busy         <= 1'b1;
@@ -127,13 +127,13 @@ module ilotrim_ctrl (
         INTEGRATE: begin
           if (cycle == half_length) begin
             // decision on the final residue counts as half a one
-            residue[chop] <= decision;
+            if (!chop) first_residue <= decision;
             charge        <= 1'b0;
             if (chop) begin
               state <= IDLE;
               busy  <= 1'b0;
               done  <= 1'b1;
-              count <= {ones, 1'b0} + decision + residue[0];
+              count <= {ones, 1'b0} + decision + first_residue;
             end else begin
               state <= RESET_HALF;
               chop  <= 1'b1;
@@ -168,7 +168,7 @@ module ilotrim_ctrl (
 
   always_comb begin
     for (int unit = 0; unit < 6; unit++)
-      dem_a[unit] = single_on_a ? (unit == single_unit) : (unit != single_unit);
+      dem_a[unit] = single_on_a ? (unit == int'(single_unit)) : (unit != int'(single_unit));
   end
 
   // PACKET SELECTS
