@@ -4,8 +4,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ilotrim.toml
 CORE_CONFIG := signoff/core.toml
-RTL := rtl/ilotrim_ctrl.sv
-COSIM := build/rtl/ilotrim_ctrl_cosim.vvp
+RTL := rtl/ilotrim_ctrl.sv rtl/trim_seq.sv rtl/ilotrim_digital.sv
+COSIM := build/rtl/ilotrim_digital_cosim.vvp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/core.gds
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
@@ -17,8 +17,8 @@ all: rtl
 # LOGIC FOR THE TRANSISTOR BENCHES
 rtl: $(COSIM)
 
-# The wrapper comes first so that its timescale applies to the control logic.
-$(COSIM): benches/cosim/ilotrim_ctrl_cosim.sv $(RTL)
+# The wrapper comes first so that its timescale applies to the logic.
+$(COSIM): benches/cosim/ilotrim_digital_cosim.sv $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
 

@@ -2,7 +2,7 @@
 """Supply current at the typical corner: analog from a transistor transient, logic from OpenSTA.
 
 The analog part averages the VDD current over 64 converting cycles of the whole circuit. d_cosim draws no
-current, so the logic's power comes from OpenSTA on the Yosys netlist of the control logic, with activity
+current, so the logic's power comes from OpenSTA on the Yosys netlist of ilotrim_digital, with activity
 from an Icarus run of one fast conversion of that netlist around an ideal integrator.
 """
 
@@ -32,23 +32,23 @@ def logic_current(work, vdd):
     liberty = os.path.expandvars(LIBERTY)
     models = os.path.expandvars(CELL_MODELS)
     with open(os.path.join(work, "synth.ys"), "w") as handle:
-        handle.write(f"read_slang {ROOT}/rtl/ilotrim_ctrl.sv\n"
-                     "synth -top ilotrim_ctrl -flatten\n"
+        handle.write(f"read_slang {ROOT}/rtl/ilotrim_ctrl.sv {ROOT}/rtl/trim_seq.sv {ROOT}/rtl/ilotrim_digital.sv\n"
+                     "synth -top ilotrim_digital -flatten\n"
                      f"dfflibmap -liberty {liberty}\n"
                      f"abc -liberty {liberty}\n"
                      "opt_clean\n"
-                     "write_verilog -noattr ctrl_netlist.v\n")
+                     "write_verilog -noattr digital_netlist.v\n")
     run(["yosys", "-q", "-s", "synth.ys"], work, "yosys.log")
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "activity.vvp",
-         f"{models}/primitives.v", f"{models}/sky130_fd_sc_hd.v", "ctrl_netlist.v",
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-DDIGITAL_TOP", "-o", "activity.vvp",
+         f"{models}/primitives.v", f"{models}/sky130_fd_sc_hd.v", "digital_netlist.v",
          f"{ROOT}/tests/rtl/ctrl_tb.sv"], work, "iverilog.log")
     output = run(["vvp", "-n", "activity.vvp", "+activity"], work, "activity.log")
     if not re.search(r"^failures = 0$", output, re.M):
         sys.exit("gate-level activity run failed its checks")
     with open(os.path.join(work, "power.tcl"), "w") as handle:
         handle.write(f"read_liberty {liberty}\n"
-                     "read_verilog ctrl_netlist.v\n"
-                     "link_design ilotrim_ctrl\n"
+                     "read_verilog digital_netlist.v\n"
+                     "link_design ilotrim_digital\n"
                      "create_clock -name clk -period 1000 [get_ports clk]\n"
                      "read_vcd -scope ctrl_tb/dut activity.vcd\n"
                      "report_power\n")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Reset test of the control logic in Icarus; prints unknown_outputs."""
+"""Reset test of ilotrim_digital in Icarus; prints unknown_outputs."""
 
 import os
 import re
@@ -7,7 +7,8 @@ import subprocess
 import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-SOURCES = ["rtl/ilotrim_ctrl.sv", "benches/cosim/ilotrim_ctrl_cosim.sv", "tests/rtl/reset_tb.sv"]
+SOURCES = ["benches/cosim/ilotrim_digital_cosim.sv", "rtl/ilotrim_ctrl.sv", "rtl/trim_seq.sv", "rtl/ilotrim_digital.sv",
+           "tests/rtl/reset_tb.sv"]
 
 
 def main():

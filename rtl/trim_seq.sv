@@ -44,7 +44,6 @@ module trim_seq (
   // DIVIDER
   logic [WIDTH-1:0]   quotient;              // holds the dividend, shifted out as quotient bits shift in
   logic [15:0]        remainder;
-  logic [15:0]        divisor;               // 2*dT, at most 19960 inside the window
   logic [4:0]         divide_steps;
 
   logic signed [19:0] dv2;                   // V1a + V1b - V2a - V2b
@@ -73,7 +72,7 @@ module trim_seq (
   logic [16:0] shifted;
   logic [16:0] difference;
   assign shifted    = {remainder, quotient[WIDTH-1]};
-  assign difference = shifted - {1'b0, divisor};
+  assign difference = shifted - {1'b0, rise[14:0], 1'b0};   // 2*dT, at most 19960 inside the window
 
   // CONVERSION REQUESTS
   assign conversion_start = (state == START_CONVERSION);
@@ -98,7 +97,6 @@ module trim_seq (
       pair_ok_heated  <= 1'b0;
       quotient        <= '0;
       remainder       <= '0;
-      divisor         <= '0;
       divide_steps    <= '0;
       heat_en         <= 1'b0;
       busy            <= 1'b0;
@@ -154,7 +152,6 @@ module trim_seq (
         CHECK: begin
           quotient     <= dividend;
           remainder    <= '0;
-          divisor      <= {rise[14:0], 1'b0};
           divide_steps <= '0;
           if (rise_ok && dv2_positive) state <= DIVIDE;
           else                         state <= FINISH;

@@ -1,4 +1,4 @@
-// Self-checking test of the conversion control around an ideal switched-capacitor integrator.
+// Self-checking test of the conversion control, alone or inside ilotrim_digital, around an ideal integrator.
 `timescale 1ns / 1ps
 
 module ctrl_tb;
@@ -18,7 +18,13 @@ module ctrl_tb;
   logic [5:0]  dem_a, trim_code;
   logic [17:0] count;
 
+`ifdef DIGITAL_TOP
+  logic heat_en, trim_done, trim_fail;
+
+  ilotrim_digital dut (.test_mode(mode), .trim_start(1'b0), .*);
+`else
   ilotrim_ctrl dut (.*);
+`endif
 
   always #500 clk = ~clk;
 

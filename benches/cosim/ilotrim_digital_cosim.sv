@@ -1,11 +1,11 @@
-// Conversion control with one input vector and one 64-bit output in two words, for ngspice d_cosim.
+// Digital top with one input vector and one 64-bit output in two words, for ngspice d_cosim.
 // ngspice's Icarus bridge reports an error whenever the analog solver steps back by more than one
 // simulation tick after the logic has advanced. A 100 ns tick is longer than any rejected step (the
 // benches limit steps to 50 ns), and outputs still take the time of the input that caused them.
 `timescale 100ns / 100ns
 
-module ilotrim_ctrl_cosim (
-    input  logic [13:0] in,
+module ilotrim_digital_cosim (
+    input  logic [14:0] in,
     output logic [31:0] out_high,
     output logic [31:0] out_low
 );
@@ -30,18 +30,22 @@ module ilotrim_ctrl_cosim (
   logic integrator_reset;
   logic [5:0] dem_a;
   logic [5:0] trim_code;
+  logic heat_en;
   logic bitstream;
   logic busy;
   logic done;
   logic [17:0] count;
+  logic trim_done;
+  logic trim_fail;
 
-  ilotrim_ctrl ctrl (
-      .clk             (in[13]),
-      .rst_n           (in[12]),
-      .start           (in[11]),
-      .fine            (in[10]),
-      .mode            (in[9:8]),
-      .comparator      (in[7]),
+  ilotrim_digital digital (
+      .clk             (in[14]),
+      .rst_n           (in[13]),
+      .start           (in[12]),
+      .fine            (in[11]),
+      .test_mode       (in[10:9]),
+      .comparator      (in[8]),
+      .trim_start      (in[7]),
       .trim_load       (in[6]),
       .trim_in         (in[5:0]),
       .v1_base         (v1_base),
@@ -64,14 +68,17 @@ module ilotrim_ctrl_cosim (
       .integrator_reset(integrator_reset),
       .dem_a           (dem_a),
       .trim_code       (trim_code),
+      .heat_en         (heat_en),
       .bitstream       (bitstream),
       .busy            (busy),
       .done            (done),
-      .count           (count)
+      .count           (count),
+      .trim_done       (trim_done),
+      .trim_fail       (trim_fail)
   );
 
   // Nodes map in port order, most significant bit first. The Icarus bridge carries only the low 32 bits of
-  // a wider port and hung on a 51-bit one, so the 51 outputs are padded to two 32-bit words.
-  always_comb {out_high, out_low} = {v1_base, v1_ea, v1_eb, v2_base, v2_ea, v2_eb, a1_ea, a1_eb, a2_ea, a2_eb, r1_ref, r1_refn, r2_ref, r2_refn, use_v, use_a, use_r, integrator_reset, dem_a, trim_code, bitstream, busy, done, count, 13'd0};
+  // a wider port and hung on a 51-bit one, so the 54 outputs are padded to two 32-bit words.
+  always_comb {out_high, out_low} = {v1_base, v1_ea, v1_eb, v2_base, v2_ea, v2_eb, a1_ea, a1_eb, a2_ea, a2_eb, r1_ref, r1_refn, r2_ref, r2_refn, use_v, use_a, use_r, integrator_reset, dem_a, trim_code, heat_en, bitstream, busy, done, count, trim_done, trim_fail, 10'd0};
 
 endmodule
