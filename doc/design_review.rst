@@ -46,7 +46,8 @@ First review of the plan
      - major
      - The code is written only if X2T - X1T >= 1700, X1V - X2V > 0 and the code is in 0 to 63;
        otherwise it stays at 32 and TRIM_FAIL is asserted.
-     - logic bench cases with no and negative rise (pending: the trim sequencer is not built)
+     - ``tests/test_trim_rtl.py`` trims with no and with a negative rise (TRIM_FAIL, code 32); the
+       floor of 1700 was later replaced by the rise window of finding 22
    * - 6
      - Offset charge is alpha Vos on a dVBE packet and Vos on a VBE packet, so chopping leaves a
        residue: -1.07 C at 5 mV of OTA offset.
@@ -118,7 +119,8 @@ worked against what is built now.
      - major
      - Convert V, T, V at each trim point, use the mean of the two V counts, and assert TRIM_FAIL when
        they differ by more than 10 counts; the trim bench gets a drifting die.
-     - pending: the trim sequencer is not built
+     - ``tests/test_trim_rtl.py``: V pairs 20 and 21 half counts apart at each point, and a heated pair
+       300 ones apart; the drifting die of the model's trim is pending with the model
    * - 14
      - The trim modes, C_R and the VREF switches never run on transistors, so a packet sign error in
        trim V or trim T passes every row.
@@ -198,3 +200,33 @@ layout and the budgets. Findings 15 to 20 are on the circuit and its runs, and 2
        carry the unit's edge share. Single squares sized with the edge term, as first proposed, held
        alpha(32) but gave a DNL of -1.02 step at slow, at code 32.
      - ``bank`` bench, ``make bank-corners``: DNL within 0.12 step and alpha(32) within 0.014 % of tt
+
+Review of the updated plan
+--------------------------
+
+The plan's trim sequence and logic were read again with the built core's figures (about 111 ones per
+kelvin in X_V and X_T at every corner). Two of its findings are on the trim sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A heater at 1.27 V rises about 20 C, X2T - X1T is 2216 ones, above the floor of 1700, so the
+       code is written and the part reads 1.6 C off. Past 47 C a 24-bit dividend overflows.
+     - major
+     - dT must lie within 3880 to 4990 ones (7760 to 9980 half counts, 35 to 45 C), and the divider is
+       28 bits.
+     - ``tests/test_trim_rtl.py`` and ``tests/test_trim_reference.py``: 20 and 60 C rises fail, and
+       7759, 7760, 9980 and 9981 half counts fall on the right side of the window
+   * - 25
+     - dV = 4803 and dT = 4800 ones give 800.5. Python's round() gives code 32 and a divider that rounds
+       half up gives 33.
+     - minor
+     - One integer rule in the logic and in Python, floor((800 dV2 + dT) / (2 dT)) - 768.
+     - the tie case (code 33) and the case one half count below it (code 32) in both test files

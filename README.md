@@ -14,8 +14,9 @@ from a reset integrator: 1024 cycles with FINE low, 8192 with FINE high, at 1 MH
 
 Every block is on transistors, the bipolar core and its source array are drawn and extracted, and one
 conversion of the whole circuit reads the die temperature at the typical corner. Every row of the
-models configuration simulates the extracted core. The model, the trim sequencer and the digital flow
-are not built yet; they are listed in `signoff/pending`.
+models configuration simulates the extracted core. The trim sequencer and the digital top are built in
+RTL and checked by directed trims; the model and the digital flow are not built yet, and they are listed
+in `signoff/pending`.
 
 ```
  PTAT bias --PBIAS/PCASC--> six unit sources --DEM--> PNP A, PNP B --EA/EB--+
@@ -25,7 +26,7 @@ are not built yet; they are listed in `signoff/pending`.
                                                         |
                                    folded-cascode OTA with C_int = 1 pF
                                                         |
-                 StrongARM comparator + SR latch --> control logic --> COUNT, DONE
+                 StrongARM comparator + SR latch --> ilotrim_digital --> COUNT, DONE
                           ^                              | DEM state, mode, chop, packet selects
   CLK 1 MHz --> non-overlap phases --> switch drivers <--+
   heater (res_generic_po + nfet, VHEAT to HEATN) <-- HEAT_EN
@@ -131,6 +132,57 @@ met and the conversion is not (listed in `signoff/pending`). Gear integration an
 tolerance were tried and not kept (`doc/runs/integration.rst`). On a 2-core machine the CPU total alone
 needs about 55 minutes, inside CI's 120.
 
+## Logic
+
+`ilotrim_digital` holds the conversion control (`ilotrim_ctrl`) and the trim sequencer (`trim_seq`)
+behind the macro's logic pins. In the transistor benches it runs in Icarus through ngspice's d_cosim
+(`benches/cosim/ilotrim_digital_cosim.sv`, built by `make rtl`).
+
+| pin | dir | function |
+|---|---|---|
+| CLK | in | 1 MHz, rises with PH1 |
+| RST_N | in | asynchronous: stops a conversion or a trim, HEAT_EN low, code 32 |
+| START | in | one conversion; with TEST_MODE 1 or 2 one 65536-cycle trim V or trim T conversion |
+| FINE | in | 0 for 1024 cycles, 1 for 8192 |
+| TEST_MODE[1:0] | in | 0 in the macro; the `loop` and `heater` benches use 1 and 2 |
+| TRIM_START | in | heater-assisted trim |
+| TRIM_LOAD, TRIM_IN[5:0] | in | loads a stored code |
+| COUNT[17:0], DONE | out | half counts of the last conversion, trim conversions included |
+| TRIM_CODE[5:0] | out | code in use |
+| HEAT_EN | out | heater switch |
+| BUSY | out | a conversion or a trim runs |
+| TRIM_DONE, TRIM_FAIL | out | end of the trim and its validity |
+| BS | out | bitstream, for test |
+
+START, TRIM_START and TRIM_LOAD are taken only while BUSY is low, and START wins over TRIM_START in the
+same cycle.
+
+A trim sets the code to 32 and runs six 65536-cycle conversions: V1a, T1 and V1b at ambient, then V2a,
+T2 and V2b after HEAT_EN has been high for 2^19 cycles. HEAT_EN falls after V2b, and the trim takes
+about 0.92 million cycles. With dV2 = V1a + V1b - V2a - V2b and dT = T2 - T1, in half counts, a 28-bit
+restoring divider forms
+
+    code = floor((800 dV2 + dT) / (2 dT)) - 768
+
+so a tie rounds up. The code is written, and TRIM_DONE rises, only if all of these hold:
+
+- dT lies within 7760 to 9980 half counts (35 to 45 C of rise at 222 half counts per kelvin),
+- dV2 is positive,
+- the two V counts of each point differ by at most 20 half counts,
+- the code lies within 0 to 63.
+
+Otherwise the code stays at 32 and TRIM_FAIL rises with TRIM_DONE. `scripts/trim_reference.py` solves the
+same rule in Python (`python3 scripts/trim_reference.py V1a T1 V1b V2a T2 V2b`), with floor division
+because Python's round() takes a tie to the even side.
+
+`tests/test_trim_rtl.py` runs whole trims of `ilotrim_digital` under Verilator with a scripted
+comparator that gives each conversion an exact COUNT, and compares code and TRIM_FAIL with the Python
+reference: a known answer, the tie, both edges of the rise window, of the V pair limit and of the code
+range, no rise, a negative rise, 20 and 60 C rises, and swapped V and T counts. The same bench checks
+the mode and heater state of each conversion, ignores requests during a trim, and pulls RST_N with the
+heater on. `tests/rtl/ctrl_tb.sv` runs its conversions through the digital top as well as through
+`ilotrim_ctrl` alone, and the `reset` bench fails on any unknown output of `ilotrim_digital` in Icarus.
+
 ## Using it
 
 On a fresh machine with the tools below:
@@ -171,7 +223,7 @@ circuit before the core was drawn.
 | folder | contents |
 |---|---|
 | `cir/` | one SPICE subcircuit per block; `ilotrim.sp` wires them into `ilotrim_analog` |
-| `rtl/` | `ilotrim_ctrl.sv`, the conversion control |
+| `rtl/` | `ilotrim_digital.sv`, the digital top, over `ilotrim_ctrl.sv` (conversion control) and `trim_seq.sv` (trim sequencer) |
 | `benches/` | ngspice decks and command benches, one per sign-off row, and the d_cosim wrapper |
 | `scripts/` | measurement code, the readout fit and the layout picture; `readout_constants.py` is generated |
 | `layout/` | `core.tcl`, the Magic script that draws the bipolar core |
@@ -181,7 +233,7 @@ circuit before the core was drawn.
 
 ## Pins of the analog level
 
-`ilotrim_analog` is the transistor part; the control logic is joined to it in the benches.
+`ilotrim_analog` is the transistor part; `ilotrim_digital` is joined to it in the benches through d_cosim.
 
 | pin | dir | function |
 |---|---|---|
