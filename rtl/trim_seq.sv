@@ -1,4 +1,4 @@
-// Heater-assisted trim: V, T, V conversions at ambient and heated, a restoring divider and the validity rule.
+// Heater-assisted trim of the trim code from V, T and V conversions at ambient and at the heated point.
 
 module trim_seq (
     input  logic        clk,
@@ -29,9 +29,9 @@ module trim_seq (
 
   typedef enum logic [2:0] {IDLE, START_CONVERSION, WAIT_CONVERSION, HEAT_WAIT, CHECK, DIVIDE, FINISH} state_t;
 
-  // Conversion steps: 0 V1a, 1 T1, 2 V1b at ambient, 3 V2a, 4 T2, 5 V2b heated.
+  // SEQUENCE AND COUNTS
   state_t             state;
-  logic [2:0]         step;
+  logic [2:0]         step;                  // 0 to 5: V1a, T1, V1b, V2a, T2, V2b
   logic [18:0]        wait_cycles;
   logic [17:0]        v_first;               // first V count of the current point
   logic [17:0]        t_ambient;
@@ -46,6 +46,7 @@ module trim_seq (
   logic [15:0]        remainder;
   logic [4:0]         divide_steps;
 
+  // VALIDITY
   logic signed [19:0] dv2;                   // V1a + V1b - V2a - V2b
   logic               rise_ok;
   logic               dv2_positive;
@@ -68,7 +69,7 @@ module trim_seq (
   logic [WIDTH-1:0] dividend;
   assign dividend = WIDTH'(dv2) * WIDTH'(800) + WIDTH'(rise);
 
-  // One restoring step: the next dividend bit enters the remainder, and the divisor is taken if it fits.
+  // RESTORING STEP
   logic [16:0] shifted;
   logic [16:0] difference;
   assign shifted    = {remainder, quotient[WIDTH-1]};

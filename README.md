@@ -52,7 +52,7 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | OTA phase margin with integrator load (deg) | 74.5 | 76.9 at 0 C, 75.9 at 110 C | 71.4 | | 55 | CI |
 | bias loop phase margin (deg) | 67.1 | 67.2 | 69.8 | | 45 | CI |
 | start-up settling (us) | 18.8 | 58.8 | 10.5 | | 100 | CI |
-| supply current, heater excluded (uA) | 48.2 (45.6 analog, 2.6 logic) | | | | 80 at tt | extracted and OpenSTA, CI |
+| supply current, heater excluded (uA) | 52.2 (45.6 analog, 6.6 logic of ilotrim_digital) | | | | 80 at tt | extracted and OpenSTA, `signoff sim signoff/ilotrim.toml idd --corner tt` |
 | dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0027 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
 | C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.0001 / 0.001 | +0.014 / +0.117 | +0.014 / -0.115 | | +-0.05 of tt / +-0.5 | sampler schematic, `make bank-corners` |
 | fine-mode noise, estimate from .noise (C rms) | 0.047 | 0.043 | 0.056 | | 0.05 (stretch) | extracted, CI |
