@@ -9,6 +9,8 @@ import os
 
 import loop
 
+# The third field is the testbench's heat parameter; 1 ORs a high level into the logic's heat_en, so HEAT_EN
+# stays high through a single trim conversion, which never raises it by itself.
 CASES = [("trim_v_off", 1, 0), ("trim_v_on", 1, 1), ("trim_t_off", 2, 0), ("trim_t_on", 2, 1)]
 
 

@@ -87,3 +87,16 @@ def test_requests_during_a_trim_are_ignored(results):
 def test_reset_during_a_trim_turns_the_heater_off(results):
     output, _ = results
     assert re.search(r"^reset_during_trim heat 0 code 32$", output, re.M), output
+
+
+def test_digital_top_passes_conversions_through_unchanged():
+    build = os.path.join(ROOT, "build", "tests", "passthrough")
+    subprocess.run(["verilator", "--binary", "--timing", "-j", "4", "--timescale", "1ns/1ps", "-Mdir",
+                    os.path.join(build, "obj"), "--top-module", "passthrough_tb", "-o", "passthrough_tb"]
+                   + [os.path.join(ROOT, s) for s in ["tests/rtl/passthrough_tb.sv"] + SOURCES[1:]],
+                   check=True, capture_output=True)
+    output = subprocess.run([os.path.join(build, "obj", "passthrough_tb")], capture_output=True, text=True,
+                            check=True, timeout=60).stdout
+    assert re.search(r"^mismatches = 0$", output, re.M), output
+    conversions = int(re.search(r"^conversions = (\d+)$", output, re.M).group(1))
+    assert conversions >= 50, output

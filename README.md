@@ -181,7 +181,9 @@ reference: a known answer, the tie, both edges of the rise window, of the V pair
 range, no rise, a negative rise, 20 and 60 C rises, and swapped V and T counts. The same bench checks
 the mode and heater state of each conversion, ignores requests during a trim, and pulls RST_N with the
 heater on. `tests/rtl/ctrl_tb.sv` runs its conversions through the digital top as well as through
-`ilotrim_ctrl` alone, and the `reset` bench fails on any unknown output of `ilotrim_digital` in Icarus.
+`ilotrim_ctrl` alone, `tests/rtl/passthrough_tb.sv` compares every output of the two cycle by cycle
+over a million cycles of random requests, and the `reset` bench fails on any unknown output of
+`ilotrim_digital` in Icarus.
 
 ## Using it
 
