@@ -33,7 +33,10 @@ A missing logic image runs silently
 
 When d_cosim cannot open its Icarus image, ngspice prints one line and simulates with every logic output
 held low. Every whole-circuit bench therefore checks that the logic ran: ``conversion`` needs DONE high
-and ``loop`` needs the integrator reset to be released, or the run fails.
+and ``loop`` needs the integrator reset to be released, or the run fails. The same happens when the project
+lies under a path with capitals, because ngspice lowercases the image path in ``sim_args``: a ``loop``
+run from a copy in ``/tmp/varA`` looked for ``/tmp/vara/build/rtl/ilotrim_digital_cosim.vvp`` and failed
+with the integrator reset never released. Clone to a lowercase path.
 
 Transient run time
 ------------------
