@@ -43,8 +43,8 @@ vtrim4 TRIM_IN4 0 {floor(code / 16) - 2 * floor(code / 32) > 0 ? vdd : 0}
 vtrim5 TRIM_IN5 0 {floor(code / 32) - 2 * floor(code / 64) > 0 ? vdd : 0}
 
 * CONTROL LOGIC
-* The bridges drive only the input inverters of the drivers and the heater; the logic reads PH1 and the
-* comparator's latch.
+* The bridges drive only the input inverters of the drivers, and the heater's through 1k; the logic reads
+* PH1 and the comparator's latch.
 ain [PH1 RST_N START FINE TEST_MODE1 TEST_MODE0 COMPARATOR TRIM_START TRIM_LOAD TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0] [d_PH1 d_RST_N d_START d_FINE d_TEST_MODE1 d_TEST_MODE0 d_COMPARATOR d_TRIM_START d_TRIM_LOAD d_TRIM_IN5 d_TRIM_IN4 d_TRIM_IN3 d_TRIM_IN2 d_TRIM_IN1 d_TRIM_IN0] logic_in
 .model logic_in adc_bridge in_low = 0.7 in_high = 1.1
 acontrol [d_PH1 d_RST_N d_START d_FINE d_TEST_MODE1 d_TEST_MODE0 d_COMPARATOR d_TRIM_START d_TRIM_LOAD d_TRIM_IN5 d_TRIM_IN4 d_TRIM_IN3 d_TRIM_IN2 d_TRIM_IN1 d_TRIM_IN0] [d_V1_BASE d_V1_EA d_V1_EB d_V2_BASE d_V2_EA d_V2_EB d_A1_EA d_A1_EB d_A2_EA d_A2_EB d_R1_REF d_R1_REFN d_R2_REF d_R2_REFN d_USE_V d_USE_A d_USE_R d_RESET d_DEM_A5 d_DEM_A4 d_DEM_A3 d_DEM_A2 d_DEM_A1 d_DEM_A0 d_TRIM5 d_TRIM4 d_TRIM3 d_TRIM2 d_TRIM1 d_TRIM0 d_HEAT_EN_LOGIC d_BS d_BUSY d_DONE d_COUNT17 d_COUNT16 d_COUNT15 d_COUNT14 d_COUNT13 d_COUNT12 d_COUNT11 d_COUNT10 d_COUNT9 d_COUNT8 d_COUNT7 d_COUNT6 d_COUNT5 d_COUNT4 d_COUNT3 d_COUNT2 d_COUNT1 d_COUNT0 d_TRIM_DONE d_TRIM_FAIL d_SPARE0 d_SPARE1 d_SPARE2 d_SPARE3 d_SPARE4 d_SPARE5 d_SPARE6 d_SPARE7 d_SPARE8 d_SPARE9] control
@@ -56,6 +56,7 @@ acontrol [d_PH1 d_RST_N d_START d_FINE d_TEST_MODE1 d_TEST_MODE0 d_COMPARATOR d_
 aheatforce [HEAT_FORCE] [d_HEAT_FORCE] logic_in
 aheaten [d_HEAT_EN_LOGIC d_HEAT_FORCE] d_HEAT_EN heat_or
 .model heat_or d_or
+rheaten HEAT_EN_OUT HEAT_EN 1k  $ output stage of the logic, as in the heater_current bench
 
-aout [d_V1_BASE d_V1_EA d_V1_EB d_V2_BASE d_V2_EA d_V2_EB d_A1_EA d_A1_EB d_A2_EA d_A2_EB d_R1_REF d_R1_REFN d_R2_REF d_R2_REFN d_USE_V d_USE_A d_USE_R d_RESET d_DEM_A5 d_DEM_A4 d_DEM_A3 d_DEM_A2 d_DEM_A1 d_DEM_A0 d_TRIM5 d_TRIM4 d_TRIM3 d_TRIM2 d_TRIM1 d_TRIM0 d_HEAT_EN d_BS d_BUSY d_DONE d_COUNT17 d_COUNT16 d_COUNT15 d_COUNT14 d_COUNT13 d_COUNT12 d_COUNT11 d_COUNT10 d_COUNT9 d_COUNT8 d_COUNT7 d_COUNT6 d_COUNT5 d_COUNT4 d_COUNT3 d_COUNT2 d_COUNT1 d_COUNT0 d_TRIM_DONE d_TRIM_FAIL] [V1_BASE V1_EA V1_EB V2_BASE V2_EA V2_EB A1_EA A1_EB A2_EA A2_EB R1_REF R1_REFN R2_REF R2_REFN USE_V USE_A USE_R RESET DEM_A5 DEM_A4 DEM_A3 DEM_A2 DEM_A1 DEM_A0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HEAT_EN BS BUSY DONE COUNT17 COUNT16 COUNT15 COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 TRIM_DONE TRIM_FAIL] logic_out
+aout [d_V1_BASE d_V1_EA d_V1_EB d_V2_BASE d_V2_EA d_V2_EB d_A1_EA d_A1_EB d_A2_EA d_A2_EB d_R1_REF d_R1_REFN d_R2_REF d_R2_REFN d_USE_V d_USE_A d_USE_R d_RESET d_DEM_A5 d_DEM_A4 d_DEM_A3 d_DEM_A2 d_DEM_A1 d_DEM_A0 d_TRIM5 d_TRIM4 d_TRIM3 d_TRIM2 d_TRIM1 d_TRIM0 d_HEAT_EN d_BS d_BUSY d_DONE d_COUNT17 d_COUNT16 d_COUNT15 d_COUNT14 d_COUNT13 d_COUNT12 d_COUNT11 d_COUNT10 d_COUNT9 d_COUNT8 d_COUNT7 d_COUNT6 d_COUNT5 d_COUNT4 d_COUNT3 d_COUNT2 d_COUNT1 d_COUNT0 d_TRIM_DONE d_TRIM_FAIL] [V1_BASE V1_EA V1_EB V2_BASE V2_EA V2_EB A1_EA A1_EB A2_EA A2_EB R1_REF R1_REFN R2_REF R2_REFN USE_V USE_A USE_R RESET DEM_A5 DEM_A4 DEM_A3 DEM_A2 DEM_A1 DEM_A0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HEAT_EN_OUT BS BUSY DONE COUNT17 COUNT16 COUNT15 COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 TRIM_DONE TRIM_FAIL] logic_out
 .model logic_out dac_bridge out_low = 0 out_high = 1.8 t_rise = 0.5n t_fall = 0.5n
