@@ -49,8 +49,14 @@ layout and say so; the others are on the schematic.
    * - ``heater-review.txt``
      - ``make heater-review``
      - ones of 128 trim V and trim T cycles at tt with the heater off and at full current (about
-       95 mA), die temperature held, extracted core; trim V (68) and trim T (63) agree exactly. The
-       schematic run before the core was drawn agreed in trim V and by one count in trim T
+       95 mA), die temperature held, extracted core, with ``ilotrim_digital`` in the benches. Trim V
+       reads 68 with the heater off and on, and trim T reads 64 off and 65 on, one count apart, which
+       the review allows. The ratio that each run's own sampled voltages predict is 64.575 off and
+       64.582 on, so trim T sits near a half count and a small change of the transient moves its ones.
+       The same bench with the conversion control alone, at the commit before the digital top, read 68,
+       68, 64 and 64 (expected 64.568 on); there the heater was on from the operating point, and with
+       the digital top the bench's level passes an OR gate and the logic's 1k output stage. The first
+       extracted run read 63 in trim T, off and on, before the later circuit changes
    * - ``mismatch-loop.txt``
      - ``make mismatch-loop``
      - the ``loop`` bench over three fixed-seed mismatch samples at tt, with the OTA's tail and folding

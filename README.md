@@ -56,7 +56,7 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0027 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
 | C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.0001 / 0.001 | +0.014 / +0.117 | +0.014 / -0.115 | | +-0.05 of tt / +-0.5 | sampler schematic, `make bank-corners` |
 | fine-mode noise, estimate from .noise (C rms) | 0.047 | 0.043 | 0.056 | | 0.05 (stretch) | extracted, CI |
-| heater on against off, 128 trim cycles (counts) | 0 (trim V), 0 (trim T) | | | | 1 | extracted, `make heater-review` |
+| heater on against off, 128 trim cycles (counts) | 0 (trim V), 1 (trim T) | | | | 1 | extracted, `make heater-review` |
 
 The bitstream row holds without mismatch at every corner. With mismatch the 128 unchopped cycles carry the
 OTA's and the comparator's offsets, which nothing cancels within one half, so `make mismatch-loop`
