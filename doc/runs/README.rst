@@ -54,8 +54,8 @@ layout and say so; the others are on the schematic.
        the review allows. The ratio that each run's own sampled voltages predict is 64.575 off and
        64.582 on, so trim T sits near a half count and a small change of the transient moves its ones.
        The same bench with the conversion control alone, at the commit before the digital top, read 68,
-       68, 64 and 64 (expected 64.568 on); there the heater was on from the operating point, and with
-       the digital top the bench's level passes an OR gate and the logic's 1k output stage. The first
+       68, 64 and 64 (expected 64.568 on); there a bench source held HEAT_EN high through 1k, and
+       with the digital top the bench's level passes an OR gate and the logic's bridge first. The first
        extracted run read 63 in trim T, off and on, before the later circuit changes
    * - ``mismatch-loop.txt``
      - ``make mismatch-loop``
