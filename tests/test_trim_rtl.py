@@ -91,6 +91,7 @@ def test_reset_during_a_trim_turns_the_heater_off(results):
 
 def test_digital_top_passes_conversions_through_unchanged():
     build = os.path.join(ROOT, "build", "tests", "passthrough")
+    os.makedirs(build, exist_ok=True)
     subprocess.run(["verilator", "--binary", "--timing", "-j", "4", "--timescale", "1ns/1ps", "-Mdir",
                     os.path.join(build, "obj"), "--top-module", "passthrough_tb", "-o", "passthrough_tb"]
                    + [os.path.join(ROOT, s) for s in ["tests/rtl/passthrough_tb.sv"] + SOURCES[1:]],
