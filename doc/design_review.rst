@@ -220,10 +220,12 @@ kelvin in X_V and X_T at every corner). Two of its findings are on the trim sequ
      - A heater at 1.27 V rises about 20 C, X2T - X1T is 2216 ones, above the floor of 1700, so the
        code is written and the part reads 1.6 C off. Past 47 C a 24-bit dividend overflows.
      - major
-     - dT must lie within 3880 to 4990 ones (7760 to 9980 half counts, 35 to 45 C), and the divider is
-       28 bits.
+     - dT must lie within the counts of the specified 35 to 45 C rise, and the divider is 28 bits. The
+       window was first 3880 to 4990 ones (7760 to 9980 half counts). The model's 35 C trim at tt gave
+       7759 and failed, so the window is 34 to 46 C, 7540 to 10200 half counts (``doc/notes.rst``).
      - ``tests/test_trim_rtl.py`` and ``tests/test_trim_reference.py``: 20 and 60 C rises fail, and
-       7759, 7760, 9980 and 9981 half counts fall on the right side of the window
+       7539, 7540, 10200 and 10201 half counts fall on the right side of the window; the logic bench
+       (``rtl``) trims the model at 35, 40, 45, 20 and 60 C and with no rise
    * - 25
      - dV = 4803 and dT = 4800 ones give 800.5. Python's round() gives code 32 and a divider that rounds
        half up gives 33.

@@ -224,3 +224,14 @@ gate, CMREF, through the larger gate capacitance, and VCM then overshot and crep
 follower current and a 4 pF capacitor holding CMREF. VCM at the end of phase 1 then differs by 0.01 to
 0.05 mV between the packets, and the integrator's step no longer depends on the packet before it (62.339
 against 62.355 mV).
+
+Trim window at the edge of the heater's spread
+----------------------------------------------
+
+The trim sequencer first accepted a rise of 7760 to 9980 half counts, the plan's 3880 to 4990 ones for 35
+to 45 C at 111 ones per kelvin. The logic bench's trims of the model at the typical corner gave 221.7 half
+counts per kelvin, so a rise of exactly 35 C counted 7759 and the trim failed, and 45 C counted 9977, three
+half counts inside the other edge. The heater's rise is specified to spread by 5 C either way, so both
+ends of that spread sat on the window's edges. Fix: the window is 34 to 46 C, 7540 to 10200 half counts,
+in the logic and in ``scripts/trim_reference.py``. Rises of 20 and 60 C, a missing rise and a drifting
+die still fail (``rtl`` bench, ``tests/test_trim_rtl.py``).

@@ -20,8 +20,8 @@ module trim_seq (
   localparam logic [1:0]  MODE_TRIM_V   = 2'd1;
   localparam logic [1:0]  MODE_TRIM_T   = 2'd2;
   localparam logic [5:0]  TRIM_MID      = 6'd32;
-  localparam logic [18:0] RISE_MIN      = 19'd7760;   // 35 C at 222 half counts per kelvin
-  localparam logic [18:0] RISE_MAX      = 19'd9980;   // 45 C
+  localparam logic [18:0] RISE_MIN      = 19'd7540;   // 34 C at 221.7 half counts per kelvin
+  localparam logic [18:0] RISE_MAX      = 19'd10200;  // 46 C
   localparam logic [18:0] PAIR_LIMIT    = 19'd20;     // V counts of one point, drift of a still-settling die
   localparam logic [27:0] QUOTIENT_LOW  = 28'd768;    // code 0
   localparam logic [27:0] QUOTIENT_HIGH = 28'd831;    // code 63

@@ -5,8 +5,8 @@ import argparse
 import sys
 
 TRIM_MID = 32
-RISE_MIN = 7760          # half counts, 35 C at 111 ones per kelvin
-RISE_MAX = 9980          # 45 C
+RISE_MIN = 7540          # half counts, 34 C at 221.7 half counts per kelvin
+RISE_MAX = 10200         # 46 C
 PAIR_LIMIT = 20          # half counts between the two V counts of one point
 COUNT_MAX = 131072       # two halves of 32768 cycles, each with its residue
 NAMES = ("v1a", "t1", "v1b", "v2a", "t2", "v2b")

@@ -67,7 +67,7 @@ def test_rise_outside_window_fails(rise_c):
     assert solve(*counts)[:2] == (32, True)
 
 
-@pytest.mark.parametrize("rise, fails", [(7759, True), (7760, False), (9980, False), (9981, True)])
+@pytest.mark.parametrize("rise, fails", [(7539, True), (7540, False), (10200, False), (10201, True)])
 def test_rise_window_edges(rise, fails):
     counts = (60000, 40000, 60000, 60000 - rise, 40000 + rise, 60000 - rise)
     dv2 = 120000 - counts[3] - counts[5]

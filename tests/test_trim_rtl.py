@@ -13,29 +13,20 @@ import trim_reference  # noqa: E402
 BUILD = os.path.join(ROOT, "build", "tests", "trim")
 SOURCES = ["tests/rtl/trim_tb.sv", "rtl/ilotrim_ctrl.sv", "rtl/trim_seq.sv", "rtl/ilotrim_digital.sv"]
 
-# COUNT VALUES: V1a T1 V1b V2a T2 V2b
-# dT = 8880 half counts is a 40 C rise; dV2 near 2*dT gives codes near 32.
-CASES = {
-    "known_code_37": (60004, 40000, 59996, 51065, 48880, 51055),
-    "tie_rounds_up": (60000, 40000, 60000, 50394, 49600, 50394),
-    "below_tie": (60000, 40000, 60000, 50395, 49600, 50394),
-    "rise_at_lower_edge": (60000, 40000, 60000, 52162, 47760, 52162),
-    "rise_below_lower_edge": (60000, 40000, 60000, 52162, 47759, 52162),
-    "rise_at_upper_edge": (60000, 40000, 60000, 49920, 49980, 49920),
-    "rise_above_upper_edge": (60000, 40000, 60000, 49920, 49981, 49920),
-    "no_rise": (60000, 40000, 60000, 60000, 40000, 60000),
-    "negative_rise": (60000, 48880, 60000, 51060, 40000, 51060),
-    "rise_of_20_c": (60000, 40000, 60000, 55560, 44440, 55560),
-    "rise_of_60_c": (60000, 40000, 60000, 46680, 53320, 46680),
-    "ambient_pair_at_limit": (60010, 40000, 59990, 51060, 48880, 51060),
-    "ambient_pair_over_limit": (60011, 40000, 59990, 51060, 48880, 51061),
-    "heated_pair_over_limit": (60000, 40000, 60000, 50760, 48880, 51360),
-    "code_0": (60000, 40000, 60000, 51475, 48880, 51475),
-    "code_below_0": (60000, 40000, 60000, 51485, 48880, 51485),
-    "code_63": (60000, 40000, 60000, 50776, 48880, 50776),
-    "code_above_63": (60000, 40000, 60000, 50770, 48880, 50770),
-    "swapped_v_and_t": (40000, 60004, 40000, 48880, 51065, 48880),
-}
+CASE_FILE = os.path.join(ROOT, "tests", "cases", "trim_counts.txt")
+
+
+def read_cases():
+    cases = {}
+    with open(CASE_FILE) as handle:
+        for line in handle:
+            words = line.split()
+            if words and not words[0].startswith("#"):
+                cases[words[0]] = tuple(int(word) for word in words[1:])
+    return cases
+
+
+CASES = read_cases()
 
 
 @pytest.fixture(scope="module")

@@ -166,7 +166,7 @@ restoring divider forms
 
 so a tie rounds up. The code is written, and TRIM_DONE rises, only if all of these hold:
 
-- dT lies within 7760 to 9980 half counts (35 to 45 C of rise at 222 half counts per kelvin),
+- dT lies within 7540 to 10200 half counts (34 to 46 C of rise at 221.7 half counts per kelvin),
 - dV2 is positive,
 - the two V counts of each point differ by at most 20 half counts,
 - the code lies within 0 to 63.
