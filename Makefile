@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/core.gds
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout layout-png test readout readout-check demo check signoff mismatch-loop mismatch-conversion heater-review settling-slow core-corners bank-corners crossed clean
+.PHONY: all rtl layout layout-png flow test readout readout-check demo check signoff mismatch-loop mismatch-conversion heater-review settling-slow core-corners bank-corners crossed clean
 
 all: rtl
 
@@ -33,6 +33,10 @@ layout:
 
 layout-png: layout
 	$(PYTHON_KLAYOUT) scripts/layout_png.py $(LAYOUT) doc/core_layout.png
+
+# LOGIC THROUGH THE OPENROAD FLOW
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt
 
 # UNIT TESTS
 test: rtl

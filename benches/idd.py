@@ -2,8 +2,8 @@
 """Supply current at the typical corner: analog from a transistor transient, logic from OpenSTA.
 
 The analog part averages the VDD current over 64 converting cycles of the whole circuit. d_cosim draws no
-current, so the logic's power comes from OpenSTA on the Yosys netlist of the control logic, with activity
-from an Icarus run of one fast conversion of that netlist around an ideal integrator.
+current, so the logic's power comes from OpenSTA on the Yosys netlist of the logic's top (ilotrim_digital),
+with activity from an Icarus run of one fast conversion of that netlist around an ideal integrator.
 """
 
 import os
@@ -14,6 +14,7 @@ import sys
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 LIBERTY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_MODELS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+LOGIC_SOURCES = ["rtl/ilotrim_ctrl.sv", "rtl/trim_seq.sv", "rtl/ilotrim_digital.sv"]
 CYCLES = 64
 FIRST_US = 8.0          # first integrating cycle after START at 6 us
 
@@ -32,25 +33,26 @@ def logic_current(work, vdd):
     liberty = os.path.expandvars(LIBERTY)
     models = os.path.expandvars(CELL_MODELS)
     with open(os.path.join(work, "synth.ys"), "w") as handle:
-        handle.write(f"read_slang {ROOT}/rtl/ilotrim_ctrl.sv\n"
-                     "synth -top ilotrim_ctrl -flatten\n"
+        sources = " ".join(f"{ROOT}/{source}" for source in LOGIC_SOURCES)
+        handle.write(f"read_slang {sources}\n"
+                     "synth -top ilotrim_digital -flatten\n"
                      f"dfflibmap -liberty {liberty}\n"
                      f"abc -liberty {liberty}\n"
                      "opt_clean\n"
-                     "write_verilog -noattr ctrl_netlist.v\n")
+                     "write_verilog -noattr digital_netlist.v\n")
     run(["yosys", "-q", "-s", "synth.ys"], work, "yosys.log")
     run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "activity.vvp",
-         f"{models}/primitives.v", f"{models}/sky130_fd_sc_hd.v", "ctrl_netlist.v",
-         f"{ROOT}/tests/rtl/ctrl_tb.sv"], work, "iverilog.log")
-    output = run(["vvp", "-n", "activity.vvp", "+activity"], work, "activity.log")
+         f"{models}/primitives.v", f"{models}/sky130_fd_sc_hd.v", "digital_netlist.v",
+         f"{ROOT}/tests/rtl/digital_activity_tb.sv"], work, "iverilog.log")
+    output = run(["vvp", "-n", "activity.vvp"], work, "activity.log")
     if not re.search(r"^failures = 0$", output, re.M):
         sys.exit("gate-level activity run failed its checks")
     with open(os.path.join(work, "power.tcl"), "w") as handle:
         handle.write(f"read_liberty {liberty}\n"
-                     "read_verilog ctrl_netlist.v\n"
-                     "link_design ilotrim_ctrl\n"
+                     "read_verilog digital_netlist.v\n"
+                     "link_design ilotrim_digital\n"
                      "create_clock -name clk -period 1000 [get_ports clk]\n"
-                     "read_vcd -scope ctrl_tb/dut activity.vcd\n"
+                     "read_vcd -scope digital_activity_tb/dut activity.vcd\n"
                      "report_power\n")
     report = run(["sta", "-no_init", "-exit", "power.tcl"], work, "sta.log")
     return total_power(report) / vdd
