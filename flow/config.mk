@@ -18,11 +18,18 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export CORNERS = slow fast
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY = 0.75
+
+# ROUTING
+# The detailed router reuses the access points found before global routing instead of searching again,
+# which saves about three CPU-minutes. Cells that the repair after global routing adds or swaps can lack
+# access points, so drop -no_pin_access if routing then fails.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -no_pin_access
 
 # TIMING REPAIR
 # The SDC is read again once the tree is built, so that port delays count from the registers' clock arrival.
+# SDC_FILE is unset at that step, so the path goes under a name of its own.
 export ILOTRIM_SDC = $(SDC_FILE)
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl

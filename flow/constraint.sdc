@@ -29,9 +29,9 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max [expr {0.2 * $period}] $synchronous_inputs
 set_input_delay {*}$outside -min 0.0 $synchronous_inputs
 
-# The comparator's Q is assumed settled 10 ns before the logic's clock edge and held until at least the edge.
-# Its latch is strobed by the start of phase 2's end, which leads PH1 by the non-overlap chain (over 15 ns
-# at the fast corner), and it changes again only at the next decision, almost a period later.
+# The comparator's Q is assumed to settle 10 ns before this clock's edge and to hold until after it. The
+# comparator is strobed as phase 2 ends, when the CLK pin rises, and PH1 (this clock) follows through the
+# non-overlap chain more than 15 ns later even at the fast corner. Q changes again only at the next strobe.
 set_input_delay {*}$outside -max [expr {$period - 10.0}] [get_ports comparator]
 set_input_delay {*}$outside -min 0.0 [get_ports comparator]
 
