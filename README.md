@@ -15,8 +15,8 @@ from a reset integrator: 1024 cycles with FINE low, 8192 with FINE high, at 1 MH
 Every block is on transistors, the bipolar core and its source array are drawn and extracted, and one
 conversion of the whole circuit reads the die temperature at the typical corner. Every row of the
 models configuration simulates the extracted core. The trim sequencer and the digital top are built in
-RTL and checked by directed trims; the model and the digital flow are not built yet, and they are listed
-in `signoff/pending`.
+RTL and checked by directed trims, and the digital top is placed and routed on sky130hd by the OpenROAD
+flow. The model is not built yet, and it is listed in `signoff/pending`.
 
 ```
  PTAT bias --PBIAS/PCASC--> six unit sources --DEM--> PNP A, PNP B --EA/EB--+
@@ -57,6 +57,8 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.0001 / 0.001 | +0.014 / +0.117 | +0.014 / -0.115 | | +-0.05 of tt / +-0.5 | sampler schematic, `make bank-corners` |
 | fine-mode noise, estimate from .noise (C rms) | 0.047 | 0.043 | 0.056 | | 0.05 (stretch) | extracted, CI |
 | heater on against off, 128 trim cycles (counts) | 0 (trim V), 0 (trim T) | | | | 1 | extracted, `make heater-review` |
+| routed logic, setup / hold slack with 5 % derate (ns) | | 4.541 / 0.574 | 8.048 / 0.149 | | 0 | OpenSTA on the routed `ilotrim_digital`, `make flow` |
+| routed logic, violations left by the detailed router | 0 | | | | 0 | `make flow` |
 
 The bitstream row holds without mismatch at every corner. With mismatch the 128 unchopped cycles carry the
 OTA's and the comparator's offsets, which nothing cancels within one half, so `make mismatch-loop`
@@ -185,6 +187,31 @@ heater on. `tests/rtl/ctrl_tb.sv` runs its conversions through the digital top a
 over a million cycles of random requests, and the `reset` bench fails on any unknown output of
 `ilotrim_digital` in Icarus.
 
+### Layout of the logic
+
+`flow/run.py` takes `ilotrim_digital` through the stock OpenROAD flow scripts (`$FLOW_HOME`) on sky130hd
+with `flow/config.mk` and `flow/constraint.sdc`, then times the routed design in one OpenROAD session
+for each corner with only that corner's Liberty loaded, the SDC read again and the parasitics that the
+flow extracted (OpenRCX, nominal RC). Its work, logs and reports go to the run folder (`$SIGNOFF_DIR`, or `build/flow` when it is
+run by hand), and it prints the worst slacks and the detailed router's violations for the `flow`
+bench (`make flow`).
+
+- The flow repairs the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners together, with a hold
+  margin of 0.1 ns. Every timing run carries a 5 % late and early derate.
+- The clock tree is built without the flow's repair; a script after it reads the SDC again, so that the
+  port delays count from the registers' mean clock arrival, and then repairs timing.
+- Inputs other than the comparator arrive within 200 ns of the edge, and outputs have 500 ns, because
+  the selects must settle within their own phase.
+- The comparator's Q is assumed settled 10 ns before the edge and held after it. The comparator is strobed
+  when CLK rises, and PH1, which clocks the logic, follows through the non-overlap chain.
+- RST_N is asynchronous. Its release has 500 ns from the pin and no hold check.
+- The detailed router reuses the access points found before global routing.
+
+The last run (`make flow`) gave 2425 cells on a die of 178.7 um square at 60 % core utilisation, with the
+slacks in the table above and no routing violation. It took 8.2 minutes of wall time and 14.0 CPU-minutes
+on two threads with the machine loaded, against a plan of 10. The detailed router's iterations used 7.5
+CPU-minutes of that and pin access before global routing about 3.
+
 ## Using it
 
 On a fresh machine with the tools below:
@@ -229,6 +256,7 @@ circuit before the core was drawn.
 | `benches/` | ngspice decks and command benches, one per sign-off row, and the d_cosim wrapper |
 | `scripts/` | measurement code, the readout fit and the layout picture; `readout_constants.py` is generated |
 | `layout/` | `core.tcl`, the Magic script that draws the bipolar core |
+| `flow/` | the OpenROAD flow of `ilotrim_digital`: configuration, SDC, corner timing and report parsing |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, logic benches in `tests/rtl/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes and recorded runs |
