@@ -57,7 +57,7 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.0001 / 0.001 | +0.014 / +0.117 | +0.014 / -0.115 | | +-0.05 of tt / +-0.5 | sampler schematic, `make bank-corners` |
 | fine-mode noise, estimate from .noise (C rms) | 0.047 | 0.043 | 0.056 | | 0.05 (stretch) | extracted, CI |
 | heater on against off, 128 trim cycles (counts) | 0 (trim V), 0 (trim T) | | | | 1 | extracted, `make heater-review` |
-| routed logic, setup / hold slack with 5 % derate (ns) | | 4.541 / 0.574 | 8.048 / 0.149 | | 0 | OpenSTA on the routed `ilotrim_digital`, `make flow` |
+| routed logic, setup / hold slack with 5 % derate (ns) | | 4.427 / 0.436 | 8.010 / 0.097 | | 0 | OpenSTA on the routed `ilotrim_digital`, `make flow` |
 | routed logic, violations left by the detailed router | 0 | | | | 0 | `make flow` |
 
 The bitstream row holds without mismatch at every corner. With mismatch the 128 unchopped cycles carry the
@@ -192,9 +192,9 @@ over a million cycles of random requests, and the `reset` bench fails on any unk
 `flow/run.py` takes `ilotrim_digital` through the stock OpenROAD flow scripts (`$FLOW_HOME`) on sky130hd
 with `flow/config.mk` and `flow/constraint.sdc`, then times the routed design in one OpenROAD session
 for each corner with only that corner's Liberty loaded, the SDC read again and the parasitics that the
-flow extracted (OpenRCX, nominal RC). Its work, logs and reports go to the run folder (`$SIGNOFF_DIR`, or `build/flow` when it is
-run by hand), and it prints the worst slacks and the detailed router's violations for the `flow`
-bench (`make flow`).
+flow extracted (OpenRCX, nominal RC). Its work, logs and reports go to the run folder (`$SIGNOFF_DIR`,
+or `build/flow` when it is run by hand), and it prints the worst slacks and the detailed router's
+violations for the `flow` bench (`make flow`).
 
 - The flow repairs the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners together, with a hold
   margin of 0.1 ns. Every timing run carries a 5 % late and early derate.
@@ -207,10 +207,10 @@ bench (`make flow`).
 - RST_N is asynchronous. Its release has 500 ns from the pin and no hold check.
 - The detailed router reuses the access points found before global routing.
 
-The last run (`make flow`) gave 2425 cells on a die of 178.7 um square at 60 % core utilisation, with the
-slacks in the table above and no routing violation. It took 8.2 minutes of wall time and 14.0 CPU-minutes
-on two threads with the machine loaded, against a plan of 10. The detailed router's iterations used 7.5
-CPU-minutes of that and pin access before global routing about 3.
+The last run (`make flow`) gave 2429 cells on a die of 195.6 um square at 50 % core utilisation, with the
+slacks in the table above and no routing violation. It took 4.9 minutes of wall time and 7.7 CPU-minutes
+on two threads (9.4 in an earlier run of the same design on a busier machine), against the plan's 10.
+The detailed router uses about half of that, and global routing with its pin access a fifth.
 
 ## Using it
 
