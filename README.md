@@ -208,8 +208,8 @@ violations for the `flow` bench (`make flow`).
 - The detailed router reuses the access points found before global routing.
 
 The last run (`make flow`) gave 2429 cells on a die of 195.6 um square at 50 % core utilisation, with the
-slacks in the table above and no routing violation. It took 4.9 minutes of wall time and 7.7 CPU-minutes
-on two threads (9.4 in an earlier run of the same design on a busier machine), against the plan's 10.
+slacks in the table above and no routing violation. Two runs took 4.9 and 5.2 minutes of wall time and 7.7
+and 8.2 CPU-minutes on two threads (9.4 in an earlier run on a busier machine), against the plan's 10.
 The detailed router uses about half of that, and global routing with its pin access a fifth.
 
 ## Using it
