@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/core.gds
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout layout-png test readout readout-check demo check signoff mismatch-loop mismatch-conversion heater-review settling-slow core-corners bank-corners crossed clean
+.PHONY: all rtl layout layout-png test readout readout-check demo model model-mismatch check signoff mismatch-loop mismatch-conversion heater-review settling-slow core-corners bank-corners crossed clean
 
 all: rtl
 
@@ -55,6 +55,18 @@ readout-check: layout
 # SHORT TRANSISTOR CONVERSION
 demo: rtl layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+# REAL-NUMBER MODEL
+# Block simulations at the corner, the three trims and the conversion sweeps under Verilator.
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# Twenty fixed-seed mismatch samples of the block simulations, each with its own trims and sweeps.
+model-mismatch: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 20 2>&1 | tee doc/runs/model-mismatch.txt
+	for run in build/signoff/ilotrim.sim.model/spec/model/tt_sample_*; do \
+	  echo "$$run"; grep -hE '^ *(trimmed_error_c|untrimmed_error_c|fast_trimmed_error_c|trim_code_[0-9]+|ota_offset_mv|comparator_threshold_mv) =' $$run/command.log; \
+	done 2>&1 | tee -a doc/runs/model-mismatch.txt
 
 # EVERYTHING CI RUNS
 check: rtl test readout-check signoff

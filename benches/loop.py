@@ -2,7 +2,8 @@
 """Bitstream of the whole circuit on transistors against its own front-end voltages.
 
 Runs 128 integrating cycles in each mode (convert, trim V, trim T) at the typical trim code and prints the
-ones, the ratio its own sampled voltages predict, and the worst count error of the three modes.
+ones, the ratio its own sampled voltages predict, and the worst count error of the three modes. The model,
+with its own block simulations at the corner, runs the same cycles, and model_diff is its worst difference.
 """
 
 import bisect
@@ -14,6 +15,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 
 import measure  # noqa: E402
+import model_sim  # noqa: E402
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 CYCLES = 128
@@ -206,6 +208,16 @@ def main():
         print(f"count_error_{MODES[mode]} = {error:.3f}")
     print(f"count_error = {measure.worst(errors):.3f}")
     print(f"vbe_settling_mv = {1e3 * results['settling']:.4f}")
+
+    # THE MODEL OVER THE SAME CYCLES
+    model, _ = model_sim.prepare(os.path.join(work, "model"), vdd, float(os.environ["SIGNOFF_VREF"]))
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    differences = []
+    for mode in MODES:
+        ones = model.ones(mode, temp, code)
+        differences.append(ones - results[MODES[mode]][0])
+        print(f"model_ones_{MODES[mode]} = {ones}")
+    print(f"model_diff = {model_sim.worst_signed(differences)}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,157 @@
+// Runs conversions, bitstreams and trims of the control logic around the real-number modulator model.
+
+`timescale 1ns / 1ps
+
+module model_tb;
+
+  localparam int  BITSTREAM_CYCLES = 128;
+  localparam int  HEAT_WAIT = 1 << 19;
+  localparam real TAU_DEFAULT = 0.05;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        start = 1'b0;
+  logic        fine = 1'b0;
+  logic [1:0]  mode = 2'd0;
+  logic        trim_load = 1'b0;
+  logic [5:0]  trim_in = 6'd32;
+  logic        heat_en = 1'b0;
+  logic        settle = 1'b1;
+  real         ambient = 27.0;
+  real         rise = 0.0;
+  real         tau = TAU_DEFAULT;
+  real         die_temp;
+
+  logic        v1_base, v1_ea, v1_eb, v2_base, v2_ea, v2_eb;
+  logic        a1_ea, a1_eb, a2_ea, a2_eb;
+  logic        r1_ref, r1_refn, r2_ref, r2_refn;
+  logic        use_v, use_a, use_r;
+  logic        integrator_reset;
+  logic [5:0]  dem_a;
+  logic [5:0]  trim_code;
+  logic        bitstream, busy, done, comparator;
+  logic [17:0] count;
+
+  always #500 clk = ~clk;
+
+  ilotrim_ctrl control (.*);
+
+  modulator_model modulator (.*);
+
+  heater_model heater (.*);
+
+  // STIMULUS HELPERS
+  // Inputs change on the falling edge, away from the logic's rising edge.
+  task automatic cycles(input int number);
+    repeat (number) @(negedge clk);
+  endtask
+
+  task automatic load_code(input int code);
+    trim_in = 6'(code);
+    trim_load = 1'b1;
+    cycles(1);
+    trim_load = 1'b0;
+    cycles(1);
+  endtask
+
+  task automatic convert(input int conversion_mode, input bit long, output int result);
+    mode = 2'(conversion_mode);
+    fine = long;
+    start = 1'b1;
+    cycles(1);
+    start = 1'b0;
+    while (busy) cycles(1);
+    result = int'(count);
+  endtask
+
+  task automatic restart(input real temp);
+    rst_n = 1'b0;
+    heat_en = 1'b0;
+    settle = 1'b1;
+    ambient = temp;
+    rise = 0.0;
+    cycles(2);
+    rst_n = 1'b1;
+    cycles(2);
+  endtask
+
+  // JOBS
+  int    jobs, out;
+  string job_path, out_path, word;
+  int    got, code, fine_flag, job_mode, result, ones;
+  int    trim_counts [6];
+  real   temp, rise_value, tau_value;
+
+  initial begin
+    if (!$value$plusargs("jobs=%s", job_path)) $fatal(1, "model_tb: no +jobs=FILE");
+    if (!$value$plusargs("results=%s", out_path)) $fatal(1, "model_tb: no +results=FILE");
+    jobs = $fopen(job_path, "r");
+    if (jobs == 0) $fatal(1, "model_tb: cannot open %s", job_path);
+    out = $fopen(out_path, "w");
+    if (out == 0) $fatal(1, "model_tb: cannot write %s", out_path);
+
+    while ($fscanf(jobs, "%s", word) == 1) begin
+      case (word)
+        // convert TEMP FINE CODE: COUNT of one conversion at a steady die temperature
+        "convert": begin
+          got = $fscanf(jobs, "%f %d %d", temp, fine_flag, code);
+          if (got != 3) $fatal(1, "model_tb: garbled convert job");
+          restart(temp);
+          load_code(code);
+          convert(0, fine_flag != 0, result);
+          $fdisplay(out, "convert %.6f %0d %0d %0d", temp, fine_flag, code, result);
+        end
+
+        // bits MODE TEMP CODE: ones of the first integrating cycles of a conversion
+        "bits": begin
+          got = $fscanf(jobs, "%d %f %d", job_mode, temp, code);
+          if (got != 3) $fatal(1, "model_tb: garbled bits job");
+          restart(temp);
+          load_code(code);
+          mode = 2'(job_mode);
+          fine = 1'b1;
+          start = 1'b1;
+          cycles(1);
+          start = 1'b0;
+          @(posedge clk iff !integrator_reset);
+          ones = 0;
+          for (int cycle = 0; cycle < BITSTREAM_CYCLES; cycle++) begin
+            #1 ones += int'(bitstream);
+            @(posedge clk);
+          end
+          $fdisplay(out, "bits %0d %.6f %0d %0d", job_mode, temp, code, ones);
+        end
+
+        // trim AMBIENT RISE TAU: the six trim conversions at code 32, V T V cold and V T V heated
+        "trim": begin
+          got = $fscanf(jobs, "%f %f %f", temp, rise_value, tau_value);
+          if (got != 3) $fatal(1, "model_tb: garbled trim job");
+          restart(temp);
+          load_code(32);
+          settle = 1'b0;
+          rise = rise_value;
+          tau = tau_value;
+          convert(1, 1'b1, trim_counts[0]);
+          convert(2, 1'b1, trim_counts[1]);
+          convert(1, 1'b1, trim_counts[2]);
+          heat_en = 1'b1;
+          cycles(HEAT_WAIT);
+          convert(1, 1'b1, trim_counts[3]);
+          convert(2, 1'b1, trim_counts[4]);
+          convert(1, 1'b1, trim_counts[5]);
+          heat_en = 1'b0;
+          $fdisplay(out, "trim %.6f %.6f %.6f %0d %0d %0d %0d %0d %0d %.6f", temp, rise_value, tau_value,
+                    trim_counts[0], trim_counts[1], trim_counts[2], trim_counts[3], trim_counts[4],
+                    trim_counts[5], die_temp);
+        end
+
+        default: $fatal(1, "model_tb: unknown job '%s'", word);
+      endcase
+    end
+    $fdisplay(out, "end");
+    $fclose(out);
+    $fclose(jobs);
+    $finish;
+  end
+
+endmodule

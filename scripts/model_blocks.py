@@ -1,0 +1,413 @@
+"""Block simulations that feed the real-number model, and its parameter file."""
+
+import math
+import os
+import subprocess
+import time
+
+import measure
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+FRONTEND_TEMPS = [float(t) for t in range(0, 120, 10)]
+CODES = 64
+DRIVE_HZ = 1e6
+PARALLEL = 3
+STATE_LINE = "frontend"
+COMPARATOR_TRIALS = 9
+COMPARATOR_SPAN_MV = 5.0
+
+
+# DECKS
+def preamble(title):
+    return f"""{title}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+"""
+
+
+def dem_gate_lines(state):
+    """alter lines that set the front end's DEM gates for one state (unit k alone on PNP A for k < 6)."""
+    lines = []
+    for unit in range(6):
+        on_a = (state == unit) if state < 6 else (state != unit + 6)
+        lines.append(f"alter vga{unit} dc = {'0' if on_a else '$&high'}")
+        lines.append(f"alter vgb{unit} dc = {'$&high' if on_a else '0'}")
+    return "\n".join(lines)
+
+
+def frontend_deck(states):
+    """VBE and delta-VBE sources of the model: EA, EB and BASE over temperature in the given DEM states.
+
+    The temperature is swept by a DC analysis, which starts each point from the last one, and the DEM
+    gates are altered in place, because a reset and a fresh operating point at every point cost 2 s each.
+    echo prints six digits, so each voltage goes out as whole millivolts and the rest in microvolts.
+    """
+    low, high = FRONTEND_TEMPS[0], FRONTEND_TEMPS[-1]
+    step = FRONTEND_TEMPS[1] - FRONTEND_TEMPS[0]
+    blocks = []
+    for state in states:
+        blocks.append(f"""{dem_gate_lines(state)}
+dc temp {low:g} {high:g} {step:g}
+let index = 0
+while index lt length(v(ea))
+  let ea_mv = floor(v(ea)[index]*1e3)
+  let ea_uv = (v(ea)[index]*1e3 - ea_mv)*1e3
+  let eb_mv = floor(v(eb)[index]*1e3)
+  let eb_uv = (v(eb)[index]*1e3 - eb_mv)*1e3
+  let base_mv = floor(v(base)[index]*1e3)
+  let base_uv = (v(base)[index]*1e3 - base_mv)*1e3
+  let temp_now = {low:g} + {step:g}*index
+  echo "{STATE_LINE} $&temp_now {state} $&ea_mv $&ea_uv $&eb_mv $&eb_uv $&base_mv $&base_uv"
+  let index = index + 1
+end""")
+    body = "\n".join(blocks)
+    return preamble("front end in the DEM states over temperature") + f""".include {ROOT}/benches/frontend.inc
+.csparam supply_level={{vdd}}
+.control
+set num_threads=1
+set numdgt=10
+option reltol=1e-6 vntol=1e-9
+let high = supply_level
+{body}
+.endc
+.end
+"""
+
+
+SAMPLER_GATES = ["V_BASE", "V_EA", "V_EB", "A_EA", "A_EB", "R_REF", "R_REFN", "V_CM", "V_INT", "A_CM", "A_INT",
+                 "R_CM", "R_INT", "RST", "OUTSW"] + [f"T{bit}" for bit in range(6)]
+
+
+def gate_lines(closed):
+    """alter lines that close the named sampler switches and open every other one."""
+    lines = []
+    for gate in SAMPLER_GATES:
+        on = gate in closed
+        lines.append(f"alter v{gate.lower()}_n dc = {'$&high' if on else 0}")
+        lines.append(f"alter v{gate.lower()}_p dc = {0 if on else '$&high'}")
+    return "\n".join(lines)
+
+
+def sampler_deck():
+    """C_V, C_A at every code, C_R, C_int and the rest of the summing node, each across its own plates at 1 MHz."""
+    sources = "\n".join(f"v{gate.lower()}_n {gate}_N 0 0\nv{gate.lower()}_p {gate}_P 0 {{vdd}}" for gate in SAMPLER_GATES)
+    ports = " ".join(f"{gate}_N {gate}_P" for gate in SAMPLER_GATES[:15]) + " " + \
+        " ".join(f"T{bit}_N T{bit}_P" for bit in range(6))
+    bank_bits = "\n".join(
+        f"  let on = floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)})\n"
+        f"  let gate_n = on*high\n  let gate_p = (1 - on)*high\n"
+        f"  alter vt{bit}_n dc = $&gate_n\n  alter vt{bit}_p dc = $&gate_p" for bit in range(6))
+    return preamble("sampler capacitances for the model") + f"""vdd VDD 0 {{vdd}}
+vcm VCM 0 0.5
+vmid VMID 0 {{vdd/2}}
+vref VREF 0 dc {{vref}} ac 0
+veb EB 0 0.6
+vbase BASE 0 0
+vea EA 0 dc 0.6 ac 0
+vint INTN 0 dc 0.5 ac 0
+vout OUT 0 dc {{vdd/2}} ac 0
+{sources}
+xdut VDD 0 EA EB BASE VREF 0 VCM VMID INTN OUT {ports} sampler
+.csparam supply_level={{vdd}}
+.control
+set num_threads=1
+let failed = 0
+let alpha = vector({CODES})
+let c_v = 0
+let c_r = 0
+let c_int = 0
+let c_node = 0
+let code = 0
+let high = supply_level
+let w = 2*pi*{DRIVE_HZ}
+
+* C_V
+alter vea acmag = 1
+{gate_lines(['V_EA', 'V_INT', 'A_CM'])}
+ac lin 1 {DRIVE_HZ} {DRIVE_HZ}
+let c_v[0] = imag(i(vint)/(v(xdut.pv) - v(xdut.tv)))/w
+
+* C_A AT EVERY CODE
+{gate_lines(['V_CM', 'A_EA', 'A_INT'])}
+let code[0] = 0
+while code lt {CODES}
+{bank_bits}
+  ac lin 1 {DRIVE_HZ} {DRIVE_HZ}
+  let c_a = imag(i(vint)/(v(xdut.pa) - v(xdut.ta)))/w
+  let alpha[code] = c_a/c_v
+  let code[0] = code + 1
+end
+
+* C_R
+alter vea acmag = 0
+alter vref acmag = 1
+{gate_lines(['R_REF', 'R_INT', 'V_CM', 'A_CM'])}
+ac lin 1 {DRIVE_HZ} {DRIVE_HZ}
+let c_r[0] = imag(i(vint)/(v(xdut.pr) - v(xdut.tr)))/w
+
+* C_INT, DRIVEN FROM OUT THROUGH ITS OUTPUT SWITCH
+alter vref acmag = 0
+alter vout acmag = 1
+{gate_lines(['OUTSW', 'V_CM', 'A_CM', 'R_CM'])}
+ac lin 1 {DRIVE_HZ} {DRIVE_HZ}
+let c_int[0] = imag(i(vint)/(v(xdut.ci) - v(intn)))/w
+
+* EVERYTHING ELSE ON THE SUMMING NODE
+alter vout acmag = 0
+alter vint acmag = 1
+ac lin 1 {DRIVE_HZ} {DRIVE_HZ}
+let c_node[0] = -imag(i(vint))/w - c_int
+
+if c_v le 0 or c_r le 0 or c_int le 0 or c_node le 0 or alpha[32] le 0
+  echo "error: a capacitance came out non-positive"
+  let failed[0] = 1
+end
+if failed = 0
+  let ratio_r = c_r/c_v
+  let ratio_int = c_int/c_v
+  let ratio_node = c_node/c_v
+  let c_v_ff = c_v*1e15
+  echo "sampler c_v_ff $&c_v_ff"
+  echo "sampler c_r $&ratio_r"
+  echo "sampler c_int $&ratio_int"
+  echo "sampler c_hold $&ratio_node"
+  let code[0] = 0
+  while code lt {CODES}
+    let value = alpha[code]
+    echo "sampler alpha_$&code $&value"
+    let code[0] = code + 1
+  end
+end
+.endc
+.end
+"""
+
+
+def ota_deck():
+    """DC gain and offset of the OTA with the bias block and its integrator load, OUT servoed to VMID."""
+    return preamble("integrator OTA gain and offset for the model") + f"""vdd VDD 0 {{vdd}}
+xbias VDD 0 PBIAS PCASC NBIAS VCM VMID bias
+xota VDD 0 VCM SUM OUT NBIAS ota
+xcint OUT SUM sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xchold SUM 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xcs SUM SAMPLE sky130_fd_pr__cap_mim_m3_1 w=27.75 l=27.75
+rsample SAMPLE VCM 2k
+ccomp OUT 0 50f
+* A huge inductor closes the loop at DC only, and the controlled source puts OUT near VMID.
+lservo OUT PARKED 1e12
+eservo PARKED SHIFT VMID VCM 1
+vshift SHIFT SUM dc 0
+.option sparse
+.control
+set num_threads=1
+* Each op makes a new plot, so the values travel in variables.
+op
+let offset = v(sum) - v(vcm)
+let out0 = v(out)
+echo "ota offset $&offset"
+echo "ota out $&out0"
+alter vshift dc = -0.01
+op
+let out_low = v(out)
+let sum_low = v(sum)
+set out_low = "$&out_low"
+set sum_low = "$&sum_low"
+alter vshift dc = 0.01
+op
+let gain = (v(out) - $out_low)/(v(sum) - $sum_low)
+echo "ota gain $&gain"
+.endc
+.end
+"""
+
+
+def comparator_deck():
+    """Comparator threshold by bisection: each trial strobes twice at one input difference and reads Q.
+
+    Both inputs come through 50 kohm and 1 pF, as in the comparator's own bench. The first strobe leaves
+    the latch and the inputs' kick in the same state for every trial, and the second one decides.
+    """
+    return preamble("comparator threshold for the model") + f"""vdd VDD 0 {{vdd}}
+vclock CLOCKSOURCE 0 pulse(0 {{vdd}} 500n 1n 1n 499n 1u)
+rclock CLOCKSOURCE CLK 300
+cclock CLK 0 100f
+vinn INNSOURCE 0 {{vdd/2}}
+rinn INNSOURCE INN 50k
+cinn INN 0 1p
+vinp INPSOURCE 0 {{vdd/2}}
+rinp INPSOURCE INP 50k
+cinp INP 0 1p
+xdut VDD 0 INP INN CLK Q QB comparator
+xloadq QBUF Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadqn QBUF Q 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+cq Q 0 5f
+cqb QB 0 5f
+.csparam supply_level={{vdd}}
+.control
+set num_threads=1
+save v(q)
+let low = vector(1)
+let high = vector(1)
+let trial = vector(1)
+let ups = vector(1)
+let low[0] = -{COMPARATOR_SPAN_MV / 1000}
+let high[0] = {COMPARATOR_SPAN_MV / 1000}
+let middle = supply_level/2
+while trial lt {COMPARATOR_TRIALS}
+  let level = middle + (low + high)/2
+  alter vinp dc = $&level
+  tran 1n 1.6u 0 0.2n
+  let decided = 0
+  meas tran decided find v(q) at=1.59u
+  if decided gt supply_level/2
+    let high[0] = (low + high)/2
+    let ups[0] = ups + 1
+  else
+    let low[0] = (low + high)/2
+  end
+  let trial[0] = trial + 1
+end
+let threshold = (low + high)/2
+echo "comparator ups $&ups"
+echo "comparator threshold $&threshold"
+.endc
+.end
+"""
+
+
+# RUNS
+def run_decks(decks, work, parallel=PARALLEL):
+    """Run {name: deck text} with at most `parallel` ngspice processes side by side; return {name: log text}."""
+    pending = list(decks.items())
+    running = {}
+    logs = {}
+    while pending or running:
+        while pending and len(running) < parallel:
+            name, text = pending.pop(0)
+            path = os.path.join(work, f"{name}.sp")
+            with open(path, "w") as handle:
+                handle.write(text)
+            log = open(os.path.join(work, f"{name}.log"), "w")
+            running[name] = (subprocess.Popen(["ngspice", "-b", path], cwd=work, stdout=log,
+                                              stderr=subprocess.STDOUT), log)
+        finished = None
+        while finished is None:
+            for name, (process, log) in running.items():
+                if process.poll() is not None:
+                    finished = name
+                    break
+            else:
+                time.sleep(0.2)
+        process, log = running.pop(finished)
+        log.close()
+        if process.returncode != 0:
+            raise measure.MeasureError(f"ngspice failed in {finished} (see {finished}.log)")
+        with open(os.path.join(work, f"{finished}.log")) as handle:
+            logs[finished] = handle.read()
+    return logs
+
+
+# PARSING
+def parse_frontend(text, temps):
+    """{(temp, state): (EA, EB, BASE)} from the echo lines; every state at every temperature exactly once."""
+    table = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != STATE_LINE:
+            continue
+        if len(fields) != 9:
+            raise measure.MeasureError(f"garbled front-end line: {line!r}")
+        try:
+            temp, state = float(fields[1]), int(float(fields[2]))
+            parts = [float(x) for x in fields[3:]]
+        except ValueError as error:
+            raise measure.MeasureError(f"garbled front-end line: {line!r}") from error
+        if any(not -1e-6 <= rest < 1000.0 + 1e-6 for rest in parts[1::2]):
+            raise measure.MeasureError(f"garbled front-end line: {line!r}")
+        values = tuple(1e-3 * (whole + 1e-3 * rest) for whole, rest in zip(parts[0::2], parts[1::2]))
+        if any(math.isnan(v) or not -0.1 <= v < 2.0 for v in values):
+            raise measure.MeasureError(f"front-end voltage out of range: {line!r}")
+        if (temp, state) in table:
+            raise measure.MeasureError(f"DEM state {state} twice at {temp} C")
+        table[(temp, state)] = values
+    wanted = {(t, s) for t in temps for s in range(measure.DEM_STATES)}
+    if set(table) != wanted:
+        raise measure.MeasureError(f"front end: {len(wanted - set(table))} state points missing")
+    return table
+
+
+def parse_tagged(text, tag, required):
+    """'TAG NAME VALUE' lines as {NAME: VALUE}; every required name must be there and be a number."""
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == tag:
+            try:
+                values[fields[1]] = float(fields[2])
+            except ValueError as error:
+                raise measure.MeasureError(f"garbled {tag} line: {line!r}") from error
+    missing = [name for name in required if name not in values]
+    if missing:
+        raise measure.MeasureError(f"{tag}: missing " + ", ".join(missing))
+    if any(math.isnan(v) or math.isinf(v) for v in values.values()):
+        raise measure.MeasureError(f"{tag}: a value is not a number")
+    return values
+
+
+# PARAMETER FILE
+def parameter_text(frontend, sampler, ota, threshold, vref):
+    """The model's parameter file, in the order that modulator_model.sv reads it."""
+    temps = sorted({temp for temp, _ in frontend})
+    lines = [f"temperatures {len(temps)}"]
+    for temp in temps:
+        for state in range(measure.DEM_STATES):
+            ea, eb, base = frontend[(temp, state)]
+            lines.append(f"frontend {temp:g} {state} {ea:.9f} {eb:.9f} {base:.9f}")
+    for code in range(CODES):
+        lines.append(f"alpha {code} {sampler[f'alpha_{code}']:.9f}")
+    lines += [
+        f"c_r {sampler['c_r']:.9f}",
+        f"c_int {sampler['c_int']:.9f}",
+        f"c_hold {sampler['c_hold']:.9f}",
+        f"ota_gain {ota['gain']:.6f}",
+        f"ota_offset {ota['offset']:.9e}",
+        f"v_th {threshold:.9e}",
+        f"vref {vref:.9f}",
+        "end 0",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(work, vdd, vref):
+    """Run every block deck in `work`, write model.params there, and return (path, figures)."""
+    decks = {
+        "frontend_a": frontend_deck(range(6)),
+        "frontend_b": frontend_deck(range(6, measure.DEM_STATES)),
+        "sampler": sampler_deck(),
+        "ota": ota_deck(),
+        "comparator": comparator_deck(),
+    }
+    logs = run_decks(decks, work)
+    frontend = parse_frontend(logs["frontend_a"] + logs["frontend_b"], FRONTEND_TEMPS)
+    sampler = parse_tagged(logs["sampler"], "sampler",
+                           ["c_v_ff", "c_r", "c_int", "c_hold"] + [f"alpha_{c}" for c in range(CODES)])
+    ota = parse_tagged(logs["ota"], "ota", ["offset", "gain", "out"])
+    ota["gain"] = abs(ota["gain"])
+    if ota["gain"] < 10:
+        raise measure.MeasureError(f"OTA gain {ota['gain']:.3g} V/V: the servo did not hold the loop")
+    comparator = parse_tagged(logs["comparator"], "comparator", ["ups", "threshold"])
+    # a threshold at either end of the search means that it lies outside it
+    if comparator["ups"] in (0, COMPARATOR_TRIALS):
+        raise measure.MeasureError("comparator threshold outside the search span")
+    threshold = comparator["threshold"]
+    path = os.path.join(work, "model.params")
+    with open(path, "w") as handle:
+        handle.write(parameter_text(frontend, sampler, ota, threshold, vref))
+    figures = {
+        "c_v_ff": sampler["c_v_ff"],
+        "alpha_32": sampler["alpha_32"],
+        "ota_gain_db": 20 * math.log10(ota["gain"]),
+        "ota_offset_mv": 1e3 * ota["offset"],
+        "comparator_threshold_mv": 1e3 * threshold,
+    }
+    return path, figures
