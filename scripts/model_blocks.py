@@ -13,8 +13,9 @@ CODES = 64
 DRIVE_HZ = 1e6
 PARALLEL = 3
 STATE_LINE = "frontend"
-COMPARATOR_TRIALS = 9
-COMPARATOR_SPAN_MV = 5.0
+COMPARATOR_TRIALS = 8
+COMPARATOR_SPAN_MV = 10.0
+COMPARATOR_STROBES = 3
 
 
 # DECKS
@@ -222,20 +223,20 @@ echo "ota gain $&gain"
 
 
 def comparator_deck():
-    """Comparator threshold by bisection: each trial strobes twice at one input difference and reads Q.
+    """Comparator threshold by bisection: each trial strobes three times at one input difference and reads Q.
 
-    Both inputs come through 50 kohm and 1 pF, as in the comparator's own bench. The first strobe leaves
-    the latch and the inputs' kick in the same state for every trial, and the second one decides.
+    Both inputs come through 2 kohm and 1 pF, near the OTA's output and the decoupled VMID. The first
+    strobes after the operating point can disagree with the later ones, so Q is read after the last.
     """
     return preamble("comparator threshold for the model") + f"""vdd VDD 0 {{vdd}}
 vclock CLOCKSOURCE 0 pulse(0 {{vdd}} 500n 1n 1n 499n 1u)
 rclock CLOCKSOURCE CLK 300
 cclock CLK 0 100f
 vinn INNSOURCE 0 {{vdd/2}}
-rinn INNSOURCE INN 50k
+rinn INNSOURCE INN 2k
 cinn INN 0 1p
 vinp INPSOURCE 0 {{vdd/2}}
-rinp INPSOURCE INP 50k
+rinp INPSOURCE INP 2k
 cinp INP 0 1p
 xdut VDD 0 INP INN CLK Q QB comparator
 xloadq QBUF Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -249,26 +250,51 @@ save v(q)
 let low = vector(1)
 let high = vector(1)
 let trial = vector(1)
-let ups = vector(1)
+let flips = vector(1)
+let reference = vector(1)
+let at_high = vector(1)
 let low[0] = -{COMPARATOR_SPAN_MV / 1000}
 let high[0] = {COMPARATOR_SPAN_MV / 1000}
 let middle = supply_level/2
+* Trial 0 reads Q at the low end and trial 1 at the high end; the rest bisect for the level where Q
+* leaves its low-end value, whichever way it points.
 while trial lt {COMPARATOR_TRIALS}
-  let level = middle + (low + high)/2
-  alter vinp dc = $&level
-  tran 1n 1.6u 0 0.2n
-  let decided = 0
-  meas tran decided find v(q) at=1.59u
-  if decided gt supply_level/2
-    let high[0] = (low + high)/2
-    let ups[0] = ups + 1
+  if trial eq 0
+    let level = middle + low
   else
-    let low[0] = (low + high)/2
+    if trial eq 1
+      let level = middle + high
+    else
+      let level = middle + (low + high)/2
+    end
+  end
+  alter vinp dc = $&level
+  tran 1n {COMPARATOR_STROBES - 0.4:g}u 0 0.2n
+  let decided = 0
+  meas tran decided find v(q) at={COMPARATOR_STROBES - 0.41:g}u
+  let state = decided gt supply_level/2
+  if trial eq 0
+    let reference[0] = state
+  else
+    if trial eq 1
+      let at_high[0] = state
+    else
+      if state eq reference
+        let low[0] = (low + high)/2
+      else
+        let high[0] = (low + high)/2
+        let flips[0] = flips + 1
+      end
+    end
   end
   let trial[0] = trial + 1
 end
 let threshold = (low + high)/2
-echo "comparator ups $&ups"
+let sense = 2*at_high - 1
+echo "comparator changes $&flips"
+echo "comparator ends_differ $&at_high"
+echo "comparator sense $&sense"
+echo "comparator reference $&reference"
 echo "comparator threshold $&threshold"
 .endc
 .end
@@ -395,10 +421,9 @@ def simulate(work, vdd, vref):
     ota["gain"] = abs(ota["gain"])
     if ota["gain"] < 10:
         raise measure.MeasureError(f"OTA gain {ota['gain']:.3g} V/V: the servo did not hold the loop")
-    comparator = parse_tagged(logs["comparator"], "comparator", ["ups", "threshold"])
-    # a threshold at either end of the search means that it lies outside it
-    if comparator["ups"] in (0, COMPARATOR_TRIALS):
-        raise measure.MeasureError("comparator threshold outside the search span")
+    comparator = parse_tagged(logs["comparator"], "comparator", ["threshold", "sense", "reference"])
+    if comparator["sense"] * (2 * comparator["reference"] - 1) >= 0:
+        raise measure.MeasureError("comparator gave the same decision at both ends of its search span")
     threshold = comparator["threshold"]
     path = os.path.join(work, "model.params")
     with open(path, "w") as handle:
@@ -409,5 +434,6 @@ def simulate(work, vdd, vref):
         "ota_gain_db": 20 * math.log10(ota["gain"]),
         "ota_offset_mv": 1e3 * ota["offset"],
         "comparator_threshold_mv": 1e3 * threshold,
+        "comparator_sense": comparator["sense"],
     }
     return path, figures
