@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import measure  # noqa: E402
 import model_sim  # noqa: E402
 import readout_constants  # noqa: E402
+import trim_reference  # noqa: E402
 
 RISES = [35.0, 40.0, 45.0]
 DRIFT_TAU = 1.0
@@ -62,17 +63,24 @@ def main():
 
     # TRIMS AT 27 C
     codes = []
+    mismatches = 0
     for rise in RISES:
-        counts, die = model.trim(rise)
-        code, written = model_sim.trim_rule(counts)
-        codes.append(code)
+        trim = model.trim(rise)
+        if len(trim["counts"]) != 6:
+            raise measure.MeasureError(f"the {rise:.0f} C trim ran {len(trim['counts'])} conversions")
+        reference, reference_fail, _ = trim_reference.solve(*trim["counts"])
+        mismatches += int(reference != trim["code"])
+        codes.append(trim["code"])
+        counts = trim["counts"]
         print(f"trim_counts_{rise:.0f}: " + " ".join(str(c) for c in counts))
-        print(f"trim_code_{rise:.0f} = {code}")
-        print(f"trim_written_{rise:.0f} = {int(written)}")
+        print(f"trim_code_{rise:.0f} = {trim['code']}")
+        print(f"reference_code_{rise:.0f} = {reference}")
+        print(f"trim_fail_{rise:.0f} = {int(trim['fail'])}")
+        print(f"reference_fail_{rise:.0f} = {int(reference_fail)}")
         print(f"trim_dt_{rise:.0f} = {counts[4] - counts[1]}")
-    counts, _ = model.trim(40.0, tau=DRIFT_TAU)
-    print(f"trim_written_drifting = {int(model_sim.trim_rule(counts)[1])}")
-    print("code_mismatch: not measured, the trim sequencer is not built; codes come from the bench's own rule")
+    drift = model.trim(40.0, tau=DRIFT_TAU)
+    print(f"trim_fail_drifting = {int(drift['fail'])}")
+    print(f"code_mismatch = {mismatches}")
 
     # FINE AND FAST CONVERSIONS AT THE TRIMMED CODES
     fine_errors, fast_errors = [], []

@@ -1,21 +1,20 @@
-// Runs conversions, bitstreams and trims of the control logic around the real-number modulator model.
+// Runs conversions, bitstreams and trims of ilotrim_digital around the real-number modulator model.
 
 `timescale 1ns / 1ps
 
 module model_tb;
 
   localparam int  BITSTREAM_CYCLES = 128;
-  localparam int  HEAT_WAIT = 1 << 19;
   localparam real TAU_DEFAULT = 0.05;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
   logic        fine = 1'b0;
-  logic [1:0]  mode = 2'd0;
+  logic [1:0]  test_mode = 2'd0;
+  logic        trim_start = 1'b0;
   logic        trim_load = 1'b0;
   logic [5:0]  trim_in = 6'd32;
-  logic        heat_en = 1'b0;
   logic        settle = 1'b1;
   real         ambient = 27.0;
   real         rise = 0.0;
@@ -31,10 +30,11 @@ module model_tb;
   logic [5:0]  trim_code;
   logic        bitstream, busy, done, comparator;
   logic [17:0] count;
+  logic        heat_en, trim_done, trim_fail;
 
   always #500 clk = ~clk;
 
-  ilotrim_ctrl control (.*);
+  ilotrim_digital logic_top (.*);
 
   modulator_model modulator (.*);
 
@@ -55,7 +55,7 @@ module model_tb;
   endtask
 
   task automatic convert(input int conversion_mode, input bit long, output int result);
-    mode = 2'(conversion_mode);
+    test_mode = 2'(conversion_mode);
     fine = long;
     start = 1'b1;
     cycles(1);
@@ -66,7 +66,6 @@ module model_tb;
 
   task automatic restart(input real temp);
     rst_n = 1'b0;
-    heat_en = 1'b0;
     settle = 1'b1;
     ambient = temp;
     rise = 0.0;
@@ -80,6 +79,8 @@ module model_tb;
   string job_path, out_path, word;
   int    got, code, fine_flag, job_mode, result, ones;
   int    trim_counts [6];
+  int    conversions;
+  logic  was_done;
   real   temp, rise_value, tau_value;
 
   initial begin
@@ -108,7 +109,7 @@ module model_tb;
           if (got != 3) $fatal(1, "model_tb: garbled bits job");
           restart(temp);
           load_code(code);
-          mode = 2'(job_mode);
+          test_mode = 2'(job_mode);
           fine = 1'b1;
           start = 1'b1;
           cycles(1);
@@ -122,27 +123,32 @@ module model_tb;
           $fdisplay(out, "bits %0d %.6f %0d %0d", job_mode, temp, code, ones);
         end
 
-        // trim AMBIENT RISE TAU: the six trim conversions at code 32, V T V cold and V T V heated
+        // trim AMBIENT RISE TAU: the sequencer's trim, with the six COUNT values as each conversion ends
         "trim": begin
           got = $fscanf(jobs, "%f %f %f", temp, rise_value, tau_value);
           if (got != 3) $fatal(1, "model_tb: garbled trim job");
           restart(temp);
-          load_code(32);
           settle = 1'b0;
           rise = rise_value;
           tau = tau_value;
-          convert(1, 1'b1, trim_counts[0]);
-          convert(2, 1'b1, trim_counts[1]);
-          convert(1, 1'b1, trim_counts[2]);
-          heat_en = 1'b1;
-          cycles(HEAT_WAIT);
-          convert(1, 1'b1, trim_counts[3]);
-          convert(2, 1'b1, trim_counts[4]);
-          convert(1, 1'b1, trim_counts[5]);
-          heat_en = 1'b0;
-          $fdisplay(out, "trim %.6f %.6f %.6f %0d %0d %0d %0d %0d %0d %.6f", temp, rise_value, tau_value,
-                    trim_counts[0], trim_counts[1], trim_counts[2], trim_counts[3], trim_counts[4],
-                    trim_counts[5], die_temp);
+          trim_start = 1'b1;
+          cycles(1);
+          trim_start = 1'b0;
+          conversions = 0;
+          was_done = done;
+          while (!trim_done) begin
+            cycles(1);
+            if (done && !was_done) begin
+              if (conversions == 6) $fatal(1, "model_tb: more than six trim conversions");
+              trim_counts[conversions] = int'(count);
+              conversions++;
+            end
+            was_done = done;
+          end
+          if (conversions != 6 && !trim_fail) $fatal(1, "model_tb: a trim passed after %0d conversions", conversions);
+          $fdisplay(out, "trim %.6f %.6f %.6f %0d %0d %0d %0d %0d %0d %0d %0d %0d %.6f", temp, rise_value,
+                    tau_value, conversions, trim_counts[0], trim_counts[1], trim_counts[2], trim_counts[3],
+                    trim_counts[4], trim_counts[5], trim_code, trim_fail, die_temp);
         end
 
         default: $fatal(1, "model_tb: unknown job '%s'", word);

@@ -8,7 +8,8 @@ import subprocess
 import measure
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-SOURCES = ["model/model_tb.sv", "model/modulator_model.sv", "model/heater_model.sv", "rtl/ilotrim_ctrl.sv"]
+SOURCES = ["model/model_tb.sv", "model/modulator_model.sv", "model/heater_model.sv", "rtl/ilotrim_digital.sv",
+           "rtl/ilotrim_ctrl.sv", "rtl/trim_seq.sv"]
 FINE_CYCLES = 8192
 FAST_CYCLES = 1024
 TRIM_AMBIENT = 27.0
@@ -74,26 +75,12 @@ class Model:
         return int(line[4])
 
     def trim(self, rise, ambient=TRIM_AMBIENT, tau=TAU):
-        """Six trim counts (V1a, T1, V1b, V2a, T2, V2b) at code 32, and the die temperature at the end."""
+        """The sequencer's trim: {counts, code, fail, die}; counts are those of the conversions that ran."""
         line, = self.run([f"trim {ambient:.6f} {rise:.6f} {tau:.6f}"])
-        self.cycles += 6 * 65536 + (1 << 19)
-        return [int(x) for x in line[4:10]], float(line[10])
-
-
-# TRIM ARITHMETIC
-# The bench's own solution of the trim equation, used to run the six trim conversions until the
-# sequencer does; it is the rule of the plan's section on the heater-assisted trim, in half counts.
-def trim_rule(counts):
-    """(code, written) from the six trim counts; a failed rule leaves code 32."""
-    v1a, t1, v1b, v2a, t2, v2b = counts
-    dv2 = v1a + v1b - v2a - v2b
-    dt = t2 - t1
-    if not (7760 <= dt <= 9980 and dv2 > 0 and abs(v1a - v1b) <= 20 and abs(v2a - v2b) <= 20):
-        return measure.TRIM_MID, False
-    code = (800 * dv2 + dt) // (2 * dt) - 768
-    if not 0 <= code <= 63:
-        return measure.TRIM_MID, False
-    return code, True
+        conversions = int(line[4])
+        self.cycles += conversions * 65536 + (1 << 19)
+        return {"counts": [int(x) for x in line[5:5 + conversions]], "code": int(line[11]),
+                "fail": bool(int(line[12])), "die": float(line[13])}
 
 
 # STEP SEARCH

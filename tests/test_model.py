@@ -82,20 +82,6 @@ def test_worst_signed_of_nothing_fails():
         model_sim.worst_signed([])
 
 
-# TRIM RULE
-def test_trim_rule_rounds_a_tie_up():
-    # a ratio of exactly 800.5 from delta-T = 8000 and delta-V = 8005 half counts
-    v2 = 60000
-    counts = [v2 + 8005, 66000, v2 + 8005, v2, 74000, v2]
-    assert model_sim.trim_rule(counts) == (33, True)
-
-
-def test_trim_rule_keeps_32_outside_the_window():
-    assert model_sim.trim_rule([69104, 66247, 69104, 61363, 74006, 61363]) == (32, False)
-    assert model_sim.trim_rule([69104, 66247, 69104, 60243, 75116, 60242]) == (31, True)
-    assert model_sim.trim_rule([69104, 66247, 69130, 60243, 75116, 60242]) == (32, False)
-
-
 # FRONT END AND PARAMETER FILES
 def test_lagrange_is_exact_on_a_cubic():
     xs = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0]
@@ -135,9 +121,11 @@ def test_model_trim_modes_give_their_ratios(binary, tmp_path):
     model = model_with(binary, tmp_path, ideal_parameters())
     assert abs(model.ones(1, 27.0, 32) - 128 * VBE / VREF) <= 1.5
     assert abs(model.ones(2, 27.0, 32) - 128 * measure.capacitor_alpha(32) * DVBE / VREF) <= 1.5
-    counts, die = model.trim(40.0)
-    assert die == pytest.approx(67.0, abs=0.01)
-    assert counts[0] == counts[2] == counts[3] == counts[5]
+    # a front end without temperature dependence shows no rise, so the sequencer must fail and keep 32
+    trim = model.trim(40.0)
+    assert trim["die"] == pytest.approx(67.0, abs=0.01)
+    assert len(trim["counts"]) == 6 and trim["counts"][1] == trim["counts"][4]
+    assert (trim["code"], trim["fail"]) == (32, True)
 
 
 def test_chopping_removes_an_offset(binary, tmp_path):
