@@ -3,17 +3,16 @@
 import math
 import os
 import subprocess
-import time
 
 import measure
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-FRONTEND_TEMPS = [float(t) for t in range(0, 120, 10)]
+FRONTEND_TEMPS = [0.0, 16.0, 32.0, 48.0, 64.0, 80.0, 96.0, 110.0]
 CODES = 64
 DRIVE_HZ = 1e6
 PARALLEL = 3
 STATE_LINE = "frontend"
-COMPARATOR_TRIALS = 8
+COMPARATOR_TRIALS = 7
 COMPARATOR_SPAN_MV = 10.0
 COMPARATOR_STROBES = 3
 
@@ -26,50 +25,34 @@ def preamble(title):
 """
 
 
-def dem_gate_lines(state):
-    """alter lines that set the front end's DEM gates for one state (unit k alone on PNP A for k < 6)."""
-    lines = []
-    for unit in range(6):
-        on_a = (state == unit) if state < 6 else (state != unit + 6)
-        lines.append(f"alter vga{unit} dc = {'0' if on_a else '$&high'}")
-        lines.append(f"alter vgb{unit} dc = {'$&high' if on_a else '0'}")
-    return "\n".join(lines)
-
-
 def frontend_deck(states):
-    """VBE and delta-VBE sources of the model: EA, EB and BASE over temperature in the given DEM states.
+    """VBE and delta-VBE sources of the model: EA, EB and BASE at every table temperature in the given states.
 
-    The temperature is swept by a DC analysis, which starts each point from the last one, and the DEM
-    gates are altered in place, because a reset and a fresh operating point at every point cost 2 s each.
-    echo prints six digits, so each voltage goes out as whole millivolts and the rest in microvolts.
+    Every point is its own operating point after a reset, as in the core bench. A DC sweep of temperature
+    was tried and is six times cheaper, but in every state but the first its points above 100 C at the
+    fast corner settled up to 0.8 mV away from the operating point of the same state. echo prints six
+    digits, so each voltage goes out as whole millivolts and the rest in microvolts.
     """
-    low, high = FRONTEND_TEMPS[0], FRONTEND_TEMPS[-1]
-    step = FRONTEND_TEMPS[1] - FRONTEND_TEMPS[0]
-    blocks = []
-    for state in states:
-        blocks.append(f"""{dem_gate_lines(state)}
-dc temp {low:g} {high:g} {step:g}
-let index = 0
-while index lt length(v(ea))
-  let ea_mv = floor(v(ea)[index]*1e3)
-  let ea_uv = (v(ea)[index]*1e3 - ea_mv)*1e3
-  let eb_mv = floor(v(eb)[index]*1e3)
-  let eb_uv = (v(eb)[index]*1e3 - eb_mv)*1e3
-  let base_mv = floor(v(base)[index]*1e3)
-  let base_uv = (v(base)[index]*1e3 - base_mv)*1e3
-  let temp_now = {low:g} + {step:g}*index
-  echo "{STATE_LINE} $&temp_now {state} $&ea_mv $&ea_uv $&eb_mv $&eb_uv $&base_mv $&base_uv"
-  let index = index + 1
-end""")
-    body = "\n".join(blocks)
+    temps = " ".join(f"{t:g}" for t in FRONTEND_TEMPS)
+    listed = " ".join(str(state) for state in states)
     return preamble("front end in the DEM states over temperature") + f""".include {ROOT}/benches/frontend.inc
-.csparam supply_level={{vdd}}
 .control
 set num_threads=1
-set numdgt=10
-option reltol=1e-6 vntol=1e-9
-let high = supply_level
-{body}
+foreach s {listed}
+  foreach t {temps}
+    alterparam dem_state = $s
+    reset
+    option temp = $t reltol=1e-6 vntol=1e-9
+    op
+    let ea_mv = floor(v(ea)*1e3)
+    let ea_uv = (v(ea)*1e3 - ea_mv)*1e3
+    let eb_mv = floor(v(eb)*1e3)
+    let eb_uv = (v(eb)*1e3 - eb_mv)*1e3
+    let base_mv = floor(v(base)*1e3)
+    let base_uv = (v(base)*1e3 - base_mv)*1e3
+    echo "{STATE_LINE} $t $s $&ea_mv $&ea_uv $&eb_mv $&eb_uv $&base_mv $&base_uv"
+  end
+end
 .endc
 .end
 """
@@ -303,10 +286,13 @@ echo "comparator threshold $&threshold"
 
 # RUNS
 def run_decks(decks, work, parallel=PARALLEL):
-    """Run {name: deck text} with at most `parallel` ngspice processes side by side; return {name: log text}."""
+    """Run {name: deck text} with at most `parallel` ngspice processes side by side.
+
+    Returns {name: log text} and {name: CPU seconds of that ngspice}.
+    """
     pending = list(decks.items())
     running = {}
-    logs = {}
+    logs, cpu = {}, {}
     while pending or running:
         while pending and len(running) < parallel:
             name, text = pending.pop(0)
@@ -314,23 +300,20 @@ def run_decks(decks, work, parallel=PARALLEL):
             with open(path, "w") as handle:
                 handle.write(text)
             log = open(os.path.join(work, f"{name}.log"), "w")
-            running[name] = (subprocess.Popen(["ngspice", "-b", path], cwd=work, stdout=log,
-                                              stderr=subprocess.STDOUT), log)
-        finished = None
-        while finished is None:
-            for name, (process, log) in running.items():
-                if process.poll() is not None:
-                    finished = name
-                    break
-            else:
-                time.sleep(0.2)
-        process, log = running.pop(finished)
+            process = subprocess.Popen(["ngspice", "-b", path], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+            running[process.pid] = (name, process, log)
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        name, process, log = running.pop(pid)
+        process.returncode = os.waitstatus_to_exitcode(status)
         log.close()
+        cpu[name] = usage.ru_utime + usage.ru_stime
         if process.returncode != 0:
-            raise measure.MeasureError(f"ngspice failed in {finished} (see {finished}.log)")
-        with open(os.path.join(work, f"{finished}.log")) as handle:
-            logs[finished] = handle.read()
-    return logs
+            raise measure.MeasureError(f"ngspice failed in {name} (see {name}.log)")
+        with open(os.path.join(work, f"{name}.log")) as handle:
+            logs[name] = handle.read()
+    return logs, cpu
 
 
 # PARSING
@@ -407,14 +390,15 @@ def parameter_text(frontend, sampler, ota, threshold, vref):
 def simulate(work, vdd, vref):
     """Run every block deck in `work`, write model.params there, and return (path, figures)."""
     decks = {
-        "frontend_a": frontend_deck(range(6)),
-        "frontend_b": frontend_deck(range(6, measure.DEM_STATES)),
+        "frontend_a": frontend_deck(range(0, 4)),
+        "frontend_b": frontend_deck(range(4, 8)),
+        "frontend_c": frontend_deck(range(8, 12)),
         "sampler": sampler_deck(),
         "ota": ota_deck(),
         "comparator": comparator_deck(),
     }
-    logs = run_decks(decks, work)
-    frontend = parse_frontend(logs["frontend_a"] + logs["frontend_b"], FRONTEND_TEMPS)
+    logs, cpu = run_decks(decks, work)
+    frontend = parse_frontend(logs["frontend_a"] + logs["frontend_b"] + logs["frontend_c"], FRONTEND_TEMPS)
     sampler = parse_tagged(logs["sampler"], "sampler",
                            ["c_v_ff", "c_r", "c_int", "c_hold"] + [f"alpha_{c}" for c in range(CODES)])
     ota = parse_tagged(logs["ota"], "ota", ["offset", "gain", "out"])
@@ -436,4 +420,5 @@ def simulate(work, vdd, vref):
         "comparator_threshold_mv": 1e3 * threshold,
         "comparator_sense": comparator["sense"],
     }
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
     return path, figures
