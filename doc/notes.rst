@@ -221,3 +221,45 @@ gate, CMREF, through the larger gate capacitance, and VCM then overshot and crep
 follower current and a 4 pF capacitor holding CMREF. VCM at the end of phase 1 then differs by 0.01 to
 0.05 mV between the packets, and the integrator's step no longer depends on the packet before it (62.339
 against 62.355 mV).
+
+Real-number model
+-----------------
+
+``model/modulator_model.sv`` runs the charge balance of each cycle around ``ilotrim_digital`` under
+Verilator, and ``benches/model.py`` (bench ``model``) feeds it from block simulations at the corner:
+
+* EA, EB and BASE of the front end (bias, extracted core and the sampler's switches as load) in the
+  twelve DEM states at the core bench's nine temperatures from 0 to 110 C, interpolated by four-point
+  Lagrange,
+* C_A(code)/C_V at every code, C_R/C_V, C_int/C_V and the rest of the summing node, each taken across
+  its own plates at 1 MHz,
+* the OTA's DC gain and offset with the bias block and its integrator load, OUT held near VMID by a DC
+  servo,
+* the comparator's threshold, bisected over strobes at fixed input differences,
+* VREF from the corner's parameter, and the die temperature from the first-order heating model.
+
+The bench writes them to ``model.params`` in its run folder, which the model reads and checks line by
+line. It then runs the sequencer's trim at 27 C with rises of 35, 40 and 45 C, compares each code with
+``scripts/trim_reference.py`` on the same six counts, and sweeps fine and fast conversions from 0 to
+110 C at the codes it found. The readout is ``measure.temperature``. A step is the widest interval with
+one COUNT, found by bisecting the COUNT changes in 1 C windows (2 C in fast mode) at both ends of the
+range and around the flattest interval of a 1 C sweep (0.25 C in fast mode). The ``loop`` bench runs the
+same model with its own block simulations for its 128 cycles and prints model_diff.
+
+We first took the front-end table from a DC sweep of temperature, several times cheaper than an
+operating point per point. At the fast corner every state but the first then settled up to 0.8 mV away
+from its own operating point above 100 C, and one run that altered the DEM gates without a reset settled
+with twice the delta-VBE. The operating points are symmetric between states, as the nominal circuit must
+be, and the ratio that they give at 110 C (0.62716 at code 31) is the one that the ``loop`` bench's
+sampled voltages gave at fast (0.62712), so each point is now its own operating point after a reset, as
+in the ``core`` bench. A grid that included 16 C gave a false operating point at the slow corner (VBE
+0.52 V), so the bench holds every point's delta-VBE to PTAT within 2 % and fails otherwise.
+
+Two results of the first runs matter for the trim. The window of the trim rule (7760 to 9980 half
+counts) sits on the nominal rises: the model's X_T moves by about 110.9 ones per kelvin, so a 35 C rise
+gave dT = 7759 at tt and 7756 at slow and failed, while 45 C gave 9979 and 9974 and passed. At fast the
+35 C rise passed (7766) and the 45 C one failed (9988). A failed trim keeps code 32, and the trimmed error
+counts that code. The comparator's threshold bench reads Q three strobes after a step of its inputs, from
+2 kohm and 1 pF. At tt and slow Q rises above the threshold; at fast it fell above it (printed as
+``comparator_sense = -1``), while the whole circuit at fast converts correctly, so the bench's drive
+differs from the circuit's at fast in a way not yet found. The model uses the threshold alone.

@@ -7,7 +7,7 @@ import subprocess
 import measure
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-FRONTEND_TEMPS = [0.0, 16.0, 32.0, 48.0, 64.0, 80.0, 96.0, 110.0]
+FRONTEND_TEMPS = [0.0, 10.0, 27.0, 40.0, 55.0, 67.0, 80.0, 95.0, 110.0]
 CODES = 64
 DRIVE_HZ = 1e6
 PARALLEL = 3
@@ -26,12 +26,14 @@ def preamble(title):
 
 
 def frontend_deck(states):
-    """VBE and delta-VBE sources of the model: EA, EB and BASE at every table temperature in the given states.
+    """EA, EB and BASE of the front end at every table temperature in the given DEM states.
 
-    Every point is its own operating point after a reset, as in the core bench. A DC sweep of temperature
-    was tried and is six times cheaper, but in every state but the first its points above 100 C at the
-    fast corner settled up to 0.8 mV away from the operating point of the same state. echo prints six
-    digits, so each voltage goes out as whole millivolts and the rest in microvolts.
+    Every point is its own operating point after a reset, at the core bench's temperatures. A DC sweep of
+    temperature is several times cheaper, but above 100 C at the fast corner it left every state but
+    the first up to 0.8 mV from its operating point, which is symmetric between states as the nominal
+    circuit must be. At 16 C the slow corner's operating point settled at a false point (VBE 0.52 V), so
+    parse_frontend holds every point to PTAT. echo prints six digits, so each voltage goes out as whole
+    millivolts and the rest in microvolts.
     """
     temps = " ".join(f"{t:g}" for t in FRONTEND_TEMPS)
     listed = " ".join(str(state) for state in states)
@@ -342,7 +344,28 @@ def parse_frontend(text, temps):
     wanted = {(t, s) for t in temps for s in range(measure.DEM_STATES)}
     if set(table) != wanted:
         raise measure.MeasureError(f"front end: {len(wanted - set(table))} state points missing")
+    check_ptat(table)
     return table
+
+
+def check_ptat(table, tolerance=0.02):
+    """Every point's delta-VBE must lie within `tolerance` of PTAT through its state's mean, and VBE must fall.
+
+    A false operating point of the bias moves delta-VBE by far more, so it cannot pass into the model.
+    """
+    for state in range(measure.DEM_STATES):
+        points = sorted((temp, values) for (temp, s), values in table.items() if s == state)
+        ratios = []
+        for temp, (ea, eb, base) in points:
+            single, other = (ea, eb) if measure.single_on_a(state) else (eb, ea)
+            ratios.append((other - single) / (temp + 273.15))
+        mean = sum(ratios) / len(ratios)
+        for (temp, _), ratio in zip(points, ratios):
+            if abs(ratio / mean - 1) > tolerance:
+                raise measure.MeasureError(f"front end: delta-VBE of state {state} at {temp:g} C is not PTAT")
+        vbes = [(ea if measure.single_on_a(state) else eb) - base for _, (ea, eb, base) in points]
+        if any(b >= a for a, b in zip(vbes, vbes[1:])):
+            raise measure.MeasureError(f"front end: VBE of state {state} does not fall with temperature")
 
 
 def parse_tagged(text, tag, required):

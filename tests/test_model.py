@@ -89,14 +89,42 @@ def test_lagrange_is_exact_on_a_cubic():
     assert model_sim.lagrange(xs, cubic, 27.0) == pytest.approx(2 + 2.7 - 2.187 + 0.19683, abs=1e-12)
 
 
+def frontend_lines(temps, vbe=lambda t: 0.7 - 2e-3 * t, dvbe=lambda t: 1.4e-4 * (t + 273.15)):
+    lines = []
+    for temp in temps:
+        for state in range(12):
+            low, high = vbe(temp), vbe(temp) + dvbe(temp)
+            ea, eb = (low, high) if state < 6 else (high, low)
+            lines.append(f"frontend {temp:g} {state} {int(ea * 1e3)} {(ea * 1e3 % 1) * 1e3:.4f} "
+                         f"{int(eb * 1e3)} {(eb * 1e3 % 1) * 1e3:.4f} 0 0")
+    return lines
+
+
 def test_parse_frontend_needs_every_state():
-    lines = [f"frontend {t:g} {s} 650 0 690 0 0 0" for t in (0.0, 10.0) for s in range(12)]
-    table = model_blocks.parse_frontend("\n".join(lines), [0.0, 10.0])
-    assert table[(10.0, 3)] == pytest.approx((0.65, 0.69, 0.0))
+    lines = frontend_lines([0.0, 10.0, 20.0])
+    table = model_blocks.parse_frontend("\n".join(lines), [0.0, 10.0, 20.0])
+    assert table[(10.0, 3)] == pytest.approx((0.68, 0.68 + 1.4e-4 * 283.15, 0.0), abs=1e-9)
+    assert table[(10.0, 9)][0] > table[(10.0, 9)][1]
     with pytest.raises(measure.MeasureError):
-        model_blocks.parse_frontend("\n".join(lines[:-1]), [0.0, 10.0])
+        model_blocks.parse_frontend("\n".join(lines[:-1]), [0.0, 10.0, 20.0])
     with pytest.raises(measure.MeasureError):
-        model_blocks.parse_frontend("\n".join(lines + ["frontend 0 3 650 0 690"]), [0.0, 10.0])
+        model_blocks.parse_frontend("\n".join(lines + ["frontend 0 3 650 0 690"]), [0.0, 10.0, 20.0])
+
+
+def test_parse_frontend_rejects_a_false_operating_point():
+    # a bias settled at a lower current at 10 C: VBE 0.52 V and delta-VBE 20 % short
+    def vbe(temp):
+        return 0.52 if temp == 10.0 else 0.7 - 2e-3 * temp
+
+    def dvbe(temp):
+        return 1.4e-4 * (temp + 273.15) * (0.8 if temp == 10.0 else 1.0)
+
+    lines = frontend_lines([0.0, 10.0, 20.0], vbe, dvbe)
+    with pytest.raises(measure.MeasureError):
+        model_blocks.parse_frontend("\n".join(lines), [0.0, 10.0, 20.0])
+    lines = frontend_lines([0.0, 10.0, 20.0], vbe)
+    with pytest.raises(measure.MeasureError):
+        model_blocks.parse_frontend("\n".join(lines), [0.0, 10.0, 20.0])
 
 
 def test_parse_tagged_missing_fails():
