@@ -35,12 +35,12 @@ First review of the plan
      - critical
      - Density cut, second-order readout term, A and B fitted at the exact alpha, leakage held to
        0.05 % of I_u, the locked row held in fine mode.
-     - ``model`` rows trimmed_error and trimmed_error_stretch (pending: the model is not built)
+     - ``model`` rows trimmed_error and trimmed_error_stretch
    * - 4
      - The chord alpha moves 0.066 % per kelvin of the trim ambient.
      - major
      - Trim at 27 C at every corner; the datasheet states the error of a 27 +- 2 C window.
-     - ``model`` trim at 27 C (pending)
+     - ``model`` trims at 27 C
    * - 5
      - A heater that did not heat still writes a code, up to 9 C wrong at 110 C.
      - major
@@ -104,7 +104,7 @@ worked against what is built now.
        step COUNT by four; the residue decisions fill in every second step, so mu resolves one count.
        The step is to be measured as the widest temperature interval over which COUNT stays constant.
      - ``tests/rtl/ctrl_tb.sv``, half-count sweep (fails when the residue decisions are left out);
-       model rows fast_step and fine_step (pending: the model is not built)
+       model rows fast_step and fine_step
    * - 12
      - One DEM pointer stepped every cycle locks to the bitstream near mu = 0.5, so dVBE packets see only
        even states and unit mismatch is not averaged.
@@ -120,14 +120,14 @@ worked against what is built now.
      - Convert V, T, V at each trim point, use the mean of the two V counts, and assert TRIM_FAIL when
        they differ by more than 10 counts; the trim bench gets a drifting die.
      - ``tests/test_trim_rtl.py``: V pairs 20 and 21 half counts apart at each point, and a heated pair
-       300 ones apart; the drifting die of the model's trim is pending with the model
+       300 ones apart; the model's trim on a die drifting with a 1 s constant fails at every corner
    * - 14
      - The trim modes, C_R and the VREF switches never run on transistors, so a packet sign error in
        trim V or trim T passes every row.
      - major
      - The ``loop`` bench runs 128 cycles of convert, trim V and trim T on transistors and reports the
        worst count error of the three.
-     - ``loop`` bench, row bitstream; the model difference of the three modes is pending with the model
+     - ``loop`` bench, row bitstream, and its model_diff over the three modes
 
 Review of the first circuit
 ---------------------------
@@ -205,7 +205,7 @@ Review of the updated plan
 --------------------------
 
 The plan's trim sequence and logic were read again with the built core's figures (about 111 ones per
-kelvin in X_V and X_T at every corner). Two of its findings are on the trim sequencer.
+kelvin in X_V and X_T at every corner). Two of its findings are on the trim sequencer and two on the model.
 
 .. list-table::
    :header-rows: 1
@@ -224,6 +224,21 @@ kelvin in X_V and X_T at every corner). Two of its findings are on the trim sequ
        28 bits.
      - ``tests/test_trim_rtl.py`` and ``tests/test_trim_reference.py``: 20 and 60 C rises fail, and
        7759, 7760, 9980 and 9981 half counts fall on the right side of the window
+   * - 23
+     - Three trims are 2.75 million cycles and a fine step found by a 0.01 C sweep is 90 million, while
+       Icarus ran the control logic at about 8,000 cycles a second, so the model bench would take hours.
+     - major
+     - Steps are found by bisecting the temperatures where COUNT changes, and the long records run under
+       Verilator.
+     - ``model`` bench, which prints its CPU: 149, 151 and 303 s at tt, slow and fast on a shared
+       machine, about 13 million model cycles each
+   * - 24
+     - With mirrored halves COUNT moves in whole counts and COUNT/(2N) - mu spans about one count,
+       0.09 C in fine mode against the 0.04 C first budgeted.
+     - minor
+     - The readout removes the bias, mu = (COUNT - 2)/(2N - 2), and the budget carries a whole count.
+     - ``model`` bench: ``count_bias.txt`` in its run folder, span 1.04, 0.87 and 0.99 counts at tt,
+       slow and fast; rows fine_step and fast_step
    * - 25
      - dV = 4803 and dT = 4800 ones give 800.5. Python's round() gives code 32 and a divider that rounds
        half up gives 33.

@@ -15,8 +15,8 @@ from a reset integrator: 1024 cycles with FINE low, 8192 with FINE high, at 1 MH
 Every block is on transistors, the bipolar core and its source array are drawn and extracted, and one
 conversion of the whole circuit reads the die temperature at the typical corner. Every row of the
 models configuration simulates the extracted core. The trim sequencer and the digital top are built in
-RTL and checked by directed trims; the model and the digital flow are not built yet, and they are listed
-in `signoff/pending`.
+RTL and checked by directed trims, and the real-number model runs them through the heater-assisted trim
+and the conversion sweeps; the digital flow is not built yet, and it is listed in `signoff/pending`.
 
 ```
  PTAT bias --PBIAS/PCASC--> six unit sources --DEM--> PNP A, PNP B --EA/EB--+
@@ -34,7 +34,7 @@ in `signoff/pending`.
 
 ## Results
 
-No figure here comes from the model, which does not exist yet. Every figure names the run that made it
+The figures of the model are in the section below this table. Every figure names the run that made it
 and says whether the core was the extracted layout (`extracted`) or the schematic (`schematic`); the
 other blocks are always schematics. `CI` is the clean-clone run of `bash .ci/run` described below, and
 the mismatch column is the fixed-seed mismatch run at tt.
@@ -65,8 +65,42 @@ limit; a conversion chops that offset out. The settling figure that CI prints fr
 read, because that method alternates by about 4 mV from step to step on the emitter; the gear run
 above is (`doc/notes.rst`). The noise estimate misses the stretch limit, which gates nothing; its OTA
 term is integrated at unity gain over a wider band than the integrator has, so it reads high. The
-trimmed error, the quantization steps, the trim code and the model's agreement need the model and the
-trim sequencer, which are not built yet.
+trimmed error, the quantization steps and the trim code come from the model (next section).
+
+### Model
+
+`benches/model.py` (bench `model`, `make model` at tt) simulates the blocks at the corner, writes the
+model's parameters to its run folder, runs the trim of `ilotrim_digital` at 27 C with rises of 35, 40
+and 45 C, and sweeps fine and fast conversions from 0 to 110 C at the codes that the trims wrote
+(`doc/notes.rst`, real-number model). The core is the extracted layout; the other blocks are schematics.
+Runs: `signoff sim signoff/ilotrim.toml model --corner tt` (and `slow`, `fast`).
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| trimmed error, fine mode, worst of the three rises (C) | 0.51 | 0.73 | 0.66 | 1.5 (0.75 stretch) |
+| trim codes for rises of 35 / 40 / 45 C | 32 (failed) / 31 / 33 | 32 (failed) / 30 / 32 | 31 / 32 / 32 (failed) | |
+| dT of those trims (half counts, window 7760 to 9980) | 7759 / 8869 / 9979 | 7756 / 8864 / 9974 | 7766 / 8876 / 9988 | |
+| trim on a die drifting with a 1 s constant | failed | failed | failed | must fail |
+| codes that differ from `scripts/trim_reference.py` | 0 | 0 | 0 | 0 |
+| untrimmed error at the typical code 31 (C) | 0.12 | 0.45 | 0.66 | recorded |
+| trimmed error, fast mode (C) | 0.63 | 0.89 | 0.87 | recorded |
+| fine step (C) | 0.064 | 0.069 | 0.071 | 0.15 |
+| fast step (C) | 0.40 | 0.45 | 0.64 | 1.0 |
+| span of COUNT/(2N) - mu over 0 to 110 C, fine mode (counts of N) | 1.04 | 0.87 | 0.99 | recorded |
+| CPU of the bench (s), of which block simulations | 149 / 113 | 151 / 119 | 303 / 265 | 300 |
+
+A trim whose dT falls outside the window keeps code 32 and counts in the trimmed error with it. The 35 C
+rise lands one to four half counts below the window at tt and slow, and the 45 C rise eight above it at
+fast: the window's edges sit on the nominal rises. The span of COUNT/(2N) - mu (`count_bias.txt` in the
+run folder) is the bias that the readout removes with mu = (COUNT - 2)/(2N - 2), and the error rows use
+that readout. The CPU was taken on a machine shared with other work, which at fast put the bench just
+over its 5-minute budget.
+
+The planted fault `tests/faults/sampler_cv_width.patch` types C_V's width as 7.7011 um for 7.0711 um.
+C_A(32)/C_V falls to 13.23, every trim leaves the code range and keeps 32, and the trimmed error reads
+13.0, 13.1 and 13.1 C at tt, slow and fast (`signoff run signoff/ilotrim.toml --only faults`). The
+clean rerun of every row that the fault check starts with was stopped after the faulted runs, so that
+check's verdict is not recorded.
 
 ### Mismatch of the whole conversion
 
