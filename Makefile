@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/core.gds
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout layout-png flow test readout readout-check demo model model-mismatch check signoff mismatch-loop mismatch-conversion heater-review settling-slow core-corners bank-corners crossed clean
+.PHONY: all rtl layout layout-png flow test readout readout-check demo demo-transistors model model-plots model-mismatch check signoff mismatch-loop mismatch-conversion heater-review settling-slow core-corners bank-corners crossed clean
 
 all: rtl
 
@@ -57,13 +57,27 @@ readout-check: layout
 	diff -u benches/typical_code.inc build/readout/typical_code.inc
 
 # SHORT TRANSISTOR CONVERSION
-demo: rtl layout
+demo: layout
+	$(SIGNOFF) sim $(CONFIG) demo --corner tt
+	@grep -hE '^ *(trim_code|trim_fail|count|reading_c) =' build/signoff/ilotrim.sim.demo/spec/demo/tt/command.log
+
+demo-transistors: rtl layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
 # REAL-NUMBER MODEL
 # Block simulations at the corner, the three trims and the conversion sweeps under Verilator.
 model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# Error plots of the datasheet from the model bench at the three corners.
+model-plots: layout
+	for corner in tt slow fast; do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner || exit 1; \
+	  cp build/signoff/ilotrim.sim.model/spec/model/$$corner/errors.txt build/model-errors-$$corner.txt; \
+	  grep -hE '^ *(trimmed_error_c|untrimmed_error_c|fast_trimmed_error_c|fine_step_c|fast_step_c|code_mismatch|ambient_[0-9]+_(code|error_c)|trim_(code|dt|fail)_[0-9]+|trim_fail_drifting|count_bias_span_counts|cpu_s) =' \
+	    build/signoff/ilotrim.sim.model/spec/model/$$corner/command.log | sed "s/^ */$$corner /"; \
+	done 2>&1 | tee doc/runs/model-corners.txt
+	$(PYTHON) scripts/plot_model.py doc/model_error.png build/model-errors-tt.txt build/model-errors-slow.txt build/model-errors-fast.txt
 
 # Twenty fixed-seed mismatch samples of the block simulations, each with its own trims and sweeps.
 model-mismatch: layout

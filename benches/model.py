@@ -13,6 +13,7 @@ import trim_reference  # noqa: E402
 
 RISES = [35.0, 40.0, 45.0]
 DRIFT_TAU = 1.0
+AMBIENTS = [25.0, 29.0]
 SWEEP = [float(t) for t in range(0, 111)]
 FAST_COARSE = [0.25 * i for i in range(0, 441)]
 FINE_SEARCH = {"ends": [(0.0, 1.0), (109.0, 110.0)], "span": 1.0, "spacing": 0.02, "tolerance": 5e-4}
@@ -36,6 +37,15 @@ def step(model, code, fine, coarse_temps, coarse_counts, search):
     if any(width is None for width in widths):
         raise measure.MeasureError(f"a step window held fewer than two COUNT changes: {windows}")
     return max(widths), middle
+
+
+def write_errors(path, untrimmed, fine_by_rise, fast):
+    """Fine errors untrimmed and after each trim, and fast errors after the 40 C trim, against temperature."""
+    with open(path, "w") as handle:
+        handle.write("# temp_c untrimmed fine_35 fine_40 fine_45 fast_40\n")
+        for index, temp in enumerate(SWEEP):
+            values = [untrimmed[index]] + [errors[index] for errors in fine_by_rise] + [fast[index]]
+            handle.write(f"{temp:.2f} " + " ".join(f"{value:+.4f}" for value in values) + "\n")
 
 
 def bias_record(model, path, code, counts, temps, cycles):
@@ -83,17 +93,30 @@ def main():
     print(f"code_mismatch = {mismatches}")
 
     # FINE AND FAST CONVERSIONS AT THE TRIMMED CODES
-    fine_errors, fast_errors = [], []
+    fine_by_code, fast_by_code = {}, {}
     for code in sorted(set(codes)):
-        fine_counts, values = errors(model, code, True)
-        fine_errors += values
-        fast_errors += errors(model, code, False)[1]
-        print(f"fine_error_code_{code} = {model_sim.worst_signed(values):.4f}")
+        fine_by_code[code] = errors(model, code, True)[1]
+        fast_by_code[code] = errors(model, code, False)[1]
+        print(f"fine_error_code_{code} = {model_sim.worst_signed(fine_by_code[code]):.4f}")
+    fine_errors = [value for values in fine_by_code.values() for value in values]
+    fast_errors = [value for values in fast_by_code.values() for value in values]
     typical = readout_constants.TYPICAL_CODE
     untrimmed = errors(model, typical, True)[1]
     print(f"trimmed_error_c = {measure.worst(fine_errors):.4f}")
     print(f"untrimmed_error_c = {measure.worst(untrimmed):.4f}")
     print(f"fast_trimmed_error_c = {measure.worst(fast_errors):.4f}")
+    write_errors(os.path.join(work, "errors.txt"), untrimmed, [fine_by_code[code] for code in codes],
+                 fast_by_code[codes[RISES.index(40.0)]])
+
+    # TRIM AMBIENT OFF 27 C
+    # The readout constants stay those of a 27 C trim, so a trim at another ambient shows its own error.
+    for ambient in AMBIENTS:
+        trim = model.trim(40.0, ambient=ambient)
+        if trim["fail"]:
+            raise measure.MeasureError(f"the 40 C trim at an ambient of {ambient:.0f} C failed")
+        values = errors(model, trim["code"], True)[1]
+        print(f"ambient_{ambient:.0f}_code = {trim['code']}")
+        print(f"ambient_{ambient:.0f}_error_c = {measure.worst(values):.4f}")
 
     # QUANTIZATION STEPS AT THE 40 C CODE
     code = codes[RISES.index(40.0)]
@@ -118,8 +141,22 @@ def main():
     print(f"cpu_s = {model_sim.cpu_seconds():.1f}")
 
 
+def demo():
+    """Block simulations, one 40 C trim at 27 C and one fine conversion at 27 C."""
+    work = os.environ["SIGNOFF_DIR"]
+    model, _ = model_sim.prepare(work, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]))
+    trim = model.trim(40.0)
+    count, = model.counts([model_sim.TRIM_AMBIENT], True, trim["code"])
+    reading = measure.temperature(count, model_sim.FINE_CYCLES, trim["code"], readout_constants.CONSTANTS)
+    print(f"trim_code = {trim['code']}")
+    print(f"trim_fail = {int(trim['fail'])}")
+    print(f"count = {count}")
+    print(f"reading_c = {reading:.3f}")
+    print(f"die_c = {model_sim.TRIM_AMBIENT:.3f}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        demo() if sys.argv[1:] == ["demo"] else main()
     except (measure.MeasureError, KeyError, ValueError) as error:
         sys.exit(f"model: {error}")
