@@ -73,7 +73,8 @@ trimmed error, the quantization steps and the trim code come from the model (nex
 model's parameters to its run folder, runs the trim of `ilotrim_digital` at 27 C with rises of 35, 40
 and 45 C, and sweeps fine and fast conversions from 0 to 110 C at the codes that the trims wrote
 (`doc/notes.rst`, real-number model). The core is the extracted layout; the other blocks are schematics.
-Runs: `signoff sim signoff/ilotrim.toml model --corner tt` (and `slow`, `fast`).
+Runs: `signoff sim signoff/ilotrim.toml model --corner tt` (and `slow`, `fast`), and `loop` at the same
+three corners for model_diff.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -87,6 +88,7 @@ Runs: `signoff sim signoff/ilotrim.toml model --corner tt` (and `slow`, `fast`).
 | fine step (C) | 0.064 | 0.069 | 0.071 | 0.15 |
 | fast step (C) | 0.40 | 0.45 | 0.64 | 1.0 |
 | span of COUNT/(2N) - mu over 0 to 110 C, fine mode (counts of N) | 1.04 | 0.87 | 0.99 | recorded |
+| ones of 128 cycles, model minus transistors, worst of convert, trim V and trim T (`loop` model_diff) | +1 | +1 | +1 | +-2 |
 | CPU of the bench (s), of which block simulations | 149 / 113 | 151 / 119 | 303 / 265 | 300 |
 
 A trim whose dT falls outside the window keeps code 32 and counts in the trimmed error with it. The 35 C
