@@ -37,7 +37,8 @@ class BenchError(Exception):
 def build(work, top, sources):
     objects = os.path.join(work, f"obj_{top}")
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--timescale", "1ns/1ps", "-j", "2",
-               "--top-module", top, "-Mdir", objects, "-o", top] + [os.path.join(ROOT, s) for s in sources]
+               "--top-module", top, f"-I{os.path.join(ROOT, 'model')}", "-Mdir", objects, "-o", top]
+    command += [os.path.join(ROOT, source) for source in sources]
     with open(os.path.join(work, f"verilator_{top}.log"), "w") as log:
         result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)
     binary = os.path.join(objects, top)

@@ -19,8 +19,9 @@ TAU = 0.05
 def build(work):
     """Verilate the model and its testbench into work/obj; return the binary's path."""
     objects = os.path.join(work, "obj")
-    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", "model_tb", "-Mdir", objects,
-               "-j", "2"] + [os.path.join(ROOT, source) for source in SOURCES]
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", "model_tb",
+               f"-I{os.path.join(ROOT, 'model')}", "-Mdir", objects, "-j", "2"]
+    command += [os.path.join(ROOT, source) for source in SOURCES]
     with open(os.path.join(work, "verilator.log"), "w") as log:
         result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)
     binary = os.path.join(objects, "Vmodel_tb")
