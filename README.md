@@ -9,7 +9,7 @@ delta-VBE, so the bitstream density is
 
 and the temperature is `T = A mu' + C mu'^2 - B` with `mu' = mu 800 / (768 + code)`. Alpha is trimmed once,
 in the analog domain, by a 6-bit bank on the delta-VBE sampling capacitor (steps of 0.125 %), and the
-code is meant to come from a heater-assisted bandgap trim. Each conversion runs as two chopped halves
+code comes from a heater-assisted bandgap trim that the logic runs on chip. Each conversion runs as two chopped halves
 from a reset integrator: 1024 cycles with FINE low, 8192 with FINE high, at 1 MHz.
 
 Every block is on transistors, the bipolar core and its source array are drawn and extracted, and one
@@ -34,7 +34,8 @@ flow, and the real-number model runs the trim and the conversion sweeps.
 
 ## Results
 
-The figures of the model are in the section below this table. Every figure names the run that made it
+The datasheet (`doc/datasheet.rst`) gives the macro's pins, timing, readout and the figures a user
+needs, each with its run. The figures of the model are in the section below this table. Every figure names the run that made it
 and says whether the core was the extracted layout (`extracted`) or the schematic (`schematic`); the
 other blocks are always schematics. `CI` is the clean-clone run of `bash .ci/run` described below, and
 the mismatch column is the fixed-seed mismatch run at tt.
@@ -81,24 +82,30 @@ three corners for model_diff.
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | trimmed error, fine mode, worst of the three rises (C) | 0.51 | 0.73 | 0.66 | 1.5 (0.75 stretch) |
-| trim codes for rises of 35 / 40 / 45 C | 32 (failed) / 31 / 33 | 32 (failed) / 30 / 32 | 31 / 32 / 32 (failed) | |
-| dT of those trims (half counts, window 7760 to 9980) | 7759 / 8869 / 9979 | 7756 / 8864 / 9974 | 7766 / 8876 / 9988 | |
+| trim codes for rises of 35 / 40 / 45 C | 30 / 31 / 33 | 29 / 30 / 32 | 31 / 32 / 33 | |
+| dT of those trims (half counts, window 7540 to 10200) | 7759 / 8869 / 9979 | 7756 / 8864 / 9974 | 7766 / 8876 / 9988 | |
 | trim on a die drifting with a 1 s constant | failed | failed | failed | must fail |
 | codes that differ from `scripts/trim_reference.py` | 0 | 0 | 0 | 0 |
 | untrimmed error at the typical code 31 (C) | 0.12 | 0.45 | 0.66 | recorded |
-| trimmed error, fast mode (C) | 0.63 | 0.89 | 0.87 | recorded |
+| trimmed error, fast mode, 40 C trim (C) | 0.63 | 0.89 | 0.87 | recorded |
+| error after a 40 C trim at an ambient of 25 / 29 C, fine mode (C) | 0.40 / 0.22 | 0.14 / 0.45 | 0.36 / 0.27 | recorded |
 | fine step (C) | 0.064 | 0.069 | 0.071 | 0.15 |
 | fast step (C) | 0.40 | 0.45 | 0.64 | 1.0 |
 | span of COUNT/(2N) - mu over 0 to 110 C, fine mode (counts of N) | 1.04 | 0.87 | 0.99 | recorded |
-| ones of 128 cycles, model minus transistors, worst of convert, trim V and trim T (`loop` model_diff) | +1 | +1 | +1 | +-2 |
-| CPU of the bench (s), of which block simulations | 149 / 113 | 151 / 119 | 303 / 265 | 300 |
+| model against transistors, 128-cycle ones, worst of three modes | +1 | +1 | +1 | +-2 |
+| CPU of the bench (s) | 159 | 157 | 241 | 300 (plan) |
 
-A trim whose dT falls outside the window keeps code 32 and counts in the trimmed error with it. The 35 C
-rise lands one to four half counts below the window at tt and slow, and the 45 C rise eight above it at
-fast: the window's edges sit on the nominal rises. The span of COUNT/(2N) - mu (`count_bias.txt` in the
-run folder) is the bias that the readout removes with mu = (COUNT - 2)/(2N - 2), and the error rows use
-that readout. The CPU was taken on a machine shared with other work, which at fast put the bench just
-over its 5-minute budget.
+The figures are from `make model-plots` (`doc/runs/model-corners.txt`), except the model's agreement
+with the transistors, which is the `loop` bench at each corner. Every trim of the three rises passes at
+every corner. The first trim window (7760 to 9980 half counts) failed the 35 C trim at tt and slow and
+the 45 C trim at fast, because its edges sat on the nominal rises; it is now 34 to 46 C (`doc/notes.rst`).
+The 35 and 45 C trims land one or two codes away from the 40 C one, which is the curvature of the
+bandgap between the two trim points, and they set the worst trimmed error. The span of COUNT/(2N) - mu
+(`count_bias.txt` in the run folder) is the bias that the readout removes with
+mu = (COUNT - 2)/(2N - 2), and the error rows use that readout. The CPU was taken on a machine shared
+with other runs.
+
+![Model error after the trim](doc/model_error.png)
 
 The planted fault `tests/faults/sampler_cv_width.patch` types C_V's width as 7.7011 um for 7.0711 um.
 C_A(32)/C_V falls to 13.23, every trim leaves the code range and keeps 32, and the trimmed error reads
@@ -223,6 +230,17 @@ heater on. `tests/rtl/ctrl_tb.sv` runs its conversions through the digital top a
 over a million cycles of random requests, and the `reset` bench fails on any unknown output of
 `ilotrim_digital` in Icarus.
 
+The logic bench (`rtl`, row logic_bench) runs `ilotrim_digital` under Verilator around the real-number
+model, with the typical corner's block parameters committed as `tests/cases/model_tt.params`, and the
+scripted trims above. Around the model it trims at rises of 35, 40 and 45 C, with no rise, with a
+negative rise, at 20 and 60 C and on a die drifting with a 1 s constant, gives START and TRIM_LOAD during
+a trim, pulls RST_N in the heated wait, runs conversions back to back with FINE changed between them,
+and starts a conversion on the cycle after TRIM_DONE. Every trim code is compared with
+`scripts/trim_reference.py` on the counts that the trim produced, and each miss is printed and counted in
+`failures`. The planted fault `tests/faults/trim_rounding_dropped.patch` drops the divider's rounding
+term, and the bench then counts five misses (the 45 C trim of the model, the tie, the upper window edge
+and both code-63 cases).
+
 ### Layout of the logic
 
 `flow/run.py` takes `ilotrim_digital` through the stock OpenROAD flow scripts (`$FLOW_HOME`) on sky130hd
@@ -252,7 +270,7 @@ The detailed router uses about half of that, and global routing with its pin acc
 
 On a fresh machine with the tools below:
 
-    make demo     # one 1024-cycle transistor conversion at tt (about 40 minutes), prints its count and temperature
+    make demo     # the model at tt: block simulations, one trim and a fine conversion at 27 C (about 3 minutes)
     make check    # everything CI runs: RTL, layout, unit tests, readout check and `signoff run` on both configurations
 
 `make check` is the test command; `.ci/run` installs what it needs, calls it, and prints its own wall
@@ -266,7 +284,13 @@ off. `SIGNOFF OPEN` means that everything failing stands in `signoff/pending` wi
 `signoff/core.toml` (kind analog, the drawn core). The third configuration, `signoff/crossed.toml`, is
 run by `make crossed` only, because of its cost.
 
+`make demo-transistors` runs one 1024-cycle conversion of the whole circuit on transistors at tt (about
+35 minutes) and prints its count and temperature.
+
 Longer runs outside CI, each recorded in `doc/runs/` (its README says which circuit made each):
+
+    make model-plots          # the model bench at tt, slow and fast, and the error plot of the datasheet
+    make model-mismatch       # the model bench over twenty fixed-seed mismatch samples at tt
 
     make readout              # refit the readout constants from the core bench at tt (results are committed)
     make mismatch-loop        # loop bench over three mismatch samples at tt
@@ -292,6 +316,7 @@ circuit before the core was drawn.
 | `benches/` | ngspice decks and command benches, one per sign-off row, and the d_cosim wrapper |
 | `scripts/` | measurement code, the readout fit and the layout picture; `readout_constants.py` is generated |
 | `layout/` | `core.tcl`, the Magic script that draws the bipolar core |
+| `model/` | the real-number model of the front end, sampler, integrator and comparator, and its testbench |
 | `flow/` | the OpenROAD flow of `ilotrim_digital`: configuration, SDC, corner timing and report parsing |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, logic benches in `tests/rtl/`, planted faults in `tests/faults/` |
