@@ -267,6 +267,11 @@ counts that code. The comparator's threshold bench reads Q three strobes after a
 ``comparator_sense = -1``), while the whole circuit at fast converts correctly, so the bench's drive
 differs from the circuit's at fast in a way not yet found. The model uses the threshold alone.
 
+The first run of ``make model-mismatch`` failed in 12 of its 20 samples: the comparator's threshold
+bench searched only +-10 mV, and with mismatch the StrongARM's offset lay outside it, so both ends gave
+the same decision and the bench stopped (as it must, rather than report an edge of the span). Fix: the
+search spans +-50 mV with ten strobed trials, which keeps the resolution near 0.4 mV.
+
 Trim window at the edge of the heater's spread
 ----------------------------------------------
 

@@ -89,6 +89,15 @@ layout and say so; the others are on the schematic.
        core before it gave the same figures to the digits tabled, in 48 CPU-minutes (2891 s) and 17.5
        minutes on three cores; this one took 61 CPU-minutes and 26 minutes while seven conversions
        shared the machine. Most of it is the ``drivers`` bench, about 5 minutes at each corner
+   * - ``model-corners.txt``
+     - ``make model-plots``
+     - the model bench at tt, slow and fast (extracted core): trim codes and rises, trimmed and
+       untrimmed errors, the trims at an ambient of 25 and 29 C, the steps and the span of the count's
+       bias. The same run writes ``doc/model_error.png``
+   * - ``model-mismatch.txt``
+     - ``make model-mismatch``
+     - the model bench over twenty fixed-seed mismatch samples at tt, extracted core: each sample's
+       trimmed and untrimmed errors, trim codes, OTA offset and comparator threshold
 
 Crossed corners
 ---------------
