@@ -232,8 +232,8 @@ kelvin in X_V and X_T at every corner). Two of its findings are on the trim sequ
      - major
      - Steps are found by bisecting the temperatures where COUNT changes, and the long records run under
        Verilator.
-     - ``model`` bench, which prints its CPU: 149, 151 and 303 s at tt, slow and fast on a shared
-       machine, about 13 million model cycles each
+     - ``model`` bench, which prints its CPU: 159, 157 and 241 s at tt, slow and fast on a shared
+       machine (``make model-plots``), about 13 million model cycles each
    * - 24
      - With mirrored halves COUNT moves in whole counts and COUNT/(2N) - mu spans about one count,
        0.09 C in fine mode against the 0.04 C first budgeted.
@@ -246,4 +246,5 @@ kelvin in X_V and X_T at every corner). Two of its findings are on the trim sequ
        half up gives 33.
      - minor
      - One integer rule in the logic and in Python, floor((800 dV2 + dT) / (2 dT)) - 768.
-     - the tie case (code 33) and the case one half count below it (code 32) in both test files
+     - the tie case (code 33) and the case one half count below it (code 32) in both test files and in
+       the logic bench (``rtl``), which the planted rounding fault fails
