@@ -147,17 +147,17 @@ with the heater's rise at 35, 40 and 45 C, and the trimmed error is the worst of
    * - error after trim, fine mode, 0 to 110 C (C)
      - 0.51
      - 0.73
-     - 0.66
+     - 0.68
      - 1.5 (0.75 stretch)
    * - error after trim, fast mode, 40 C rise (C)
      - 0.63
      - 0.89
-     - 0.87
+     - 0.82
      - recorded
    * - error untrimmed, typical code 31, fine mode (C)
      - 0.12
      - 0.45
-     - 0.66
+     - 0.68
      - recorded
    * - error after a trim at an ambient of 25 C / 29 C, 40 C rise, fine mode (C)
      - 0.40 / 0.22
@@ -171,13 +171,13 @@ with the heater's rise at 35, 40 and 45 C, and the trimmed error is the worst of
      -
    * - fine-mode step, widest interval with one COUNT (C)
      - 0.064
-     - 0.069
-     - 0.071
+     - 0.068
+     - 0.077
      - 0.15
    * - fast-mode step (C)
-     - 0.40
+     - 0.39
      - 0.45
-     - 0.64
+     - 0.57
      - 1.0
 
 Source: ``make model-plots`` (``doc/runs/model-corners.txt``), extracted core, the other blocks as
@@ -191,7 +191,7 @@ trim points, and those trims set the worst error. A trim ambient that is 2 C off
 readout was fitted adds up to 0.45 C (slow, 29 C).
 
 COUNT carries a bias in an ideal loop, because the two chopped halves mirror each other: COUNT/(2N) - mu
-spans 1.04, 0.87 and 0.99 counts of N over 0 to 110 C at tt, slow and fast (``count_bias.txt`` of the
+spans 1.04, 0.87 and 0.98 counts of N over 0 to 110 C at tt, slow and fast (``count_bias.txt`` of the
 model run). The readout removes it with mu = (COUNT - 2)/(2N - 2), and the error rows above use that
 readout.
 

@@ -232,14 +232,14 @@ kelvin in X_V and X_T at every corner). Two of its findings are on the trim sequ
      - major
      - Steps are found by bisecting the temperatures where COUNT changes, and the long records run under
        Verilator.
-     - ``model`` bench, which prints its CPU: 159, 157 and 241 s at tt, slow and fast on a shared
+     - ``model`` bench, which prints its CPU: 180, 157 and 248 s at tt, slow and fast on a shared
        machine (``make model-plots``), about 13 million model cycles each
    * - 24
      - With mirrored halves COUNT moves in whole counts and COUNT/(2N) - mu spans about one count,
        0.09 C in fine mode against the 0.04 C first budgeted.
      - minor
      - The readout removes the bias, mu = (COUNT - 2)/(2N - 2), and the budget carries a whole count.
-     - ``model`` bench: ``count_bias.txt`` in its run folder, span 1.04, 0.87 and 0.99 counts at tt,
+     - ``model`` bench: ``count_bias.txt`` in its run folder, span 1.04, 0.87 and 0.98 counts at tt,
        slow and fast; rows fine_step and fast_step
    * - 25
      - dV = 4803 and dT = 4800 ones give 800.5. Python's round() gives code 32 and a divider that rounds

@@ -81,19 +81,19 @@ three corners for model_diff.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| trimmed error, fine mode, worst of the three rises (C) | 0.51 | 0.73 | 0.66 | 1.5 (0.75 stretch) |
+| trimmed error, fine mode, worst of the three rises (C) | 0.51 | 0.73 | 0.68 | 1.5 (0.75 stretch) |
 | trim codes for rises of 35 / 40 / 45 C | 30 / 31 / 33 | 29 / 30 / 32 | 31 / 32 / 33 | |
-| dT of those trims (half counts, window 7540 to 10200) | 7759 / 8869 / 9979 | 7756 / 8864 / 9974 | 7766 / 8876 / 9988 | |
+| dT of those trims (half counts, window 7540 to 10200) | 7759 / 8869 / 9979 | 7756 / 8864 / 9974 | 7767 / 8878 / 9988 | |
 | trim on a die drifting with a 1 s constant | failed | failed | failed | must fail |
 | codes that differ from `scripts/trim_reference.py` | 0 | 0 | 0 | 0 |
-| untrimmed error at the typical code 31 (C) | 0.12 | 0.45 | 0.66 | recorded |
-| trimmed error, fast mode, 40 C trim (C) | 0.63 | 0.89 | 0.87 | recorded |
+| untrimmed error at the typical code 31 (C) | 0.12 | 0.45 | 0.68 | recorded |
+| trimmed error, fast mode, 40 C trim (C) | 0.63 | 0.89 | 0.82 | recorded |
 | error after a 40 C trim at an ambient of 25 / 29 C, fine mode (C) | 0.40 / 0.22 | 0.14 / 0.45 | 0.36 / 0.27 | recorded |
-| fine step (C) | 0.064 | 0.069 | 0.071 | 0.15 |
-| fast step (C) | 0.40 | 0.45 | 0.64 | 1.0 |
-| span of COUNT/(2N) - mu over 0 to 110 C, fine mode (counts of N) | 1.04 | 0.87 | 0.99 | recorded |
+| fine step (C) | 0.064 | 0.068 | 0.077 | 0.15 |
+| fast step (C) | 0.39 | 0.45 | 0.57 | 1.0 |
+| span of COUNT/(2N) - mu over 0 to 110 C, fine mode (counts of N) | 1.04 | 0.87 | 0.98 | recorded |
 | model against transistors, 128-cycle ones, worst of three modes | +1 | +1 | +1 | +-2 |
-| CPU of the bench (s) | 159 | 157 | 241 | 300 (plan) |
+| CPU of the bench (s) | 180 | 157 | 248 | 300 (plan) |
 
 The figures are from `make model-plots` (`doc/runs/model-corners.txt`), except the model's agreement
 with the transistors, which is the `loop` bench at each corner. Every trim of the three rises passes at
