@@ -210,8 +210,11 @@ def main():
     print(f"vbe_settling_mv = {1e3 * results['settling']:.4f}")
 
     # THE MODEL OVER THE SAME CYCLES
-    model, _ = model_sim.prepare(os.path.join(work, "model"), vdd, float(os.environ["SIGNOFF_VREF"]))
+    # The model runs at the corner's temperature only, so its front-end table spans four points around it
+    # (the fewest that its interpolation takes) instead of the model bench's nine from 0 to 110 C.
     temp = float(os.environ["SIGNOFF_TEMP"])
+    model, _ = model_sim.prepare(os.path.join(work, "model"), vdd, float(os.environ["SIGNOFF_VREF"]),
+                                 [temp - 2.0, temp - 1.0, temp, temp + 1.0])
     differences = []
     for mode in MODES:
         ones = model.ones(mode, temp, code)

@@ -110,12 +110,12 @@ def main():
 
     # TRIM AMBIENT OFF 27 C
     # The readout constants stay those of a 27 C trim, so a trim at another ambient shows its own error.
+    # A failed trim leaves code 32, and its error is that of code 32.
     for ambient in AMBIENTS:
         trim = model.trim(40.0, ambient=ambient)
-        if trim["fail"]:
-            raise measure.MeasureError(f"the 40 C trim at an ambient of {ambient:.0f} C failed")
         values = errors(model, trim["code"], True)[1]
         print(f"ambient_{ambient:.0f}_code = {trim['code']}")
+        print(f"ambient_{ambient:.0f}_fail = {int(trim['fail'])}")
         print(f"ambient_{ambient:.0f}_error_c = {measure.worst(values):.4f}")
 
     # QUANTIZATION STEPS AT THE 40 C CODE

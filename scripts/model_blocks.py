@@ -25,7 +25,7 @@ def preamble(title):
 """
 
 
-def frontend_deck(states):
+def frontend_deck(states, temperatures=FRONTEND_TEMPS):
     """EA, EB and BASE of the front end at every table temperature in the given DEM states.
 
     Every point is its own operating point after a reset, at the core bench's temperatures. A DC sweep of
@@ -35,7 +35,7 @@ def frontend_deck(states):
     parse_frontend holds every point to PTAT. echo prints six digits, so each voltage goes out as whole
     millivolts and the rest in microvolts.
     """
-    temps = " ".join(f"{t:g}" for t in FRONTEND_TEMPS)
+    temps = " ".join(f"{t:g}" for t in temperatures)
     listed = " ".join(str(state) for state in states)
     return preamble("front end in the DEM states over temperature") + f""".include {ROOT}/benches/frontend.inc
 .control
@@ -410,18 +410,18 @@ def parameter_text(frontend, sampler, ota, threshold, vref):
     return "\n".join(lines) + "\n"
 
 
-def simulate(work, vdd, vref):
+def simulate(work, vdd, vref, temperatures=FRONTEND_TEMPS):
     """Run every block deck in `work`, write model.params there, and return (path, figures)."""
     decks = {
-        "frontend_a": frontend_deck(range(0, 4)),
-        "frontend_b": frontend_deck(range(4, 8)),
-        "frontend_c": frontend_deck(range(8, 12)),
+        "frontend_a": frontend_deck(range(0, 4), temperatures),
+        "frontend_b": frontend_deck(range(4, 8), temperatures),
+        "frontend_c": frontend_deck(range(8, 12), temperatures),
         "sampler": sampler_deck(),
         "ota": ota_deck(),
         "comparator": comparator_deck(),
     }
     logs, cpu = run_decks(decks, work)
-    frontend = parse_frontend(logs["frontend_a"] + logs["frontend_b"] + logs["frontend_c"], FRONTEND_TEMPS)
+    frontend = parse_frontend(logs["frontend_a"] + logs["frontend_b"] + logs["frontend_c"], temperatures)
     sampler = parse_tagged(logs["sampler"], "sampler",
                            ["c_v_ff", "c_r", "c_int", "c_hold"] + [f"alpha_{c}" for c in range(CODES)])
     ota = parse_tagged(logs["ota"], "ota", ["offset", "gain", "out"])

@@ -211,13 +211,15 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def prepare(work, vdd, vref):
+def prepare(work, vdd, vref, temperatures=None):
     """Block simulations, parameter file and build in `work`; returns (Model, figures with their CPU)."""
     import model_blocks
 
     os.makedirs(work, exist_ok=True)
     start = cpu_seconds()
-    parameters, figures = model_blocks.simulate(work, vdd, vref)
+    if temperatures is None:
+        temperatures = model_blocks.FRONTEND_TEMPS
+    parameters, figures = model_blocks.simulate(work, vdd, vref, temperatures)
     middle = cpu_seconds()
     binary = build(work)
     figures["blocks_cpu_s"] = middle - start
