@@ -196,7 +196,7 @@ model run). The readout removes it with mu = (COUNT - 2)/(2N - 2), and the error
 readout.
 
 On transistors, one 1024-cycle conversion of the whole circuit at tt and 27 C gives COUNT 1003 at code 31
-and reads 27.14 C (``conversion`` bench, extracted core, CI of commit 449a0cf). The model and the
+and reads 27.14 C (``conversion`` bench, extracted core, CI of commit fc45ffb). The model and the
 transistors agree on the ones of a 128-cycle bitstream within one count at every corner and in every
 mode (``loop`` bench, limit two counts).
 
@@ -258,14 +258,14 @@ Supply current and noise
      - 
      - 80
      - analog from a transient of the whole circuit with the extracted core, logic from OpenSTA on the
-       synthesised ``ilotrim_digital``, ``idd`` bench
+       synthesised ``ilotrim_digital``, ``idd`` bench in the CI run of commit fc45ffb
    * - fine-mode noise (C rms)
      - 0.047
      - 0.043
      - 0.056
      - 0.05 (stretch)
      - estimate from ``.noise`` of the sampled front end and the integrator OTA, not from a transient,
-       ``noise`` bench in the CI run of commit 449a0cf
+       ``noise`` bench in the CI run of commit fc45ffb
 
 The noise estimate integrates the OTA's noise at unity gain over a wider band than the integrator has,
 so it reads high. It misses the stretch limit at fast.
@@ -275,7 +275,8 @@ Implementation
 
 The bipolar core and its six unit sources are drawn common-centroid with Magic (``layout/core.tcl``,
 42.6 x 58.2 um); the other analog blocks are schematics. ``ilotrim_digital`` goes through the OpenROAD
-flow on sky130hd: 2429 cells on a die of 195.6 um square, setup slack 4.43 ns and hold slack 0.10 ns at
-the worst of the slow and fast corners with a 5 % derate, and no routing violation (``make flow``).
+flow on sky130hd: 2348 cells on a die of 194.1 um square, setup slack 3.37 ns and hold slack 0.10 ns at
+the worst of the slow and fast corners with a 5 % derate, and no routing violation (``flow`` bench, CI of
+commit fc45ffb).
 
 .. image:: core_layout.png

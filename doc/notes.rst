@@ -282,3 +282,13 @@ half counts inside the other edge. The heater's rise is specified to spread by 5
 ends of that spread sat on the window's edges. Fix: the window is 34 to 46 C, 7540 to 10200 half counts,
 in the logic and in ``scripts/trim_reference.py``. Rises of 20 and 60 C, a missing rise and a drifting
 die still fail (``rtl`` bench, ``tests/test_trim_rtl.py``).
+
+Planted sampler fault not caught
+--------------------------------
+
+The first clean-clone CI run with the model (commit e566773) met every row but failed its fault check:
+with C_V mistyped, the model bench stopped at its recorded trims at an ambient of 25 and 29 C, which
+raised an error on a failed trim, so ``trimmed_error`` gave no value and the fault counted as not
+caught. A bench that crashes catches nothing. Fix: a failed side trim is printed (``ambient_25_fail``)
+and read at code 32, as the sequencer leaves it. The patched copy then read a trimmed error of 13.0 C
+at tt (``signoff sim signoff/ilotrim.toml model --corner tt`` in a copy with the patch applied).

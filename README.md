@@ -53,12 +53,12 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | OTA phase margin with integrator load (deg) | 74.5 | 76.9 at 0 C, 75.9 at 110 C | 71.4 | | 55 | CI |
 | bias loop phase margin (deg) | 67.1 | 67.2 | 69.8 | | 45 | CI |
 | start-up settling (us) | 18.8 | 58.8 | 10.5 | | 100 | CI |
-| supply current, heater excluded (uA) | 52.2 (45.6 analog, 6.6 logic of ilotrim_digital) | | | | 80 at tt | extracted and OpenSTA, `signoff sim signoff/ilotrim.toml idd --corner tt` |
+| supply current, heater excluded (uA) | 52.2 (45.6 analog, 6.6 logic of ilotrim_digital) | | | | 80 at tt | extracted and OpenSTA, CI |
 | dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0027 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
 | C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.0001 / 0.001 | +0.014 / +0.117 | +0.014 / -0.115 | | +-0.05 of tt / +-0.5 | sampler schematic, `make bank-corners` |
 | fine-mode noise, estimate from .noise (C rms) | 0.047 | 0.043 | 0.056 | | 0.05 (stretch) | extracted, CI |
 | heater on against off, 128 trim cycles (counts) | 0 (trim V), 1 (trim T) | | | | 1 | extracted, `make heater-review` |
-| routed logic, setup / hold slack with 5 % derate (ns) | | 4.427 / 0.436 | 8.010 / 0.097 | | 0 | OpenSTA on the routed `ilotrim_digital`, `make flow` |
+| routed logic, setup / hold slack with 5 % derate (ns) | | 3.373 / 0.441 | 7.692 / 0.102 | | 0 | OpenSTA on the routed `ilotrim_digital`, CI |
 | routed logic, violations left by the detailed router | 0 | | | | 0 | `make flow` |
 
 The bitstream row holds without mismatch at every corner. With mismatch the 128 unchopped cycles carry the
@@ -168,14 +168,20 @@ Python module.
 
 ## Run time
 
-The last clean-clone run of `bash .ci/run` (commit 449a0cf), with an empty HOME on an otherwise quiet
-machine of 8 cores, ended with SIGNOFF OPEN for `signoff/ilotrim.toml` and SIGNOFF PASS for
-`signoff/core.toml`, and exit 0. It used 110 CPU-minutes (6534 s user, 50 s system) and 38.3 minutes of
-wall time. The tt conversion is the long pole, at 33.9 minutes. The plan's budgets are 150 CPU-minutes
-and 45 minutes on 8 cores, with 25 minutes for the conversion, so the CPU total and the wall time are
-met and the conversion is not (listed in `signoff/pending`). Gear integration and a looser charge
-tolerance were tried and not kept (`doc/runs/integration.rst`). On a 2-core machine the CPU total alone
-needs about 55 minutes, inside CI's 120.
+The last clean-clone run of `bash .ci/run` (commit fc45ffb), with an empty HOME on an otherwise quiet
+machine of 8 cores, ended with SIGNOFF PASS for both `signoff/ilotrim.toml` and `signoff/core.toml`, and
+exit 0. It used 141 CPU-minutes (8380 s user, 100 s system) and 45.7 minutes of wall time. The tt
+conversion is the long pole, at 35.3 minutes. The plan's budgets are 150 CPU-minutes and 45 minutes on
+8 cores, with 25 minutes for the conversion, so the CPU total is met, and the wall time (by 0.7 minutes)
+and the conversion are not (listed in `signoff/pending`). Gear integration and a looser charge tolerance
+were tried for the conversion and not kept (`doc/runs/integration.rst`). On a 2-core machine the CPU total
+alone needs about 71 minutes, inside CI's 120, and the conversion runs beside the rest.
+
+The run before it (commit e566773) met every row and failed the fault check, because the model bench
+stopped on the planted sampler fault instead of printing its error (`doc/notes.rst`). It used 164
+CPU-minutes and 49.4 minutes. The run above has that fix and a `loop` bench whose model takes its
+front-end table around the corner's temperature only; how much of the difference each made was not
+measured, because CPU times here move with the machine's load.
 
 ## Logic
 
@@ -261,9 +267,9 @@ violations for the `flow` bench (`make flow`).
 - RST_N is asynchronous. Its release has 500 ns from the pin and no hold check.
 - The detailed router reuses the access points found before global routing.
 
-The last run (`make flow`) gave 2429 cells on a die of 195.6 um square at 50 % core utilisation, with the
-slacks in the table above and no routing violation. Two runs took 4.9 and 5.2 minutes of wall time and 7.7
-and 8.2 CPU-minutes on two threads (9.4 in an earlier run on a busier machine), against the plan's 10.
+The CI run of commit fc45ffb gave 2348 cells on a die of 194.1 um square at 50 % core utilisation, with
+the slacks in the table above and no routing violation, in 7.1 minutes of wall time and 7.3 CPU-minutes
+on two threads, against the plan's 10. Earlier runs by hand took 7.7 to 9.4 CPU-minutes.
 The detailed router uses about half of that, and global routing with its pin access a fifth.
 
 ## Using it
