@@ -27,6 +27,13 @@ def errors(model, code, fine, temps=SWEEP):
     return counts, [reading - temp for reading, temp in zip(readings, temps)]
 
 
+def sweep(model, code, fine, sweeps):
+    """Counts and errors over SWEEP at one code and mode; `sweeps` keeps each one, so none runs twice."""
+    if (code, fine) not in sweeps:
+        sweeps[(code, fine)] = errors(model, code, fine)
+    return sweeps[(code, fine)]
+
+
 def step(model, code, fine, coarse_temps, coarse_counts, search):
     """Widest one-COUNT interval in the end windows and around the widest plateau of the coarse sweep."""
     middle = model_sim.widest_coarse_interval(coarse_temps, coarse_counts, search["span"])
@@ -44,7 +51,7 @@ def write_errors(path, untrimmed, fine_by_rise, fast):
     with open(path, "w") as handle:
         handle.write("# temp_c untrimmed fine_35 fine_40 fine_45 fast_40\n")
         for index, temp in enumerate(SWEEP):
-            values = [untrimmed[index]] + [errors[index] for errors in fine_by_rise] + [fast[index]]
+            values = [untrimmed[index]] + [series[index] for series in fine_by_rise] + [fast[index]]
             handle.write(f"{temp:.2f} " + " ".join(f"{value:+.4f}" for value in values) + "\n")
 
 
@@ -93,15 +100,16 @@ def main():
     print(f"code_mismatch = {mismatches}")
 
     # FINE AND FAST CONVERSIONS AT THE TRIMMED CODES
+    sweeps = {}
     fine_by_code, fast_by_code = {}, {}
     for code in sorted(set(codes)):
-        fine_by_code[code] = errors(model, code, True)[1]
-        fast_by_code[code] = errors(model, code, False)[1]
+        fine_by_code[code] = sweep(model, code, True, sweeps)[1]
+        fast_by_code[code] = sweep(model, code, False, sweeps)[1]
         print(f"fine_error_code_{code} = {model_sim.worst_signed(fine_by_code[code]):.4f}")
     fine_errors = [value for values in fine_by_code.values() for value in values]
     fast_errors = [value for values in fast_by_code.values() for value in values]
     typical = readout_constants.TYPICAL_CODE
-    untrimmed = errors(model, typical, True)[1]
+    untrimmed = sweep(model, typical, True, sweeps)[1]
     print(f"trimmed_error_c = {measure.worst(fine_errors):.4f}")
     print(f"untrimmed_error_c = {measure.worst(untrimmed):.4f}")
     print(f"fast_trimmed_error_c = {measure.worst(fast_errors):.4f}")
@@ -113,14 +121,14 @@ def main():
     # A failed trim leaves code 32, and its error is that of code 32.
     for ambient in AMBIENTS:
         trim = model.trim(40.0, ambient=ambient)
-        values = errors(model, trim["code"], True)[1]
+        values = sweep(model, trim["code"], True, sweeps)[1]
         print(f"ambient_{ambient:.0f}_code = {trim['code']}")
         print(f"ambient_{ambient:.0f}_fail = {int(trim['fail'])}")
         print(f"ambient_{ambient:.0f}_error_c = {measure.worst(values):.4f}")
 
     # QUANTIZATION STEPS AT THE 40 C CODE
     code = codes[RISES.index(40.0)]
-    fine_counts = model.counts(SWEEP, True, code)
+    fine_counts = sweep(model, code, True, sweeps)[0]
     fine_step, fine_window = step(model, code, True, SWEEP, fine_counts, FINE_SEARCH)
     fast_counts = model.counts(FAST_COARSE, False, code)
     fast_step, fast_window = step(model, code, False, FAST_COARSE, fast_counts, FAST_SEARCH)

@@ -16,6 +16,8 @@ import sys
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
+import measure  # noqa: E402
+import model_sim  # noqa: E402
 import trim_reference  # noqa: E402
 
 RTL = ["rtl/ilotrim_ctrl.sv", "rtl/trim_seq.sv", "rtl/ilotrim_digital.sv"]
@@ -32,19 +34,6 @@ TIME_LIMIT = 600       # seconds of a testbench run, far above the few seconds i
 
 class BenchError(Exception):
     pass
-
-
-def build(work, top, sources):
-    objects = os.path.join(work, f"obj_{top}")
-    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--timescale", "1ns/1ps", "-j", "2",
-               "--top-module", top, f"-I{os.path.join(ROOT, 'model')}", "-Mdir", objects, "-o", top]
-    command += [os.path.join(ROOT, source) for source in sources]
-    with open(os.path.join(work, f"verilator_{top}.log"), "w") as log:
-        result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)
-    binary = os.path.join(objects, top)
-    if result.returncode != 0 or not os.path.exists(binary):
-        raise BenchError(f"Verilator build of {top} failed (verilator_{top}.log)")
-    return binary
 
 
 def run(work, binary, arguments):
@@ -68,7 +57,7 @@ def strip_header(source, target):
 
 
 def fields(line):
-    """`key value key value ...` after the leading words into a dict of ints."""
+    """`key value key value ...` into a dict of strings."""
     words = line.split()
     values = {}
     for key, value in zip(words[::2], words[1::2]):
@@ -192,8 +181,8 @@ def main():
     with open(case_path, "w") as handle:
         handle.writelines(f"{name} {' '.join(str(count) for count in counts)}\n" for name, counts in cases.items())
 
-    model_bench = build(work, "logic_bench_tb", MODEL_BENCH + RTL)
-    scripted_bench = build(work, "trim_tb", SCRIPTED_BENCH + RTL)
+    model_bench = model_sim.build(work, "logic_bench_tb", MODEL_BENCH + RTL)
+    scripted_bench = model_sim.build(work, "trim_tb", SCRIPTED_BENCH + RTL)
     model_output = run(work, model_bench, [f"+params={parameters}"])
     scripted_output = run(work, scripted_bench, [f"+cases={case_path}"])
     if not re.search(r"^end$", model_output, re.M):
@@ -210,5 +199,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
+    except (BenchError, measure.MeasureError, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
         sys.exit(f"rtl: {error}")

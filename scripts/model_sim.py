@@ -16,17 +16,20 @@ TRIM_AMBIENT = 27.0
 TAU = 0.05
 
 
-def build(work):
-    """Verilate the model and its testbench into work/obj; return the binary's path."""
-    objects = os.path.join(work, "obj")
-    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", "model_tb",
-               f"-I{os.path.join(ROOT, 'model')}", "-Mdir", objects, "-j", "2"]
-    command += [os.path.join(ROOT, source) for source in SOURCES]
-    with open(os.path.join(work, "verilator.log"), "w") as log:
+def build(work, top="model_tb", sources=SOURCES):
+    """Verilate a testbench and its sources into work/obj_TOP; return the binary's path.
+
+    model/ is on the include path for the testbenches' shared harness.
+    """
+    objects = os.path.join(work, f"obj_{top}")
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--timescale", "1ns/1ps", "-j", "2",
+               "--top-module", top, f"-I{os.path.join(ROOT, 'model')}", "-Mdir", objects, "-o", top]
+    command += [os.path.join(ROOT, source) for source in sources]
+    with open(os.path.join(work, f"verilator_{top}.log"), "w") as log:
         result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)
-    binary = os.path.join(objects, "Vmodel_tb")
+    binary = os.path.join(objects, top)
     if result.returncode != 0 or not os.path.exists(binary):
-        raise measure.MeasureError("Verilator build failed (see verilator.log)")
+        raise measure.MeasureError(f"Verilator build of {top} failed (see verilator_{top}.log)")
     return binary
 
 
