@@ -233,7 +233,8 @@ kelvin in X_V and X_T at every corner). Two of its findings are on the trim sequ
      - Steps are found by bisecting the temperatures where COUNT changes, and the long records run under
        Verilator.
      - ``model`` bench, which prints its CPU: 180, 157 and 248 s at tt, slow and fast on a shared
-       machine (``make model-plots``), about 18 million model cycles each (15 at tt once each sweep ran only once)
+       machine (``make model-plots``), about 18 million model cycles each; 15 at tt once each sweep ran
+       only once
    * - 24
      - With mirrored halves COUNT moves in whole counts and COUNT/(2N) - mu spans about one count,
        0.09 C in fine mode against the 0.04 C first budgeted.
