@@ -19,8 +19,8 @@ xl4 vload pbias pcasc unitload
 xl5 vload pbias pcasc unitload
 cwpb pbias 0 50f
 cwpc pcasc 0 50f
-cnb nbias 0 0.5p
-xota vload nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cnb nbias 0 50f  $ NBIAS route to the OTA
+xotaload vload 0 vcm otaout otaout nbias ota  $ the integrator OTA hangs 24 gates on NBIAS
 
 * REPLICA UNIT
 xrunit vload pbias rsrc vload sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -47,8 +47,8 @@ xm5 vload pbias2 pcasc2 unitload
 xm6 vload pbias2 pcasc2 unitload
 cwpb2 pbias2 0 50f
 cwpc2 pcasc2 0 50f
-cnb2 nbias2 0 0.5p
-xota2 vload nbias2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cnb2 nbias2 0 50f
+xotaload2 vload 0 vcm2 otaout2 otaout2 nbias2 ota
 
 * OUTPUT IMPEDANCE
 icm 0 vcm dc 0 ac 0

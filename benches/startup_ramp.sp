@@ -21,7 +21,8 @@ xl4 vdd pbias pcasc unitload
 xl5 vdd pbias pcasc unitload
 cwpb pbias 0 50f
 cwpc pcasc 0 50f
-cnb nbias 0 0.5p
+cnb nbias 0 50f  $ NBIAS route to the OTA
+xotaload vdd 0 vcm otaout otaout nbias ota  $ the integrator OTA hangs 24 gates on NBIAS
 
 * REPLICA UNIT
 xrunit vdd pbias rsrc vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
