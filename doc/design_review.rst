@@ -249,3 +249,118 @@ kelvin in X_V and X_T at every corner). Two of its findings are on the trim sequ
      - One integer rule in the logic and in Python, floor((800 dV2 + dT) / (2 dT)) - 768.
      - the tie case (code 33) and the case one half count below it (code 32) in both test files and in
        the logic bench (``rtl``), which the planted rounding fault fails
+
+Review of the built specification
+---------------------------------
+
+The landed design was run from a clean clone and read again: circuits and benches, the model, the logic
+and the flow, and the open rows of the pending list. Three whole-circuit conversions were run at points
+that no bench used, and the trim was tried against a saturation-current spread that the kit's models lack.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - A trim that fails at a required rise leaves code 32, whose worst fine error at tt (0.22 C) meets
+       both trimmed-error rows, and no row held the trim's fail flags.
+     - major
+     - A failed trim at 35, 40 or 45 C, or a drifting trim that passes, is an error of the model bench,
+       which then prints no trimmed figure. code_mismatch compares code and fail together.
+     - COVERED_26
+   * - 27
+     - An operating point that fell back to ngspice's 10 us transient stopped inside the bias start-up
+       (25 to 60 us): three of twenty model mismatch samples read delta-VBE 2.7 % below PTAT, and the
+       fast front-end table fell back at 10 C.
+     - major
+     - Every deck whose operating point runs through the bias block sets a transient fallback of at
+       least 200 us, and a point that fell back is kept only with delta-VBE within 0.05 % of PTAT.
+     - COVERED_27
+   * - 28
+     - The comparator threshold deck crossed the latch's regeneration in 0.2 ns steps and read +33.4 mV
+       at fast, against +0.2 mV with 20 ps steps.
+     - major
+     - The threshold deck runs with a 20 ps maximum step, and the fast figures are rerun.
+     - COVERED_28
+   * - 29
+     - At ss, 1.62 V and 0 C PCASC sits at 0.05 V, the cascode is out of saturation and the DEM switches
+       are saturated devices; at ss and 110 C the unit itself is out of saturation.
+     - major
+     - PCASC from a leg that tracks the unit's saturation voltage, switches with the gate drive or
+       threshold they need, and the front-end bench printing vds - vdsat of each device in the stack.
+     - later work: the core's headroom, with ``core`` at slow and ``make crossed``
+   * - 30
+     - The model is tied to the transistors by 128-cycle counts (4.7 C a count) and by one conversion at
+       tt and 27 C.
+     - major
+     - Whole-circuit conversions at slow 0 C, fast 0 and 110 C and tt 60 C, each against its own front
+       end and the model's COUNT, once the sampler and OTA are drawn.
+     - later work: the conversion sweep with the three drawn blocks extracted
+   * - 31
+     - The OTA bench parked OUT at VDD/2 with an ideal VCM and NBIAS and C_int straight to the summing
+       node, and the bias and start-up benches loaded NBIAS with 0.5 pF and one gate.
+     - minor
+     - The OTA bench servoes OUT to the bias block's own VMID with the real VCM and NBIAS and the
+       in-loop switch before C_int. The bias and start-up benches load NBIAS with the OTA itself.
+     - ``ota`` at every corner (78.55 dB and 71.5 deg at slow and 0 C, OUT within 0.1 mV of VMID),
+       ``bias`` and ``startup`` at every corner
+   * - 32
+     - The comparator was strobed one gate before the top plates opened, so its first kick reached the
+       summing node while C_A and C_V were still on it.
+     - minor
+     - COVERED_32_FIX
+     - COVERED_32
+   * - 33
+     - The trim's own error dominates once the spread is corrected: 0.10 C at a 40 C rise, 0.4 to 0.5 C
+       at 35 or 45 C.
+     - major (performance)
+     - A trim mode that corrects its code by the measured rise.
+     - later work: the rise-corrected trim
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - Power-down as first planned left the start-up leg on, which senses NBIAS low and would draw 36 to
+       68 uA through each pull-down in standby.
+     - major
+     - The start-up leg is cut in standby and released with the enable, and the wait after enable comes
+       from a start-up-from-standby run at three corners.
+     - later work: power-down
+   * - 35
+     - A rise correction applied to a rounded code rounds twice, and a plain 63 plus a correction wraps.
+     - major
+     - Four fraction bits from the divider, one rounding, the validity rule on the corrected code.
+     - later work: the rise-corrected trim
+   * - 36
+     - No unit count met alpha(32) = 14.4 with the first rules for the drawn sampler, and the bank bench
+       read static coupling as capacitance.
+     - major
+     - Unit counts and a bridge worked out, settling shown at slow, each capacitor measured as charge
+       with its switch closed less open.
+     - later work: the sampler drawn; ``sampler:spec:alpha_nominal`` is pending until then
+   * - 37
+     - CI used 141 CPU-minutes and 45.7 minutes on a quiet machine (224 and 81 on a slower one), before
+       any new block.
+     - major
+     - COVERED_37_FIX
+     - COVERED_37
+   * - 38
+     - An alert on raw COUNT moves with the trim code and with FINE.
+     - major
+     - Compare COUNT 800 (FINE ? 1 : 8) with the threshold times (768 + code), on convert-mode results only.
+     - later work: the over-temperature alert

@@ -292,3 +292,15 @@ raised an error on a failed trim, so ``trimmed_error`` gave no value and the fau
 caught. A bench that crashes catches nothing. Fix: a failed side trim is printed (``ambient_25_fail``)
 and read at code 32, as the sequencer leaves it. The patched copy then read a trimmed error of 13.0 C
 at tt (``signoff sim signoff/ilotrim.toml model --corner tt`` in a copy with the patch applied).
+
+OTA swing sweep with the bias block in the bench
+------------------------------------------------
+
+The OTA bench first took its output swing from a DC sweep of the servo source with reltol 1e-9 and
+vntol 1e-12, because the slope of OUT against the OTA input needs sub-microvolt resolution. Once the
+bench ran from the bias block's own NBIAS, VCM and VMID, that sweep's operating point failed at every
+corner: gmin and source stepping failed under those tolerances, and the transient fallback stopped on a
+singular matrix at a PNP of the PTAT core. Fix: OUT is parked every 100 mV by the servo source at
+default tolerances, and the gain at each point is the open-loop AC gain at 1 Hz, where the servo
+inductor is open. The swing edges are where that gain falls 6 dB below its value at VMID
+(``signoff sim signoff/ilotrim.toml ota --corner slow``: 0.45 to 1.20 V at 0 C, 0.59 to 1.08 V at 110 C).
