@@ -55,6 +55,8 @@ icm 0 vcm dc 0 ac 0
 imid 0 vmid dc 0 ac 0
 
 .control
+* ngspice's fallback transient op lasts 10 us unless set, which stops inside the bias start-up (25 to 60 us).
+optran 1 1 1 100n 200u 0
 save v(pbias) v(pcasc) v(nbias) v(vcm) v(vmid) v(vdd) v(rsrc) v(ddrain) v(xdut.ve1) v(xdut.xamp.tail) v(pamp) v(pbias2) i(vrep) i(vdut) i(vdrain) i(vprobe)
 op
 let iu_ua = i(vrep)*1e6

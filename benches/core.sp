@@ -9,6 +9,8 @@ vforce FORCE 0 0.5
 rforce EA FORCE {force > 0 ? 1 : 1e15}
 
 .control
+* ngspice's fallback transient op lasts 10 us unless set, which stops inside the bias start-up (25 to 60 us).
+optran 1 1 1 100n 200u 0
 foreach t 0 10 27 40 55 67 80 95 110
   foreach s 0 1 2 3 4 5 6 7 8 9 10 11
     alterparam dem_state = $s

@@ -1,5 +1,12 @@
 * WHOLE CIRCUIT: ilotrim_analog WITH ilotrim_digital IN ICARUS
 .include cir/ilotrim.sp
+
+* OPERATING POINT
+* ngspice's fallback transient op lasts 10 us unless set, which stops inside the bias start-up (25 to 60 us).
+.control
+optran 1 1 1 100n 200u 0
+.endc
+
 * Parameters: mode (TEST_MODE with START: 0 convert, 1 trim V, 2 trim T), fine, code (trim code loaded
 * after reset), heat (1 turns the heater on), start_us (START pulse).
 .param mode = 0 fine = 0 code = 32 heat = 0 start_us = 6

@@ -14,6 +14,8 @@ rnoiseref NOISEREF 0 1k
 .option sparse
 
 .control
+* ngspice's fallback transient op lasts 10 us unless set, which stops inside the bias start-up (25 to 60 us).
+optran 1 1 1 100n 200u 0
 op
 noise v(EA) vnoiseref dec 10 1 1g
 setplot noise2

@@ -14,8 +14,37 @@ def corner_temp():
     return float(os.environ["SIGNOFF_TEMP"])
 
 
+def check_fallbacks(log, rows, temperature_sweep):
+    """Fail on an operating point that fell back to a transient op and cannot be shown settled.
+
+    With a temperature sweep, such a point must lie within 0.05 % of the line of delta-VBE / T through its
+    state's other points. A run at one temperature has no such line, so any fallback fails it.
+    """
+    fell_back, after_last = measure.fallbacks(log, "state")
+    if after_last:
+        raise measure.MeasureError("an operating point outside the DEM states fell back to a transient op, "
+                                   "which this run cannot check")
+    for index in sorted(fell_back):
+        key, state, _, _ = rows[index]
+        if not temperature_sweep:
+            raise measure.MeasureError(f"the operating point of state {state} at {key:g} fell back to a transient "
+                                       "op, which a run at one temperature cannot check")
+        ratios = []
+        for temp, other_state, vea, veb in sorted(rows):
+            if other_state == state:
+                low, high = (vea, veb) if measure.single_on_a(state) else (veb, vea)
+                ratios.append((temp, (high - low) / (temp + 273.15)))
+        error = measure.settling_error(ratios, [temp for temp, _ in ratios].index(key))
+        if abs(error) > measure.SETTLED_TOLERANCE:
+            raise measure.MeasureError(f"the transient op of state {state} at {key:g} C did not settle "
+                                       f"({100 * error:+.3f} % off PTAT)")
+    return len(fell_back)
+
+
 def core(log):
-    front = measure.frontend(measure.parse_states(log))
+    rows = measure.parse_states(log)
+    fallbacks = check_fallbacks(log, rows, True)
+    front = measure.frontend(rows)
     if 27.0 not in front or 67.0 not in front:
         raise measure.MeasureError("core run lacks 27 C or 67 C")
     alpha = measure.alpha_chord(front[27.0], front[67.0])
@@ -29,11 +58,14 @@ def core(log):
         "vbe27_v": vbe,
         "dvbe27_mv": 1e3 * dvbe,
         "leak_na": 1e9 * leak,
+        "op_fallbacks": fallbacks,
     }
 
 
 def dem(log):
-    front = measure.frontend(measure.parse_states(log))
+    rows = measure.parse_states(log)
+    check_fallbacks(log, rows, False)
+    front = measure.frontend(rows)
     if len(front) != 1:
         raise measure.MeasureError("dem run must hold one temperature")
     (vbe, dvbe), = front.values()
@@ -44,7 +76,9 @@ def supply(log):
     import readout_constants
 
     # the state lines of this bench carry the supply voltage in their first column
-    front = measure.frontend(measure.parse_states(log))
+    rows = measure.parse_states(log)
+    check_fallbacks(log, rows, False)
+    front = measure.frontend(rows)
     if len(front) != 2:
         raise measure.MeasureError("supply run must hold two supplies")
     code = readout_constants.TYPICAL_CODE
@@ -117,6 +151,7 @@ def noise(log):
     import readout_constants
 
     figures = measure.parse_figures(log, ["vbe_noise_v", "dvbe_noise_v", "ota_noise_v", "vbe_v", "dvbe_v"])
+    check_fallbacks(log, [], False)
     code = readout_constants.TYPICAL_CODE
     alpha = measure.capacitor_alpha(code)
     kelvin = corner_temp() + 273.15

@@ -49,6 +49,53 @@ def parse_states(text):
     return rows
 
 
+FALLBACK_STARTED = "Transient op started"
+FALLBACK_FINISHED = "Transient op finished successfully"
+SETTLED_TOLERANCE = 5e-4
+
+
+def fallbacks(text, line_tag):
+    """Operating points that fell back to ngspice's transient op, from a log with line-buffered output.
+
+    Returns the indices (0, 1, ...) of the `line_tag` lines whose operating point fell back, and whether
+    an operating point after the last such line fell back. ngspice's notes on an operating point come
+    before the echo line of its point. A transient op that did not finish fails.
+    """
+    points = set()
+    started = finished = index = 0
+    for line in text.splitlines():
+        if FALLBACK_STARTED in line:
+            started += 1
+        elif FALLBACK_FINISHED in line:
+            finished += 1
+        elif "simulation(s) aborted" in line:
+            raise MeasureError(f"an operating point failed: {line.strip()!r}")
+        elif line.split()[:1] == [line_tag]:
+            if started != finished:
+                raise MeasureError(f"the transient op before {line.strip()!r} did not finish")
+            if started:
+                points.add(index)
+            started = finished = 0
+            index += 1
+    if started != finished:
+        raise MeasureError("a transient op at the end of the run did not finish")
+    return points, started > 0
+
+
+def settling_error(ratios, index):
+    """Relative distance of point `index` of [(temp, delta-VBE / T)] from the line through the other points.
+
+    The kit's delta-VBE / T rises by about 0.15 % from 0 to 110 C, nearly linearly, so a settled point lies
+    within about 0.015 % of that line, and a transient op that stopped inside the bias start-up far off it.
+    """
+    others = [item for i, item in enumerate(ratios) if i != index]
+    mean_t = sum(t for t, _ in others) / len(others)
+    mean_r = sum(r for _, r in others) / len(others)
+    slope = sum((t - mean_t) * (r - mean_r) for t, r in others) / sum((t - mean_t) ** 2 for t, _ in others)
+    temp, ratio = ratios[index]
+    return ratio / (mean_r + slope * (temp - mean_t)) - 1
+
+
 def single_on_a(state):
     return state < 6
 

@@ -12,9 +12,13 @@ CODES = 64
 DRIVE_HZ = 1e6
 PARALLEL = 3
 STATE_LINE = "frontend"
+OPTRAN = "optran 1 1 1 100n 200u 0"
+PTAT_TOLERANCE = 0.02
 COMPARATOR_TRIALS = 10
 COMPARATOR_SPAN_MV = 50.0
 COMPARATOR_STROBES = 3
+COMPARATOR_STEP_PS = 20
+COMPARATOR_WINDOW_PS = 3000
 
 
 # DECKS
@@ -34,12 +38,16 @@ def frontend_deck(states, temperatures=FRONTEND_TEMPS):
     circuit must be. At 16 C the slow corner's operating point settled at a false point (VBE 0.52 V), so
     parse_frontend holds every point to PTAT. echo prints six digits, so each voltage goes out as whole
     millivolts and the rest in microvolts.
+
+    ngspice's fallback transient op lasts 10 us by default and stops inside the bias start-up (25 to 60 us),
+    so it is lengthened to 200 us. The log then shows which points fell back.
     """
     temps = " ".join(f"{t:g}" for t in temperatures)
     listed = " ".join(str(state) for state in states)
     return preamble("front end in the DEM states over temperature") + f""".include {ROOT}/benches/frontend.inc
 .control
 set num_threads=1
+{OPTRAN}
 foreach s {listed}
   foreach t {temps}
     alterparam dem_state = $s
@@ -186,6 +194,7 @@ vshift SHIFT SUM dc 0
 .option sparse
 .control
 set num_threads=1
+{OPTRAN}
 * Each op makes a new plot, so the values travel in variables.
 op
 let offset = v(sum) - v(vcm)
@@ -212,7 +221,18 @@ def comparator_deck():
 
     Both inputs come through 2 kohm and 1 pF, near the OTA's output and the decoupled VMID. The first
     strobes after the operating point can disagree with the later ones, so Q is read after the last.
+    The step through each regeneration is kept short against the latch's time constant: at ff, 1.98 V,
+    110 C a 0.2 ns step let the trapezoidal rule flip the growing mode's sign and read +33.4 mV as the
+    threshold, against +0.2 mV with 20 ps throughout. A 20 ps step everywhere costs about ten times the
+    points, so the short steps are confined to the first 3 ns after each rising clock edge by the corners
+    of a dummy source, where the threshold reads the same.
     """
+    corners = []
+    for strobe in range(COMPARATOR_STROBES):
+        edge_ps = 500000 + 1000000 * strobe
+        steps = range(0, COMPARATOR_WINDOW_PS + 1, COMPARATOR_STEP_PS)
+        corners += [f"{(edge_ps + step) / 1000:g}n 0" for step in steps]
+    windows = "\n".join("+ " + " ".join(corners[i:i + 10]) for i in range(0, len(corners), 10))
     return preamble("comparator threshold for the model") + f"""vdd VDD 0 {{vdd}}
 vclock CLOCKSOURCE 0 pulse(0 {{vdd}} 500n 1n 1n 499n 1u)
 rclock CLOCKSOURCE CLK 300
@@ -228,6 +248,9 @@ xloadq QBUF Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xloadqn QBUF Q 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 cq Q 0 5f
 cqb QB 0 5f
+vsteps STEPS 0 pwl(0 0
+{windows})
+rsteps STEPS 0 1
 .csparam supply_level={{vdd}}
 .control
 set num_threads=1
@@ -302,7 +325,9 @@ def run_decks(decks, work, parallel=PARALLEL):
             with open(path, "w") as handle:
                 handle.write(text)
             log = open(os.path.join(work, f"{name}.log"), "w")
-            process = subprocess.Popen(["ngspice", "-b", path], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+            # Line-buffered, so that ngspice's notes on stderr stay beside the echo lines they belong to.
+            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path], cwd=work, stdout=log,
+                                       stderr=subprocess.STDOUT)
             running[process.pid] = (name, process, log)
         pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
@@ -320,12 +345,15 @@ def run_decks(decks, work, parallel=PARALLEL):
 
 # PARSING
 def parse_frontend(text, temps):
-    """{(temp, state): (EA, EB, BASE)} from the echo lines; every state at every temperature exactly once."""
+    """{(temp, state): (EA, EB, BASE)} and the set of points that fell back to a transient op.
+
+    Every state at every temperature must be there exactly once.
+    """
+    fell_back, _ = measure.fallbacks(text, STATE_LINE)
     table = {}
-    for line in text.splitlines():
+    fallbacks = set()
+    for index, line in enumerate(line for line in text.splitlines() if line.split()[:1] == [STATE_LINE]):
         fields = line.split()
-        if not fields or fields[0] != STATE_LINE:
-            continue
         if len(fields) != 9:
             raise measure.MeasureError(f"garbled front-end line: {line!r}")
         try:
@@ -340,29 +368,46 @@ def parse_frontend(text, temps):
             raise measure.MeasureError(f"front-end voltage out of range: {line!r}")
         if (temp, state) in table:
             raise measure.MeasureError(f"DEM state {state} twice at {temp} C")
+        if index in fell_back:
+            fallbacks.add((temp, state))
         table[(temp, state)] = values
     wanted = {(t, s) for t in temps for s in range(measure.DEM_STATES)}
     if set(table) != wanted:
         raise measure.MeasureError(f"front end: {len(wanted - set(table))} state points missing")
-    check_ptat(table)
-    return table
+    check_ptat(table, fallbacks)
+    return table, fallbacks
 
 
-def check_ptat(table, tolerance=0.02):
-    """Every point's delta-VBE must lie within `tolerance` of PTAT through its state's mean, and VBE must fall.
+def delta_vbe_over_t(table, state):
+    """[(temp, delta-VBE / T)] of one DEM state, by temperature."""
+    points = sorted((temp, values) for (temp, s), values in table.items() if s == state)
+    result = []
+    for temp, (ea, eb, base) in points:
+        single, other = (ea, eb) if measure.single_on_a(state) else (eb, ea)
+        result.append((temp, (other - single) / (temp + 273.15)))
+    return result
 
-    A false operating point of the bias moves delta-VBE by far more, so it cannot pass into the model.
+
+def check_ptat(table, fallbacks=frozenset()):
+    """Every point's delta-VBE must lie within 2 % of PTAT through its state's mean, and VBE must fall.
+
+    A false operating point of the bias moves delta-VBE by far more, so it cannot pass into the model. A
+    point that fell back to a transient op is kept only if the transient settled: within 0.05 % of the line
+    through its state's other points. A 10 us fallback left a point 2.7 % low.
     """
     for state in range(measure.DEM_STATES):
-        points = sorted((temp, values) for (temp, s), values in table.items() if s == state)
-        ratios = []
-        for temp, (ea, eb, base) in points:
-            single, other = (ea, eb) if measure.single_on_a(state) else (eb, ea)
-            ratios.append((other - single) / (temp + 273.15))
-        mean = sum(ratios) / len(ratios)
-        for (temp, _), ratio in zip(points, ratios):
-            if abs(ratio / mean - 1) > tolerance:
+        ratios = delta_vbe_over_t(table, state)
+        mean = sum(ratio for _, ratio in ratios) / len(ratios)
+        for index, (temp, ratio) in enumerate(ratios):
+            if abs(ratio / mean - 1) > PTAT_TOLERANCE:
                 raise measure.MeasureError(f"front end: delta-VBE of state {state} at {temp:g} C is not PTAT")
+            if (temp, state) not in fallbacks:
+                continue
+            error = measure.settling_error(ratios, index)
+            if abs(error) > measure.SETTLED_TOLERANCE:
+                raise measure.MeasureError(f"front end: the transient op of state {state} at {temp:g} C did not "
+                                           f"settle ({100 * error:+.3f} % off PTAT)")
+        points = sorted((temp, values) for (temp, s), values in table.items() if s == state)
         vbes = [(ea if measure.single_on_a(state) else eb) - base for _, (ea, eb, base) in points]
         if any(b >= a for a, b in zip(vbes, vbes[1:])):
             raise measure.MeasureError(f"front end: VBE of state {state} does not fall with temperature")
@@ -421,7 +466,10 @@ def simulate(work, vdd, vref, temperatures=FRONTEND_TEMPS):
         "comparator": comparator_deck(),
     }
     logs, cpu = run_decks(decks, work)
-    frontend = parse_frontend(logs["frontend_a"] + logs["frontend_b"] + logs["frontend_c"], temperatures)
+    frontend, fallbacks = parse_frontend(logs["frontend_a"] + logs["frontend_b"] + logs["frontend_c"], temperatures)
+    if measure.FALLBACK_STARTED in logs["ota"]:
+        raise measure.MeasureError("the OTA deck's operating point fell back to a transient, which its DC servo "
+                                   "does not follow")
     sampler = parse_tagged(logs["sampler"], "sampler",
                            ["c_v_ff", "c_r", "c_int", "c_hold"] + [f"alpha_{c}" for c in range(CODES)])
     ota = parse_tagged(logs["ota"], "ota", ["offset", "gain", "out"])
@@ -442,6 +490,7 @@ def simulate(work, vdd, vref, temperatures=FRONTEND_TEMPS):
         "ota_offset_mv": 1e3 * ota["offset"],
         "comparator_threshold_mv": 1e3 * threshold,
         "comparator_sense": comparator["sense"],
+        "frontend_fallbacks": len(fallbacks),
     }
     figures.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
     return path, figures

@@ -102,7 +102,8 @@ def frontend_lines(temps, vbe=lambda t: 0.7 - 2e-3 * t, dvbe=lambda t: 1.4e-4 * 
 
 def test_parse_frontend_needs_every_state():
     lines = frontend_lines([0.0, 10.0, 20.0])
-    table = model_blocks.parse_frontend("\n".join(lines), [0.0, 10.0, 20.0])
+    table, fallbacks = model_blocks.parse_frontend("\n".join(lines), [0.0, 10.0, 20.0])
+    assert not fallbacks
     assert table[(10.0, 3)] == pytest.approx((0.68, 0.68 + 1.4e-4 * 283.15, 0.0), abs=1e-9)
     assert table[(10.0, 9)][0] > table[(10.0, 9)][1]
     with pytest.raises(measure.MeasureError):
@@ -125,6 +126,41 @@ def test_parse_frontend_rejects_a_false_operating_point():
     lines = frontend_lines([0.0, 10.0, 20.0], vbe)
     with pytest.raises(measure.MeasureError):
         model_blocks.parse_frontend("\n".join(lines), [0.0, 10.0, 20.0])
+
+
+def with_fallback(lines, temp, note_lines):
+    """The notes go before every state line of `temp`, as ngspice prints them before the echo."""
+    result = []
+    for line in lines:
+        if float(line.split()[1]) == temp:
+            result += note_lines
+        result.append(line)
+    return "\n".join(result)
+
+
+FALLBACK = ["Note: Transient op started", "Note: Transient op finished successfully"]
+
+
+def test_parse_frontend_keeps_a_settled_fallback():
+    temps = [0.0, 10.0, 27.0, 40.0, 55.0]
+    text = with_fallback(frontend_lines(temps), 10.0, FALLBACK)
+    table, fallbacks = model_blocks.parse_frontend(text, temps)
+    assert fallbacks == {(10.0, state) for state in range(12)}
+
+
+def test_parse_frontend_rejects_an_unsettled_fallback():
+    # a 10 us fallback stopped inside the bias start-up: delta-VBE 0.1 % low passes the 2 % check only
+    temps = [0.0, 10.0, 27.0, 40.0, 55.0]
+
+    def dvbe(temp):
+        return 1.4e-4 * (temp + 273.15) * (0.999 if temp == 10.0 else 1.0)
+
+    lines = frontend_lines(temps, dvbe=dvbe)
+    model_blocks.parse_frontend("\n".join(lines), temps)
+    with pytest.raises(measure.MeasureError, match="did not settle"):
+        model_blocks.parse_frontend(with_fallback(lines, 10.0, FALLBACK), temps)
+    with pytest.raises(measure.MeasureError, match="did not finish"):
+        model_blocks.parse_frontend(with_fallback(frontend_lines(temps), 10.0, FALLBACK[:1]), temps)
 
 
 def test_parse_tagged_missing_fails():

@@ -42,6 +42,38 @@ def test_core_without_67_fails(corner):
         post.core(rotation(27, 0.65, 0.042) + "\nleak_free_v = 0.4\nleak_forced_a = 1e-6")
 
 
+FALLBACK = "Note: Transient op started\nNote: Transient op finished successfully\n"
+
+
+def core_log(dvbe_at_10=1.0):
+    temps = [0, 10, 27, 40, 67]
+    parts = []
+    for temp in temps:
+        text = rotation(temp, 0.7 - 2e-3 * temp, 1.4e-4 * (temp + 273.15) * (dvbe_at_10 if temp == 10 else 1.0))
+        parts.append("\n".join(FALLBACK + line for line in text.splitlines()) if temp == 10 else text)
+    return "\n".join(parts + ["leak_free_v = 0.4", "leak_forced_a = 1e-6"])
+
+
+def test_core_keeps_a_settled_fallback(corner):
+    assert post.core(core_log())["op_fallbacks"] == 12
+
+
+def test_core_rejects_an_unsettled_fallback(corner):
+    with pytest.raises(measure.MeasureError, match="did not settle"):
+        post.core(core_log(0.999))
+
+
+def test_dem_fails_on_a_fallback(corner):
+    with pytest.raises(measure.MeasureError, match="one temperature"):
+        post.dem(FALLBACK + rotation(27, 0.65, 0.042))
+
+
+def test_noise_fails_on_a_fallback(corner):
+    log = FALLBACK + "\n".join(f"{name} = 1e-6" for name in ["vbe_noise_v", "dvbe_noise_v", "ota_noise_v"])
+    with pytest.raises(measure.MeasureError):
+        post.noise(log + "\nvbe_v = 0.65\ndvbe_v = 0.042")
+
+
 def test_dem_ratio_error_against_corner_temperature(corner):
     corner(110)
     ideal = measure.ideal_dvbe(110)
