@@ -81,12 +81,15 @@ def main():
     # TRIMS AT 27 C
     codes = []
     mismatches = 0
+    failed = []
     for rise in RISES:
         trim = model.trim(rise)
         if len(trim["counts"]) != 6:
             raise measure.MeasureError(f"the {rise:.0f} C trim ran {len(trim['counts'])} conversions")
         reference, reference_fail, _ = trim_reference.solve(*trim["counts"])
-        mismatches += int(reference != trim["code"])
+        mismatches += int((reference, reference_fail) != (trim["code"], trim["fail"]))
+        if trim["fail"]:
+            failed.append(f"the {rise:.0f} C trim failed")
         codes.append(trim["code"])
         counts = trim["counts"]
         print(f"trim_counts_{rise:.0f}: " + " ".join(str(c) for c in counts))
@@ -98,6 +101,12 @@ def main():
     drift = model.trim(40.0, tau=DRIFT_TAU)
     print(f"trim_fail_drifting = {int(drift['fail'])}")
     print(f"code_mismatch = {mismatches}")
+
+    # A failed trim leaves code 32, whose error can meet the trimmed-error rows at tt by itself.
+    if not drift["fail"]:
+        failed.append("the trim on a drifting die passed")
+    if failed:
+        raise measure.MeasureError(", ".join(failed) + "; no trimmed figure is given")
 
     # FINE AND FAST CONVERSIONS AT THE TRIMMED CODES
     sweeps = {}
