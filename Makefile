@@ -83,7 +83,7 @@ model-plots: layout
 model-mismatch: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 20 2>&1 | tee doc/runs/model-mismatch.txt
 	for run in build/signoff/ilotrim.sim.model/spec/model/tt_sample_*; do \
-	  echo "$$run"; grep -hE '^ *(trimmed_error_c|untrimmed_error_c|fast_trimmed_error_c|trim_code_[0-9]+|ota_offset_mv|comparator_threshold_mv) =' $$run/command.log; \
+	  echo "$$run"; grep -hE '^ *(trimmed_error_c|untrimmed_error_c|fast_trimmed_error_c|trim_code_[0-9]+|trim_fail_[0-9]+|ota_offset_mv|comparator_threshold_mv|frontend_fallbacks) =' $$run/command.log; \
 	done 2>&1 | tee -a doc/runs/model-mismatch.txt
 
 # EVERYTHING CI RUNS

@@ -292,3 +292,65 @@ raised an error on a failed trim, so ``trimmed_error`` gave no value and the fau
 caught. A bench that crashes catches nothing. Fix: a failed side trim is printed (``ambient_25_fail``)
 and read at code 32, as the sequencer leaves it. The patched copy then read a trimmed error of 13.0 C
 at tt (``signoff sim signoff/ilotrim.toml model --corner tt`` in a copy with the patch applied).
+
+Operating points that fell back to a 10 us transient
+----------------------------------------------------
+
+When ngspice's DC operating point fails after gmin and source stepping, it falls back to a transient
+from zero of 10 us by default, and keeps the state at its end as the operating point. The bias block
+starts up in 25 to 60 us, so that state is a bias still on its way up. In the first run of
+``make model-mismatch`` the front-end table of sample 4 fell back at 40 C and read unit currents of
+45 nA and a delta-VBE 2.7 % below PTAT, and two more samples stopped the same way. The bench rejected
+them (its PTAT check allowed 2 %), and the mismatch statistic was taken over the other seventeen. A
+supply-ramp transient of sample 4 settles to a delta-VBE within 0.003 mV of PTAT after 30 us, so the
+circuit has one state there. The fast corner's table fell back at 10 C in every DEM state and passed the
+2 % check with VBE about 1 mV off its neighbours, which bent the fast error curves between 0 and 30 C.
+
+Fix: every deck whose operating point runs through the bias block sets the fallback to 200 us
+(``optran 1 1 1 100n 200u 0``): the model's front-end and OTA decks, ``core``, ``supply``, ``dem``,
+``dem_core``, ``noise``, ``bias`` and the whole-circuit testbench include. The start-up benches start from
+``uic`` and take no operating point. A front-end point that fell back is kept only if its delta-VBE/T lies
+within 0.05 % of the straight line through its state's other points (settled points lie within 0.015 %),
+and the model's OTA deck fails on any fallback, because its DC servo cannot follow a transient. In
+``core`` the same rule applies; ``dem``, ``supply`` and ``noise`` run at one temperature, have no such line
+and fail on any fallback. The fast table now falls back in twelve points at 10 C, all within 0.003 % of
+the line. That costs about 80 CPU-seconds at fast (``frontend_fallbacks`` in the model's log).
+``make model-mismatch`` then ran all twenty samples, nine of them with fallbacks at 1 to 14 of their 108
+points, all settled. Each fallback costs about 6 CPU-seconds, and a first run of it, with other
+simulations on the same three cores, lost sample 12 (14 fallbacks) to the bench's 10-minute limit; the
+recorded run had the cores to itself. Over the twenty the fine trimmed error is 0.59 C mean and 0.15 C
+sigma (mean + 3 sigma 1.03 C, 1.02 C over the seventeen before).
+
+The ``dem`` bench's cost is the operating point itself: in sample 1 at tt every one of its twelve points
+fails the first Newton iteration, nine of them fail dynamic gmin stepping too, and true gmin stepping converges,
+about 1460 Newton iterations a point (17528 for the twelve of sample 1). None of them falls back. A
+transient op instead (26453 iterations with 1 us steps, 58333 with 100 ns steps), nodesets on the five
+bias nets (15619) or a higher iteration limit (20612) either cost as much or moved EA and EB by up to
+15 uV, so the bench keeps gmin stepping.
+
+Comparator threshold at fast read from the time step
+----------------------------------------------------
+
+The model's comparator deck read +33.4 mV as the threshold at fast (ff, 1.98 V, 110 C), and Q fell
+above the threshold where it rose at tt and slow. The whole circuit converted correctly there. The deck
+ran with a 0.2 ns maximum step, and the trapezoidal rule over the latch's growing mode, with a step
+longer than twice its time constant, flips the mode's sign. With a 20 ps step throughout the threshold
+is +0.2 mV, and the fast corner's trimmed figures had been taken with +33.4 mV. Fix: the deck's steps are
+held to 20 ps for 3 ns after each rising clock edge, by the corners of a dummy source, and to 0.2 ns
+elsewhere. The threshold then reads +0.2 mV at fast, as with 20 ps throughout, and the deck took 27
+CPU-seconds against 249 with 20 ps throughout (its 0.2 ns form took 130 thousand accepted points, the
+windowed one 150 thousand). The fast corner's figures are rerun (``make model-plots``).
+
+Failed trims that still signed off
+----------------------------------
+
+The model bench printed ``trim_fail_35`` to ``trim_fail_45`` and ``trim_fail_drifting``, but no row held
+them, and ``code_mismatch`` compared codes only. A failed trim leaves code 32, whose worst fine error at
+tt is 0.22 C, inside both trimmed-error rows. The first trim window failed the 35 and 45 C trims, and the
+rows still passed. Fix: a failed trim at 35, 40 or 45 C, or a trim on a drifting die that passes, is an
+error of the model bench, which then prints no trimmed figure and exits non-zero. ``code_mismatch``
+compares code and TRIM_FAIL together with ``scripts/trim_reference.py``. The logic bench already counted
+a failed trim at those rises, and a passing drifting one, as misses. The planted fault
+``tests/faults/trim_window_narrowed.patch`` narrows the window to 36 to 44 C in the sequencer and its
+reference alike: the two agree, and the logic bench reports ``rise_35`` and ``rise_45`` as failed trims
+(``failures = 2``, ``python3 benches/rtl.py`` in a copy with the patch applied).

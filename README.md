@@ -81,24 +81,32 @@ three corners for model_diff.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| trimmed error, fine mode, worst of the three rises (C) | 0.51 | 0.73 | 0.68 | 1.5 (0.75 stretch) |
+| trimmed error, fine mode, worst of the three rises (C) | 0.51 | 0.73 | 0.66 | 1.5 (0.75 stretch) |
 | trim codes for rises of 35 / 40 / 45 C | 30 / 31 / 33 | 29 / 30 / 32 | 31 / 32 / 33 | |
-| dT of those trims (half counts, window 7540 to 10200) | 7759 / 8869 / 9979 | 7756 / 8864 / 9974 | 7767 / 8878 / 9988 | |
+| dT of those trims (half counts, window 7540 to 10200) | 7759 / 8869 / 9979 | 7756 / 8864 / 9974 | 7766 / 8876 / 9988 | |
 | trim on a die drifting with a 1 s constant | failed | failed | failed | must fail |
-| codes that differ from `scripts/trim_reference.py` | 0 | 0 | 0 | 0 |
-| untrimmed error at the typical code 31 (C) | 0.12 | 0.45 | 0.68 | recorded |
-| trimmed error, fast mode, 40 C trim (C) | 0.63 | 0.89 | 0.82 | recorded |
-| error after a 40 C trim at an ambient of 25 / 29 C, fine mode (C) | 0.40 / 0.22 | 0.14 / 0.45 | 0.36 / 0.27 | recorded |
-| fine step (C) | 0.064 | 0.068 | 0.077 | 0.15 |
-| fast step (C) | 0.39 | 0.45 | 0.57 | 1.0 |
-| span of COUNT/(2N) - mu over 0 to 110 C, fine mode (counts of N) | 1.04 | 0.87 | 0.98 | recorded |
+| comparator threshold (mV) | +0.20 | -0.20 | +0.20 | recorded |
+| trims whose code or TRIM_FAIL differ from `scripts/trim_reference.py` | 0 | 0 | 0 | 0 |
+| untrimmed error at the typical code 31 (C) | 0.12 | 0.45 | 0.66 | recorded |
+| trimmed error, fast mode, 40 C trim (C) | 0.63 | 0.89 | 0.87 | recorded |
+| error after a 40 C trim at an ambient of 25 / 29 C, fine mode (C) | 0.40 / 0.22 | 0.14 / 0.45 | 0.66 / 0.06 | recorded |
+| fine step (C) | 0.064 | 0.068 | 0.066 | 0.15 |
+| fast step (C) | 0.39 | 0.45 | 0.66 | 1.0 |
+| span of COUNT/(2N) - mu over 0 to 110 C, fine mode (counts of N) | 1.04 | 0.87 | 1.00 | recorded |
 | model against transistors, 128-cycle ones, worst of three modes | +1 | +1 | +1 | +-2 |
-| CPU of the bench (s) | 180 | 157 | 248 | 300 (plan) |
+| CPU of the bench (s) | 179 | 170 | 319 | 300 (plan) |
 
 The figures are from `make model-plots` (`doc/runs/model-corners.txt`), except the model's agreement
 with the transistors, which is the `loop` bench at each corner. Every trim of the three rises passes at
-every corner. The first trim window (7760 to 9980 half counts) failed the 35 C trim at tt and slow and
+every corner. A failed trim at one of them, or a passing trim on the drifting die, stops the bench
+with no trimmed figure, because a failed trim leaves code 32, which can meet the trimmed-error rows by
+itself at tt. The first trim window (7760 to 9980 half counts) failed the 35 C trim at tt and slow and
 the 45 C trim at fast, because its edges sat on the nominal rises; it is now 34 to 46 C (`doc/notes.rst`).
+The fast column was retaken after two repairs of the block decks (`doc/notes.rst`): the front-end
+table's operating points at 10 C had fallen back to a 10 us transient inside the bias start-up, and
+the comparator deck had read +33.4 mV as the threshold from a 0.2 ns time step. Its error curves no
+longer bend between 0 and 30 C, and its fast step grew from 0.57 to 0.66 C, at the low end of the range.
+The 200 us fallback at 10 C takes the fast run over the plan's 300 CPU-seconds.
 The 35 and 45 C trims land one or two codes away from the 40 C one, which is the curvature of the
 bandgap between the two trim points, and they set the worst trimmed error. The span of COUNT/(2N) - mu
 (`count_bias.txt` in the run folder) is the bias that the readout removes with
