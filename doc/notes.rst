@@ -353,4 +353,6 @@ compares code and TRIM_FAIL together with ``scripts/trim_reference.py``. The log
 a failed trim at those rises, and a passing drifting one, as misses. The planted fault
 ``tests/faults/trim_window_narrowed.patch`` narrows the window to 36 to 44 C in the sequencer and its
 reference alike: the two agree, and the logic bench reports ``rise_35`` and ``rise_45`` as failed trims
-(``failures = 2``, ``python3 benches/rtl.py`` in a copy with the patch applied).
+(``failures = 2``, ``python3 benches/rtl.py`` in a copy with the patch applied). In the same copy the
+model bench at tt stops with "the 35 C trim failed, the 45 C trim failed" and ``code_mismatch = 0``
+(``signoff sim signoff/ilotrim.toml model --corner tt``).
