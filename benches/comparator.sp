@@ -5,8 +5,8 @@ comparator decision time at 1 mV overdrive
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}
 vclock clocksource 0 pulse(0 {vdd} 500n 1n 1n 499n 1u)
-rclock clocksource clk 300  $ output stage of the phase generator
-cclock clk 0 100f           $ phase wire and other loads of PH2EB
+rclock clocksource clk 300  $ strobe buffer in the drivers
+cclock clk 0 100f           $ strobe wire, with margin
 
 * INPUTS
 * INN is the decoupled VMID divider and INP the integrator output held by its feedback capacitor.

@@ -63,7 +63,7 @@ xdut vdd 0 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb v1_base v1_ea v1_eb v2_base v
 + v_eb_p a_ea_n a_ea_p a_eb_n a_eb_p r_ref_n r_ref_p r_refn_n r_refn_p v_cm_n v_cm_p v_int_n v_int_p
 + a_cm_n a_cm_p a_int_n a_int_p r_cm_n r_cm_p r_int_n r_int_p rst_n rst_p outsw_n outsw_p ga0 ga1
 + ga2 ga3 ga4 ga5 gb0 gb1 gb2 gb3 gb4 gb5 t0_n t0_p t1_n t1_p t2_n t2_p t3_n t3_p t4_n t4_p t5_n
-+ t5_p drivers
++ t5_p comparator_clock drivers
 
 * LOADS
 * Every switch gate is a w=4 TG half with its channel at mid-rail, plus 10 fF of wire. The
@@ -177,6 +177,10 @@ xload_t5_n channel t5_n channel 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=
 cwire_t5_n t5_n 0 10f
 xload_t5_p channel t5_p channel vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwire_t5_p t5_p 0 10f
+* The comparator's clock: its tail and four precharge gates
+xload_clock_n 0 comparator_clock 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_clock_p vdd comparator_clock vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+cwire_clock comparator_clock 0 10f
 
 * EXPECTED LEVELS
 * Each source below is 1 when the switch must be on, from the levels at the driver's pins.
@@ -235,7 +239,7 @@ bwrong wrong 0 v = v(wrong0) + v(wrong1) + v(wrong2) + v(wrong3) + v(wrong4) + v
 .csparam supply_level={vdd}
 
 .control
-save v(wrong) v(ph2) v(ph2e) v(v_base_n) v(v_base_p) v(v_int_n) v(v_int_p)
+save v(wrong) v(ph1) v(ph2) v(ph2e) v(v_base_n) v(v_base_p) v(v_int_n) v(v_int_p) v(a_int_n) v(r_int_n) v(comparator_clock)
 tran 0.1n 8.2u
 let errors = 0
 let checks = 0
@@ -265,8 +269,30 @@ if (edge < 0) | (baserise < 0) | (basefall < 0) | (strobe < 0) | (intrise < 0) |
   echo meas_failed = 1
 end
 let delay = max(max(baserise, basefall) - edge, max(intrise, intfall) - strobe) * 1e9
+
+* COMPARATOR STROBE AGAINST THE TOP PLATES AND PH1
+* Phase 2 ends with C_A and C_R in use near 6.2 us and with C_V alone near 7.2 us.
+let afall = -1
+let rfall = -1
+let strobe1 = -1
+let vfall = -1
+let strobe2 = -1
+let ph1rise = -1
+meas tran afall when v(a_int_n)=half fall=1 from=6.1u to=6.4u
+meas tran rfall when v(r_int_n)=half fall=1 from=6.1u to=6.4u
+meas tran strobe1 when v(comparator_clock)=half rise=1 from=6.1u to=6.4u
+meas tran vfall when v(v_int_n)=half fall=1 from=7.1u to=7.4u
+meas tran strobe2 when v(comparator_clock)=half rise=1 from=7.1u to=7.4u
+meas tran ph1rise when v(ph1)=half rise=1 from=7.1u to=7.4u
+if (afall < 0) | (rfall < 0) | (strobe1 < 0) | (vfall < 0) | (strobe2 < 0) | (ph1rise < 0)
+  echo meas_failed = 1
+end
+let after = min(strobe1 - max(afall, rfall), strobe2 - vfall) * 1e9
+let toph1 = (ph1rise - strobe2) * 1e9
 echo "errors = $&errors"
 echo "checks = $&checks"
 echo "delay_ns = $&delay"
+echo "strobe_after_plates_ns = $&after"
+echo "strobe_to_ph1_ns = $&toph1"
 .endc
 .end

@@ -50,13 +50,13 @@ let gap21 = (min(ph1rise, ph1erise) - max(ph2fall, ph2efall)) * 1e9
 let gap12 = (min(ph2rise, ph2erise) - max(ph1fall, ph1efall)) * 1e9
 let early1 = (ph1fall - ph1efall) * 1e9
 let early2 = (ph2fall - ph2efall) * 1e9
-let strobe = (ph1rise - ph2efall) * 1e9
+let ph2etoph1 = (ph1rise - ph2efall) * 1e9
 let supply = -charge / 2u * 1e6
 echo "gap12_ns = $&gap12"
 echo "gap21_ns = $&gap21"
 echo "early1_ns = $&early1"
 echo "early2_ns = $&early2"
-echo "strobe_to_ph1_ns = $&strobe"
+echo "ph2e_to_ph1_ns = $&ph2etoph1"
 echo "supply_ua = $&supply"
 .endc
 .end

@@ -9,6 +9,20 @@ xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
+.subckt drivers_invx4 A Y VDD VSS
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+
+.subckt drivers_nand3 A B C Y VDD VSS
+xna Y A mid1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xnb mid1 B mid2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xnc mid2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpc Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends
+
 .subckt drivers_nor2 A B Y VDD VSS
 xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -48,10 +62,9 @@ xintbar INTN INTP VDD VSS drivers_invx2
 .ends
 
 * STEERING PAIR
-* Cross-coupled NORs let a gate rise only after its partner has fallen, so the unit source
-* always has one path open while DEM changes.
+* GB is GA through one more inverter, so on every DEM edge both gates sit at one level for that
+* inverter's delay. On one of the two edges the unit source then has no path, for well under 1 ns.
 .subckt drivers_steer DEM GA GB VDD VSS
-* Two inverter delays between GA and GB leave each unit without a path for well under 1 ns.
 xin DEM GA VDD VSS drivers_inv
 xtrue GA GB VDD VSS drivers_inv
 .ends
@@ -69,7 +82,7 @@ xn GP GN VDD VSS drivers_inv
 + V_EB_N V_EB_P A_EA_N A_EA_P A_EB_N A_EB_P R_REF_N R_REF_P R_REFN_N R_REFN_P V_CM_N V_CM_P V_INT_N
 + V_INT_P A_CM_N A_CM_P A_INT_N A_INT_P R_CM_N R_CM_P R_INT_N R_INT_P RST_N RST_P OUTSW_N OUTSW_P
 + GA0 GA1 GA2 GA3 GA4 GA5 GB0 GB1 GB2 GB3 GB4 GB5 T0_N T0_P T1_N T1_P T2_N T2_P T3_N T3_P T4_N T4_P
-+ T5_N T5_P
++ T5_N T5_P STROBE
 * INPUT PLATES
 xplate_v_base V1_BASE V2_BASE PH1B PH2B V_BASE_N V_BASE_P VDD VSS drivers_plate
 xplate_v_ea V1_EA V2_EA PH1B PH2B V_EA_N V_EA_P VDD VSS drivers_plate
@@ -83,6 +96,13 @@ xplate_r_refn R1_REFN R2_REFN PH1B PH2B R_REFN_N R_REFN_P VDD VSS drivers_plate
 xtop_v USE_V PH1E PH2EB V_CM_N V_CM_P V_INT_N V_INT_P VDD VSS drivers_top
 xtop_a USE_A PH1E PH2EB A_CM_N A_CM_P A_INT_N A_INT_P VDD VSS drivers_top
 xtop_r USE_R PH1E PH2EB R_CM_N R_CM_P R_INT_N R_INT_P VDD VSS drivers_top
+
+* COMPARATOR STROBE
+* The strobe rises only after every top-plate gate to the summing node has fallen, so the comparator's
+* kick reaches OUT once C_A, C_V and C_R have left that node. With no plate in use (no conversion
+* running) the strobe stays high and the comparator holds its last decision.
+xstrobe V_INT_P A_INT_P R_INT_P strobeb VDD VSS drivers_nand3
+xstrobebuf strobeb STROBE VDD VSS drivers_invx4
 
 * INTEGRATOR RESET
 xresetin RESET resetb VDD VSS drivers_inv
@@ -113,4 +133,5 @@ c1 PH1B VSS 15f  $ phase rails along the row of seven plate drivers
 c2 PH2B VSS 15f
 c3 PH1E VSS 8f  $ phase rails to the three top-plate drivers
 c4 PH2EB VSS 8f
+c5 STROBE VSS 10f  $ strobe to the comparator
 .ends

@@ -29,7 +29,7 @@ xbuf2 sharpb Y VDD VSS phases_inv
 .ends
 
 * OUTPUT PAIR
-* The complement is one small inverter later than the true output.
+* The true output is one small inverter later than the complement.
 .subckt phases_out A OUT OUTB VDD VSS
 xbar A OUTB VDD VSS phases_invx4
 xpre A Ab VDD VSS phases_inv
