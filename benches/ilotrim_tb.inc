@@ -25,6 +25,7 @@ xdut VDD VSS VHEAT HEATN HEAT_EN VREF VREFN CLK
 + V1_BASE V1_EA V1_EB V2_BASE V2_EA V2_EB A1_EA A1_EB A2_EA A2_EB R1_REF R1_REFN R2_REF R2_REFN
 + USE_V USE_A USE_R RESET DEM_A0 DEM_A1 DEM_A2 DEM_A3 DEM_A4 DEM_A5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + PH1 COMPARATOR ilotrim_analog
+.include benches/strobe_steps.inc
 
 * BENCH CONTROLS
 vrstn RST_N 0 pwl(0 0 2u 0 2.002u {vdd})
