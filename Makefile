@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/core.gds
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout layout-png flow test readout readout-check demo demo-transistors model model-plots model-mismatch check signoff mismatch-loop mismatch-conversion heater-review settling-slow core-corners bank-corners crossed clean
+.PHONY: all rtl layout layout-png flow test readout readout-check demo demo-transistors model model-plots model-mismatch check signoff mismatch-loop mismatch-conversion heater-review settling-slow decisions core-corners bank-corners crossed clean
 
 all: rtl
 
@@ -109,6 +109,12 @@ mismatch-conversion: rtl layout
 # Gear integration, because trapezoidal integration alternates by about 4 mV from step to step on the emitters.
 settling-slow: rtl layout
 	LOOP_INTEGRATION=gear $(SIGNOFF) sim $(CONFIG) loop --corner slow 2>&1 | tee doc/runs/settling-slow.txt
+
+# The loop run at tt lends its header and cell netlists to the decision runs.
+decisions: rtl layout
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt 2>&1 | tee doc/runs/decisions.txt
+	$(PYTHON) scripts/decisions.py build/signoff/ilotrim.sim.loop/spec/loop/tt build/decisions \
+	  --settings ci,ci_without_steps,reference 2>&1 | tee -a doc/runs/decisions.txt
 
 heater-review: rtl layout
 	$(SIGNOFF) sim $(CONFIG) heater --corner tt 2>&1 | tee doc/runs/heater-review.txt
