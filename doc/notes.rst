@@ -292,3 +292,45 @@ raised an error on a failed trim, so ``trimmed_error`` gave no value and the fau
 caught. A bench that crashes catches nothing. Fix: a failed side trim is printed (``ambient_25_fail``)
 and read at code 32, as the sequencer leaves it. The patched copy then read a trimmed error of 13.0 C
 at tt (``signoff sim signoff/ilotrim.toml model --corner tt`` in a copy with the patch applied).
+
+Comparator strobed before the top plates opened
+-----------------------------------------------
+
+The comparator's clock was PH2EB, one gate before the NOR that opens the integrator's top-plate switches,
+so the StrongARM's first kick reached OUT and the summing node while C_A, C_V or C_R was still on it, and
+part of that charge left with the sampling capacitor. Two comments described the opposite order in the
+phase generator's output pair and cross-coupled NORs in the steering pair, which is two inverters. Fix:
+the strobe is a NAND of the three top-plate gates' complements (V_INT_P, A_INT_P, R_INT_P) with a
+buffer, so it rises only after every plate in use has left the summing node: 0.22 ns after the last
+gate falls and 35.7 ns before PH1 rises at tt (``drivers`` bench, ``strobe_after_plates_ns`` and
+``strobe_to_ph1_ns``). With no plate in use, outside a conversion, the strobe stays high and the
+comparator holds its decision. The comments were corrected.
+
+Decisions set by the time steps
+-------------------------------
+
+With the truncation tolerance at 7 the solver crossed the StrongARM's regeneration in steps of 0.3 to
+0.5 ns. Trapezoidal integration of a growing mode over a step longer than twice its time constant flips
+its sign, so the bit near the threshold was the solver's. After the strobe moved to the top-plate gates
+it was worse: in the first 60 us of the tt conversion 17 of 52 integrating decisions disagreed with the
+integrator, by up to 68 mV (``doc/runs/decisions.rst``). Fix: ``benches/strobe_steps.inc``, included
+by the whole-circuit testbench, puts breakpoints 100 ps apart for 0.8 ns after each rise of the strobe.
+The same 60 us then agreed with a run at reltol 1e-4 and XSPICE's own tolerance, for 19 % more time
+points where that run took 8.7 times as many.
+
+Breakpoints that cost more than their spacing
+---------------------------------------------
+
+The first burst put breakpoints 20 ps apart through a chain of XSPICE delays. Events on digital nodes
+alone set no analog time point, so the chain drives a dac_bridge into a resistor, whose transitions do.
+After every breakpoint the solver restarts at a tenth of the step and doubles it, so each 20 ps gap took
+about four points: about 140 points per strobe in a 10 us run at tt, against about 125 for a whole
+cycle. Fix: 100 ps gaps, in which the steps still stay under about 45 ps, for about 34 points per strobe.
+A 50 ps gap decided every bit of the 60 us piece the same way, at 18 % more points again.
+
+Drivers bench measure shadowed by its own vector
+------------------------------------------------
+
+The first strobe measures in the ``drivers`` bench failed: the bench's node was named ``strobe``, and
+the control block already held a vector of that name from an earlier measure, so ``v(strobe)`` read the
+vector. Fix: the node is ``comparator_clock``.

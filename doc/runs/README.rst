@@ -57,6 +57,12 @@ layout and say so; the others are on the schematic.
        68, 64 and 64 (expected 64.568 on); there a bench source held HEAT_EN high through 1k, and
        with the digital top the bench's level passes an OR gate and the logic's bridge first. The first
        extracted run read 63 in trim T, off and on, before the later circuit changes
+   * - ``decisions.rst``, ``decisions.txt``
+     - ``scripts/decisions.py`` by hand as written there (``make decisions`` repeats it), and
+       ``scripts/decisions.py --loop`` for the loop counts
+     - the comparator's decisions in 60 us of the tt conversion at CI's settings, with 50 ps gaps,
+       without the regeneration breakpoints and at reltol 1e-4 with XSPICE's own tolerance, and the loop
+       counts and time points at the three corners before and after the strobe and breakpoint change
    * - ``mismatch-loop.txt``
      - ``make mismatch-loop``
      - the ``loop`` bench over three fixed-seed mismatch samples at tt, with the OTA's tail and folding

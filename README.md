@@ -302,6 +302,7 @@ Longer runs outside CI, each recorded in `doc/runs/` (its README says which circ
     make mismatch-loop        # loop bench over three mismatch samples at tt
     make mismatch-conversion  # the tt conversion over six mismatch samples, each with its residue
     make settling-slow        # loop bench at slow with gear integration, for the VBE packet's settling
+    make decisions            # comparator decisions of 60 us of the tt conversion against a reference
     make crossed              # block benches at the crossed corners
     make bank-corners         # C_A(code)/C_V at every code at the three corners
     make core-corners         # alpha_chord and emitter leakage at the three corners
