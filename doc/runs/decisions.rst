@@ -100,3 +100,13 @@ error +0.52 before, −0.48 after), and at slow convert moved from 56 to 57 agai
 +0.02 after). Nothing else moved. The breakpoints add about 37 accepted points to each of the 131
 strobes of a loop run at tt, and 11 to 14 % to the Newton iterations at the three corners. The analysis
 seconds are CPU time on a shared machine, the before and after runs of a corner under similar loads.
+
+Conversion
+----------
+
+``signoff sim signoff/ilotrim.toml conversion --corner tt`` with the change read COUNT 1003 at code 31,
+as before the change (1003, CI run of fc45ffb), 27.137 C against 27 C (error 0.137 C), with the front
+end's own prediction at a residue of +0.08 half count. It ran on one core of a loaded machine beside the
+loop runs, about 52 CPU-minutes against the 35 minutes of the quiet clean-clone run, so its time was not
+measured as a budget figure. From the loop runs' 11 to 14 % more Newton iterations, the breakpoints
+should add about 4 to 5 minutes to the conversion on a quiet machine.
