@@ -53,15 +53,15 @@ reference took 7.4 times CI's points (accepted and rejected) and 5.1 times its i
 
 The decisions nearest the threshold, in mV of OUT − VMID with the bit:
 
-===========  ==========  ===============  ==================  ==========
-strobe (us)  CI          CI, 50 ps gaps   without breakpoints  reference
-===========  ==========  ===============  ==================  ==========
-34.5         +21.21, 1   +21.26, 1        +147.76, 1          +21.32, 1
-36.5         +18.55, 1   +18.42, 1        +18.52, 0           +18.43, 1
-38.5         +15.88, 1   +15.74, 1        +15.54, 0           +15.67, 0
-40.5         +12.97, 0   +12.76, 0        +12.93, 1           +12.76, 0
-42.5         +10.11, 0   +9.93, 0         +10.23, 0           +9.79, 0
-===========  ==========  ===============  ==================  ==========
+===========  ==========  ===============  ====================  ==========
+strobe (us)  CI          CI, 50 ps gaps   without breakpoints    reference
+===========  ==========  ===============  ====================  ==========
+34.5         +21.21, 1   +21.26, 1        +147.76, 1            +21.32, 1
+36.5         +18.55, 1   +18.42, 1        +18.52, 0             +18.43, 1
+38.5         +15.88, 1   +15.74, 1        +15.54, 0             +15.67, 0
+40.5         +12.97, 0   +12.76, 0        +12.93, 1             +12.76, 0
+42.5         +10.11, 0   +9.93, 0         +10.23, 0             +9.79, 0
+===========  ==========  ===============  ====================  ==========
 
 After 38.5 us the CI run and the reference follow different bitstreams, as they may for a decision
 within 1 mV of the threshold; each is still separated by the same threshold. The full listing is
