@@ -62,6 +62,7 @@ def deck(mode, code, data_path, heat=0):
 set num_threads=1
 save v(BS) v(RESET) v(VREF) v(VREFN) v(xdut.EA) v(xdut.EB) v(xdut.BASE) v(xdut.PH2)
 tran 50n {STOP_US}u
+rusage all
 wrdata {data_path} v(BS) v(RESET) v(VREF) v(VREFN) v(xdut.EA) v(xdut.EB) v(xdut.BASE) v(xdut.PH2)
 .endc
 .end
@@ -172,20 +173,19 @@ def bitstream_figures(times, rows, mode, code, vdd):
 
 
 def run_cases(cases, work, vdd, code):
-    """Run (name, mode, heat) cases side by side, one ngspice thread each; return {name: (ones, ratio)}."""
-    processes = {}
+    """Run (name, mode, heat) cases one after another, one ngspice thread each; return {name: (ones, ratio)}.
+
+    signoff already runs the corners side by side, so a corner's own cases must not add processes.
+    """
+    results = {}
     for name, mode, heat in cases:
         deck_path = os.path.join(work, f"{name}.sp")
         with open(deck_path, "w") as handle:
             handle.write(deck(mode, code, os.path.join(work, f"{name}.data"), heat))
-        log = open(os.path.join(work, f"{name}.log"), "w")
-        processes[name] = (mode, subprocess.Popen(["ngspice", "-b", deck_path], cwd=work, stdout=log,
-                                                  stderr=subprocess.STDOUT), log)
-    results = {}
-    for name, (mode, process, log) in processes.items():
-        if process.wait() != 0:
+        with open(os.path.join(work, f"{name}.log"), "w") as log:
+            status = subprocess.run(["ngspice", "-b", deck_path], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        if status.returncode != 0:
             sys.exit(f"ngspice failed in {name}")
-        log.close()
         times, rows = load(os.path.join(work, f"{name}.data"))
         results[name] = bitstream_figures(times, rows, mode, code, vdd)
         if mode == 0:
