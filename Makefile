@@ -3,14 +3,15 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ilotrim.toml
-CORE_CONFIG := signoff/core.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 RTL := rtl/ilotrim_ctrl.sv rtl/trim_seq.sv rtl/ilotrim_digital.sv
 COSIM := build/rtl/ilotrim_digital_cosim.vvp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/core.gds
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout layout-png flow test readout readout-check demo demo-transistors model model-plots model-mismatch check signoff mismatch-loop mismatch-conversion heater-review settling-slow core-corners bank-corners crossed clean
+.PHONY: all rtl layout layout-png flow test readout readout-check demo demo-transistors model model-plots model-mismatch check ci-main ci-side readout-compare signoff mismatch-loop mismatch-conversion heater-review settling-slow core-corners bank-corners crossed clean
 
 all: rtl
 
@@ -50,6 +51,10 @@ readout: layout
 	mv scripts/typical_code.inc benches/typical_code.inc
 
 readout-check: layout
+	$(MAKE) --no-print-directory readout-compare
+
+# No layout prerequisite, so that CI can run it beside a sign-off that reads the same GDS.
+readout-compare:
 	@mkdir -p build/readout
 	$(SIGNOFF) sim $(CONFIG) core --corner tt
 	cd scripts && $(PYTHON) fit_readout.py ../build/signoff/ilotrim.sim.core/spec/core/tt/run.log ../build/readout
@@ -87,13 +92,51 @@ model-mismatch: layout
 	done 2>&1 | tee -a doc/runs/model-mismatch.txt
 
 # EVERYTHING CI RUNS
-check: rtl test readout-check signoff
+# The main configuration holds the tt conversion, the longest run, so it starts first and the unit tests,
+# the readout check and the other configurations run beside it on a quarter of the cores. The conversion's
+# second half takes one core more than signoff counts. Below 4 cores nothing runs beside the main
+# configuration, and the rest follows it on every core. A failing lane does not stop the other, and each
+# configuration's verdict is printed again at the end.
+CORES ?= $(shell nproc)
+SIDE_JOBS := $(shell echo $$(( $(CORES) / 4 )))
+MAIN_JOBS := $(shell echo $$(( $(SIDE_JOBS) > 0 ? $(CORES) - $(SIDE_JOBS) - 1 : $(CORES) )))
+CI_LOGS := build/ci
 
+check: rtl layout
+	@mkdir -p $(CI_LOGS)
+	@rm -f $(CI_LOGS)/*.log
+	@echo "== pending items (signoff/pending) =="
+	@cat signoff/pending
+	@echo "== $(CORES) cores: $(CONFIG) on $(MAIN_JOBS), the rest on $(or $(filter-out 0,$(SIDE_JOBS)),$(CORES) after it) =="
+	@status=0; \
+	if [ $(SIDE_JOBS) -gt 0 ]; then \
+	  $(MAKE) --no-print-directory -k -j 2 --output-sync=target ci-main ci-side || status=1; \
+	else \
+	  $(MAKE) --no-print-directory ci-main || status=1; \
+	  $(MAKE) --no-print-directory ci-side SIDE_JOBS=$(CORES) || status=1; \
+	fi; \
+	echo "== verdicts =="; \
+	for log in $(CI_LOGS)/signoff-*.log; do echo "$$log: $$(grep '^SIGNOFF ' $$log | tail -1)"; done; \
+	exit $$status
+
+ci-main:
+	@set -o pipefail; MAKEFLAGS= $(SIGNOFF) run $(CONFIG) -j $(MAIN_JOBS) 2>&1 | tee $(CI_LOGS)/signoff-$(notdir $(basename $(CONFIG))).log
+
+ci-side:
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory readout-compare || status=1; \
+	for config in $(SIDE_CONFIGS); do \
+	  set -o pipefail; \
+	  MAKEFLAGS= $(SIGNOFF) run $$config -j $(SIDE_JOBS) 2>&1 | tee $(CI_LOGS)/signoff-$$(basename $$config .toml).log || status=1; \
+	done; \
+	exit $$status
+
+# Every configuration in turn, each on all cores.
 signoff: rtl layout
 	@echo "== pending items (signoff/pending) =="
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run $(CORE_CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # RECORDED RUNS, OUTSIDE CI
 mismatch-loop: rtl layout
@@ -125,7 +168,7 @@ bank-corners:
 
 # Block benches at the crossings of the specification's ranges, on three cores.
 crossed: layout
-	$(SIGNOFF) run signoff/crossed.toml -j 3 2>&1 | tee doc/runs/crossed.txt
+	$(SIGNOFF) run sweeps/crossed.toml -j 3 2>&1 | tee doc/runs/crossed.txt
 
 clean:
 	rm -rf build

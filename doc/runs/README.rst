@@ -84,7 +84,8 @@ layout and say so; the others are on the schematic.
    * - ``crossed.txt``
      - ``make crossed``
      - the block benches at five crossings of the specification's ranges and the start-up after a 1 ms
-       supply ramp at the slow corner, from ``signoff/crossed.toml``, extracted core. Every row is met
+       supply ramp at the slow corner, from the crossed-corner configuration (``sweeps/crossed.toml``, then
+       in ``signoff/``), extracted core. Every row is met
        (SIGNOFF PASS), and the figures at each crossing are in the table below. The run on the schematic
        core before it gave the same figures to the digits tabled, in 48 CPU-minutes (2891 s) and 17.5
        minutes on three cores; this one took 61 CPU-minutes and 26 minutes while seven conversions

@@ -140,7 +140,7 @@ removes (`cir/bias.sp`, `doc/notes.rst`).
 
 ### Crossed corners
 
-`signoff/crossed.toml` runs the block benches at five crossings of the specification's ranges (ss at
+`sweeps/crossed.toml` runs the block benches at five crossings of the specification's ranges (ss at
 110 C and 1.62 V, ff at 110 C and 1.62 V, ff at 0 C and 1.98 V, tt with high and with low passives)
 and the start-up after a 1 ms supply ramp at the slow corner. Every row held there once the bias
 start-up was mended: at ff, 0 C and 1.98 V its leg had held on until the unit current overshot, and
@@ -148,7 +148,8 @@ the loop cycled (`doc/notes.rst`). The figures at each crossing
 are tabled in `doc/runs/README.rst`. That run predates the VCM follower's change; after it the bias
 block's benches were rerun at the crossings and held (phase margin 66.0 to 74.8 degrees, start-up 14.1
 to 29.3 us, `doc/runs/crossed-bias.txt`), and the other blocks were not rerun. It costs 48 to 61
-CPU-minutes, so CI does not run it (listed in `signoff/pending`); `make crossed` does.
+CPU-minutes, so it lives with the recorded sweeps instead of in `signoff/`, and CI does not run it;
+`make crossed` does.
 
 ## The drawn core
 
@@ -277,7 +278,7 @@ The detailed router uses about half of that, and global routing with its pin acc
 On a fresh machine with the tools below:
 
     make demo     # the model at tt: block simulations, one trim and a fine conversion at 27 C (about 3 minutes)
-    make check    # everything CI runs: RTL, layout, unit tests, readout check and `signoff run` on both configurations
+    make check    # everything CI runs: RTL, layout, unit tests, readout check and `signoff run` on each configuration in signoff/
 
 `make check` is the test command; `.ci/run` installs what it needs, calls it, and prints its own wall
 and CPU time.
@@ -286,9 +287,11 @@ The project needs `signoff`, the sign-off tool of this design environment, with 
 d_cosim and the Icarus bridge), Icarus Verilog, Yosys with `read_slang`, OpenSTA, Magic, Netgen,
 KLayout and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything failing stands in `signoff/pending` with its reason.
-`make check` runs `signoff run` on `signoff/ilotrim.toml` (kind models, every row of the macro) and
-`signoff/core.toml` (kind analog, the drawn core). The third configuration, `signoff/crossed.toml`, is
-run by `make crossed` only, because of its cost.
+`make check` runs `signoff run` on every configuration in `signoff/`: `signoff/ilotrim.toml` (kind
+models, every row of the macro) first, since it holds the conversion, and the others beside it, among
+them `signoff/core.toml` (kind analog, the drawn core). It prints each verdict again at the end, and
+fails if any configuration fails. The crossed corners (`sweeps/crossed.toml`) are run by `make crossed`
+only, because of their cost; `signoff run` reads their pending rows from `signoff/pending` as well.
 
 `make demo-transistors` runs one 1024-cycle conversion of the whole circuit on transistors at tt (about
 35 minutes) and prints its count and temperature.
