@@ -30,6 +30,10 @@ layout and say so; the others are on the schematic.
      - by hand, as written there
      - the tt conversion with a known OTA or comparator offset. An OTA offset of +3 or -3 mV raises the
        residue by 2.2 to 3.0 half counts, which matches the mismatch samples
+   * - ``run-time.rst``
+     - ``signoff sim`` and by hand, as written there
+     - where CI's CPU goes by bench and within a conversion cycle, the loop's modes run in turn, the
+       conversion's halves run side by side, and the settings tried and not kept
    * - ``residue-trace.rst``
      - by hand, as written there (``tests/cases/residue_trace.py``)
      - the mismatch conversion's residue followed to its causes: the ideal loop's own bias, which the
