@@ -62,9 +62,10 @@ explain. The rest is the machine's contention, and no such drop shows at slow, w
 their modes in turn.
 
 Within a conversion cycle the solver's points gather at the edges. Over 20 cycles of the tt conversion
-(100 ns tick, 20.5 to 40.5 us) a cycle took 123 accepted points: 40 in the 70 ns after the CLK rise (phase 2 ends, the
-comparator strobes, phase 1 starts), 23 in the cluster of the logic's outputs about 57 ns after PH1, 10
-in the rest of phase 1, 36 in the 70 ns after the CLK fall and 14 in the rest of phase 2. The first
+(100 ns tick, 20.5 to 40.5 us) a cycle took 123 accepted points: 40 in the 70 ns after the CLK rise
+(phase 2 ends, the comparator strobes, phase 1 starts), 23 in the cluster of the logic's outputs about
+57 ns after PH1, 10 in the rest of phase 1, 36 in the 70 ns after the CLK fall and 14 in the rest of
+phase 2. The first
 40 us (start-up and 34 cycles) took 4936 accepted and 1375 rejected points and 36425 Newton
 iterations, of which device evaluation was 126 of the 162 seconds.
 
@@ -79,7 +80,8 @@ Cuts
   the chopped half, in the sequencer state that the first half ends in (``benches/second_half.txt``):
   the DEM pointers, the DEM state and the packet. The bench compares that state with the first half's
   end after both have finished and runs the second half again from the right state if they differ, so
-  a stale file costs time and never a wrong COUNT. COUNT is the sum of the halves. In the one
+  a stale file costs time and never joins the halves at the wrong state. COUNT is the sum of the
+  halves. In the one
   comparison made (1 ns tick, tt) the halves gave 1005 and the whole conversion 1006, with the state
   matched; the second half starts from the circuit's operating point and not from the end of the first
   half, and its final residue decided the other way. The halves took 3 % more CPU than the whole run.
@@ -98,9 +100,9 @@ logic tick 1 ns instead of 100 ns      the logic's outputs came with the PH1 edg
                                        COUNT went from 1003 to 1006 (residue from +0.12 to +3.13 half
                                        counts, error from 0.14 to 1.04 C), and the loop's ones moved by
                                        one in each mode at tt (63, 67, 65) and stayed at slow and
-                                       fast, so the tick stays. The
-                                       logic on the chip switches a few ns after PH1, as with this
-                                       tick, so the difference bears on the design and is open
+                                       fast, so the tick stays. The logic on the chip switches a few
+                                       ns after PH1, as with this tick, so the difference bears on
+                                       the design and is open
 logic tick 10 ns                       points per cycle 123 to 118, iterations 1.7 % fewer (40 us); the
                                        bitstream changed within 20 cycles, not pursued
 ``.options bypass=1``                  device load time 41 % lower (20 us), but the operating point and
@@ -111,3 +113,14 @@ modes (``alterparam`` and ``reset``)   ("mismatched XSPICE/co-simulator input co
                                        start-up (6.4 s of parsing and an operating point of 1941
                                        iterations) is about 2 % of a mode
 =====================================  ===============================================================
+
+Where the targets stand
+-----------------------
+
+Each half of the conversion is about half of the whole run, so the tt conversion should take about 18
+minutes on the quiet machine, against the 35.3 of one piece. That is an estimate from the runs above,
+not a measurement there. The CPU of the benches is not cut by these changes, apart from the contention
+that CI's own processes no longer add, so CI's CPU total stays near the 141 CPU-minutes of the last
+clean-clone run plus the new configurations, above three times the conversion's own. Most of a
+conversion's CPU is device evaluation at the clock and phase edges, and no setting tried removed points
+there without moving the decisions.
