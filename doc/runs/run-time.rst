@@ -85,9 +85,15 @@ Cuts
   comparison made (1 ns tick, tt) the halves gave 1005 and the whole conversion 1006, with the state
   matched; the second half starts from the circuit's operating point and not from the end of the first
   half, and its final residue decided the other way. The halves took 3 % more CPU than the whole run.
-  With the 100 ns tick that the benches keep, the first half (``first_half.sp`` of that run, by hand)
-  ended in the same state, after 66215 accepted and 18663 rejected points and 490059 Newton
-  iterations, in 1125 CPU-seconds and 19.1 minutes with a core of its own here.
+  With the 100 ns tick that the benches keep, the two decks of that run were rerun by hand. The first
+  half ended in the same state (ones 251, residue 0), after 66215 accepted and 18663 rejected points
+  and 490059 Newton iterations, in 1125 CPU-seconds and 19.1 minutes. The second half took 65727 and
+  19028 points and 484714 iterations, in 1655 CPU-seconds and 27.6 minutes (the machine was busier),
+  and gave ones 251 and a final residue of 1. COUNT is therefore 1005, against 1003 of the whole
+  conversion in the last clean-clone CI run, so the halves move COUNT by two half counts (about
+  +0.6 C) where the whole run has it. The second half's ones differ by one from the whole run's,
+  which we take to be its start from the operating point; it is not yet settled whether a longer
+  start before the second half would close the difference.
 
 Tried and not kept
 ------------------
@@ -118,7 +124,7 @@ Where the targets stand
 -----------------------
 
 Each half of the conversion is about half of the whole run, so the tt conversion should take about 18
-minutes on the quiet machine, against the 35.3 of one piece. That is an estimate from the runs above,
+minutes on the quiet machine, against the 35.3 of one piece, but its COUNT moves by two half counts. That is an estimate from the runs above,
 not a measurement there. The CPU of the benches is not cut by these changes, apart from the contention
 that CI's own processes no longer add, so CI's CPU total stays near the 141 CPU-minutes of the last
 clean-clone run plus the new configurations, above three times the conversion's own. Most of a
