@@ -30,6 +30,10 @@ layout and say so; the others are on the schematic.
      - by hand, as written there
      - the tt conversion with a known OTA or comparator offset. An OTA offset of +3 or -3 mV raises the
        residue by 2.2 to 3.0 half counts, which matches the mismatch samples
+   * - ``run-time.rst``
+     - ``signoff sim`` and by hand, as written there
+     - where CI's CPU goes by bench and within a conversion cycle, the loop's modes run in turn, the
+       conversion's halves run side by side, and the settings tried and not kept
    * - ``residue-trace.rst``
      - by hand, as written there (``tests/cases/residue_trace.py``)
      - the mismatch conversion's residue followed to its causes: the ideal loop's own bias, which the
@@ -90,7 +94,8 @@ layout and say so; the others are on the schematic.
    * - ``crossed.txt``
      - ``make crossed``
      - the block benches at five crossings of the specification's ranges and the start-up after a 1 ms
-       supply ramp at the slow corner, from ``signoff/crossed.toml``, extracted core. Every row is met
+       supply ramp at the slow corner, from the crossed-corner configuration (``sweeps/crossed.toml``, then
+       in ``signoff/``), extracted core. Every row is met
        (SIGNOFF PASS), and the figures at each crossing are in the table below. The run on the schematic
        core before it gave the same figures to the digits tabled, in 48 CPU-minutes (2891 s) and 17.5
        minutes on three cores; this one took 61 CPU-minutes and 26 minutes while seven conversions
