@@ -272,7 +272,7 @@ that no bench used, and the trim was tried against a saturation-current spread t
      - major
      - A failed trim at 35, 40 or 45 C, or a drifting trim that passes, is an error of the model bench,
        which then prints no trimmed figure. code_mismatch compares code and fail together.
-     - COVERED_26
+     - ``model`` at every corner, which exits with no trimmed figure on a failed required trim; the logic bench (``rtl``) trims at 35, 40, 45 C and on a drifting die; the planted fault ``trim_window_narrowed`` (36 to 44 C in the logic and in its Python reference), which fails the 35 and 45 C trims of ``rtl``
    * - 27
      - An operating point that fell back to ngspice's 10 us transient stopped inside the bias start-up
        (25 to 60 us): three of twenty model mismatch samples read delta-VBE 2.7 % below PTAT, and the
@@ -280,13 +280,13 @@ that no bench used, and the trim was tried against a saturation-current spread t
      - major
      - Every deck whose operating point runs through the bias block sets a transient fallback of at
        least 200 us, and a point that fell back is kept only with delta-VBE within 0.05 % of PTAT.
-     - COVERED_27
+     - ``make model-mismatch``, all 20 samples ran (``doc/runs/model-mismatch.txt``); ``model`` at fast (``frontend_fallbacks``: 12 points at 10 C fell back and settled within 0.003 %); the fallback tests in ``tests/test_model.py`` and ``tests/test_post.py``
    * - 28
      - The comparator threshold deck crossed the latch's regeneration in 0.2 ns steps and read +33.4 mV
        at fast, against +0.2 mV with 20 ps steps.
      - major
      - The threshold deck runs with a 20 ps maximum step, and the fast figures are rerun.
-     - COVERED_28
+     - ``model`` at fast: ``comparator_threshold_mv`` +0.195, the same as with 20 ps throughout (``doc/runs/model-corners.txt``)
    * - 29
      - At ss, 1.62 V and 0 C PCASC sits at 0.05 V, the cascode is out of saturation and the DEM switches
        are saturated devices; at ss and 110 C the unit itself is out of saturation.
@@ -313,8 +313,8 @@ that no bench used, and the trim was tried against a saturation-current spread t
      - The comparator was strobed one gate before the top plates opened, so its first kick reached the
        summing node while C_A and C_V were still on it.
      - minor
-     - COVERED_32_FIX
-     - COVERED_32
+     - The comparator is strobed by a NAND of the three integrator top-plate gates, buffered, so it fires only after every plate in use has opened (0.22 ns after the last gate falls at tt, 35.7 ns before PH1). The regeneration is crossed with a burst of breakpoints every 100 ps for 0.8 ns after each strobe.
+     - ``drivers`` bench (``strobe_after_plates_ns``, ``strobe_to_ph1_ns``); ``make decisions`` (``doc/runs/decisions.rst``): no wrong decision in the first 60 us of the tt conversion at CI's settings against the reference; ``loop`` at three corners (model_diff +1 at each)
    * - 33
      - The trim's own error dominates once the spread is corrected: 0.10 C at a 40 C rise, 0.4 to 0.5 C
        at 35 or 45 C.
@@ -357,8 +357,8 @@ Review of the plan beyond the specification
      - CI used 141 CPU-minutes and 45.7 minutes on a quiet machine (224 and 81 on a slower one), before
        any new block.
      - major
-     - COVERED_37_FIX
-     - COVERED_37
+     - The loop bench runs its modes one after another, and CI starts the main configuration first with the rest beside it, sized by ``nproc``. The crossed corners left CI. Running the conversion's halves side by side moved COUNT by two half counts and was not kept (``doc/runs/run-time.rst``).
+     - CI's own timing, in the README and ``doc/runs/run-time.rst``; the conversion and the CPU ratio stay in pending ``run_time`` while over their targets
    * - 38
      - An alert on raw COUNT moves with the trim code and with FINE.
      - major

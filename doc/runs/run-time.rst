@@ -4,15 +4,14 @@ Run time of CI
 CI runs ``make check``. It builds the logic image and draws the core once, then starts ``signoff run
 signoff/ilotrim.toml``, which holds the tt conversion, and runs the unit tests, the readout check and
 every other configuration in ``signoff/`` beside it, one configuration at a time. The conversion is
-listed first in that configuration and runs its two chopped halves as two ngspice processes, so it takes
-one core more than signoff counts. ``make check`` shares the cores that ``nproc`` reports as follows.
+listed first in that configuration. ``make check`` shares the cores that ``nproc`` reports as follows.
 
 ======  ==========================  ==========================================
 cores   ``signoff/ilotrim.toml``    beside it
 ======  ==========================  ==========================================
-8       ``-j 5``, and one half      ``-j 2``
-4       ``-j 2``, and one half      ``-j 1``
-2       ``-j 2``, and one half      nothing; the rest follows on ``-j 2``
+8       ``-j 6``                    ``-j 2``
+4       ``-j 3``                    ``-j 1``
+2       ``-j 2``                    nothing; the rest follows on ``-j 2``
 ======  ==========================  ==========================================
 
 ``signoff run --help`` gives ``-j`` as the cores to use, and ``signoff help`` does not say in which
@@ -47,7 +46,7 @@ loop, slow, modes in turn (1 ns tick)  same, ``--corner slow``                  
 loop, fast, modes in turn              same, ``--corner fast``                     1281        1285
 loop, fast, modes in turn (1 ns tick)  same, ``--corner fast``                     1282        1821
 conversion, whole (1 ns tick)          ``signoff sim ... conversion --corner tt``  2850        3691
-conversion, halves (1 ns tick)         same, with ``benches/conversion.py``        1505, 1430  2437
+conversion, halves (1 ns tick)         two decks of one half each, not kept        1505, 1430  2437
 conversion, first 40 us                by hand, the conversion deck cut short      149         180
 idd                                    ``signoff sim ... idd --corner tt``         191         201
 bias and dem (40 samples), tt          ``signoff sim ... bias dem -j 1``           515         521
@@ -76,24 +75,6 @@ Cuts
   three modes of each made nine ngspice processes beside the conversion. The decks are unchanged, so
   the ones are too: 62, 68, 64 at tt (modes side by side), 56, 73, 58 at slow and 80, 49, 82 at fast
   (modes in turn), convert, trim V and trim T.
-* The conversion runs its two chopped halves side by side. The second half starts its conversion in
-  the chopped half, in the sequencer state that the first half ends in (``benches/second_half.txt``):
-  the DEM pointers, the DEM state and the packet. The bench compares that state with the first half's
-  end after both have finished and runs the second half again from the right state if they differ, so
-  a stale file costs time and never joins the halves at the wrong state. COUNT is the sum of the
-  halves. In the one
-  comparison made (1 ns tick, tt) the halves gave 1005 and the whole conversion 1006, with the state
-  matched; the second half starts from the circuit's operating point and not from the end of the first
-  half, and its final residue decided the other way. The halves took 3 % more CPU than the whole run.
-  With the 100 ns tick that the benches keep, the two decks of that run were rerun by hand. The first
-  half ended in the same state (ones 251, residue 0), after 66215 accepted and 18663 rejected points
-  and 490059 Newton iterations, in 1125 CPU-seconds and 19.1 minutes. The second half took 65727 and
-  19028 points and 484714 iterations, in 1655 CPU-seconds and 27.6 minutes (the machine was busier),
-  and gave ones 251 and a final residue of 1. COUNT is therefore 1005, against 1003 of the whole
-  conversion in the last clean-clone CI run, so the halves move COUNT by two half counts (about
-  +0.6 C) where the whole run has it. The second half's ones differ by one from the whole run's,
-  which we take to be its start from the operating point; it is not yet settled whether a longer
-  start before the second half would close the difference.
 
 Tried and not kept
 ------------------
@@ -120,13 +101,20 @@ modes (``alterparam`` and ``reset``)   ("mismatched XSPICE/co-simulator input co
                                        iterations) is about 2 % of a mode
 =====================================  ===============================================================
 
+The conversion's two chopped halves were also run side by side, the second one entering the chopped
+half in the sequencer state that the first one ends in (the DEM pointers, the DEM state and the packet,
+set through hooks in the d_cosim wrapper and checked against the first half's end after both finished).
+The state matched, and with the 100 ns tick the first half ended with ones 251 and residue 0 after
+66215 accepted and 18663 rejected points and 490059 Newton iterations (1125 CPU-seconds). The second
+half gave ones 251 and a final residue of 1, so COUNT was 1005 against 1003 of the whole conversion,
+two half counts (about 0.6 C) that the front end does not explain: COUNT less 2 N times the front end's
+ratio would be +3.1, outside the 0 to 2 that an ideal loop leaves. With the 1 ns tick the halves gave
+1005 and the whole run 1006. The second half starts from the circuit's operating point after a long
+reset, where in the whole run it follows one reset cycle after the first half, and one marginal decision
+is enough to move COUNT, so the halves change the figure that CI holds. They were not kept, and the
+conversion runs whole.
+
 Where the targets stand
 -----------------------
 
-Each half of the conversion is about half of the whole run, so the tt conversion should take about 18
-minutes on the quiet machine, against the 35.3 of one piece, but its COUNT moves by two half counts. That is an estimate from the runs above,
-not a measurement there. The CPU of the benches is not cut by these changes, apart from the contention
-that CI's own processes no longer add, so CI's CPU total stays near the 141 CPU-minutes of the last
-clean-clone run plus the new configurations, above three times the conversion's own. Most of a
-conversion's CPU is device evaluation at the clock and phase edges, and no setting tried removed points
-there without moving the decisions.
+TARGETS_PLACEHOLDER

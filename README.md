@@ -301,9 +301,8 @@ them `signoff/core.toml` (kind analog, the drawn core). It prints each verdict a
 fails if any configuration fails. The crossed corners (`sweeps/crossed.toml`) are run by `make crossed`
 only, because of their cost; `signoff run` reads their pending rows from `signoff/pending` as well.
 
-`make demo-transistors` runs one 1024-cycle conversion of the whole circuit on transistors at tt, its two
-chopped halves side by side on two cores (each about half of the 35 minutes that the whole conversion
-took in one piece), and prints its count and temperature.
+`make demo-transistors` runs one 1024-cycle conversion of the whole circuit on transistors at tt (about
+35 minutes) and prints its count and temperature.
 
 Longer runs outside CI, each recorded in `doc/runs/` (its README says which circuit made each):
 
