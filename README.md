@@ -47,12 +47,13 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | alpha_chord / typical trim code | 14.387 / 31 | 14.374 / 31 | 14.403 / 32 | | code in 32 +- 8 | extracted, `make core-corners` |
 | emitter switch leakage (nA) | 0.0045 | 0.0028 | 0.052 | | 0.6 at fast | extracted, `make core-corners` |
 | front-end shift over 1.62 to 1.98 V (C) | 0.0075 | 0.0083 | 0.025 | | 0.3 | extracted, CI |
-| bitstream, 128 cycles, worst of three modes (counts) | 0.59 | 0.99 | 0.43 | worst 6.4, sigma 2.6 | 3 | extracted, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
+| bitstream, 128 cycles, worst of three modes (counts) | 0.60 | 0.34 | 0.43 | worst 6.4, sigma 2.6 | 3 | extracted, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
 | VBE packet settling, end of phase 2 (mV) | | 0.0095 | | | 0.1 (plan) | extracted, gear, `make settling-slow`, before the VCM change |
-| OTA DC gain with integrator load (dB) | 79.1 | 78.7 at 0 C, 78.7 at 110 C | 79.4 | | 72 at slow | CI |
-| OTA phase margin with integrator load (deg) | 74.5 | 76.9 at 0 C, 75.9 at 110 C | 71.4 | | 55 | CI |
-| bias loop phase margin (deg) | 67.1 | 67.2 | 69.8 | | 45 | CI |
-| start-up settling (us) | 18.8 | 58.8 | 10.5 | | 100 | CI |
+| OTA DC gain with integrator load, OUT at VMID (dB) | 79.07 | 78.55 at 0 C, 78.79 at 110 C | 79.26 | | 72 at slow | CI |
+| OTA phase margin with integrator load, OUT at VMID (deg) | 74.3 | 71.5 at 0 C, 75.4 at 110 C | 71.5 | | 55 | CI |
+| bias loop phase margin, NBIAS loaded by the OTA (deg) | 67.3 | 67.3 | 70.0 | | 45 | CI |
+| start-up settling, NBIAS loaded by the OTA (us) | 19.5 | 58.1 | 10.9 | | 100 | CI |
+| comparator decisions unlike the reference, first 60 us of the tt conversion | 0 of 52 | | | | 0 | extracted, `make decisions` (`doc/runs/decisions.rst`) |
 | supply current, heater excluded (uA) | 52.2 (45.6 analog, 6.6 logic of ilotrim_digital) | | | | 80 at tt | extracted and OpenSTA, CI |
 | dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0027 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
 | C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.0001 / 0.001 | +0.014 / +0.117 | +0.014 / -0.115 | | +-0.05 of tt / +-0.5 | sampler schematic, `make bank-corners` |
@@ -69,6 +70,18 @@ read, because that method alternates by about 4 mV from step to step on the emit
 above is (`doc/notes.rst`). The noise estimate misses the stretch limit, which gates nothing; its OTA
 term is integrated at unity gain over a wider band than the integrator has, so it reads high. The
 trimmed error, the quantization steps and the trim code come from the model (next section).
+
+The comparator is strobed once the integrator's top plates have opened, from a NAND of their gates
+(`cir/drivers.sp`), so its kick no longer reaches the summing node while C_A and C_V are on it. The
+whole-circuit benches set a breakpoint every 100 ps for 0.8 ns after each strobe
+(`benches/strobe_steps.inc`), so that the latch's regeneration is crossed in steps short against its time
+constant. Without them CI's tolerance (xtrtol 7) decided 17 of the first 52 bits of the tt conversion
+unlike a reference run at reltol 1e-4 and TRTOL 1; with them none differs, for 11 to 13.5 % more Newton
+iterations in `loop` (`doc/runs/decisions.rst`). CI's `loop` then counted 62, 67, 64 ones at tt, 57, 73,
+59 at slow and 80, 49, 83 at fast (convert, trim V, trim T), one count away from the runs before in three
+places. The OTA is measured with OUT servoed to the bias block's own VMID (within 0.1 mV in every run),
+with the bias block's VCM and NBIAS and with C_int behind the integrator's in-loop switch, and the bias
+and start-up benches load NBIAS with the OTA itself.
 
 ### Model
 
@@ -272,7 +285,7 @@ violations for the `flow` bench (`make flow`).
 - Inputs other than the comparator arrive within 200 ns of the edge, and outputs have 500 ns, because
   the selects must settle within their own phase.
 - The comparator's Q is assumed settled 10 ns before the edge and held after it. The comparator is strobed
-  when CLK rises, and PH1, which clocks the logic, follows through the non-overlap chain.
+  once the integrator's top plates open after CLK rises, about 36 ns before PH1, which clocks the logic.
 - RST_N is asynchronous. Its release has 500 ns from the pin and no hold check.
 - The detailed router reuses the access points found before global routing.
 
