@@ -117,4 +117,9 @@ conversion runs whole.
 Where the targets stand
 -----------------------
 
-TARGETS_PLACEHOLDER
+The clean-clone CI run of commit 03c8f99 (quiet 8-core machine, empty HOME) took 62.2 minutes and
+205.5 CPU-minutes. The tt conversion, with the strobe after the top plates and the breakpoints through each
+regeneration, took 54.0 minutes alone on its core and read COUNT 1003, as before. The conversion misses its
+30 minutes by 24, and the CPU total is 3.8 times the conversion's own against 3. On 2 cores the CPU total
+alone needs about 103 minutes. Most of a conversion's CPU is device evaluation at the clock and phase
+edges, and no setting tried here removed points there without moving the decisions or COUNT.

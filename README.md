@@ -42,8 +42,8 @@ the mismatch column is the fixed-seed mismatch run at tt.
 
 | figure | tt | slow | fast | mismatch run (tt) | limit | source, run |
 |---|---|---|---|---|---|---|
-| conversion error, one 1024-cycle conversion at 27 C (C) | 0.14 (COUNT 1003 at code 31, reads 27.14) | | | see below | 1.5 | extracted, CI |
-| front end's own prediction of that conversion | ratio 0.489189, reads 27.10, residue +0.12 half count (COUNT less 2 N ratio +1.14) | | | see below | | extracted, CI |
+| conversion error, one 1024-cycle conversion at 27 C (C) | 0.14 (COUNT 1003 at code 31, reads 27.14, as before the strobe change) | | | see below | 1.5 | extracted, CI |
+| front end's own prediction of that conversion | reads 27.11, residue +0.08 half count (COUNT less 2 N ratio +1.10) | | | see below | | extracted, CI |
 | alpha_chord / typical trim code | 14.387 / 31 | 14.374 / 31 | 14.403 / 32 | | code in 32 +- 8 | extracted, `make core-corners` |
 | emitter switch leakage (nA) | 0.0045 | 0.0028 | 0.052 | | 0.6 at fast | extracted, `make core-corners` |
 | front-end shift over 1.62 to 1.98 V (C) | 0.0075 | 0.0083 | 0.025 | | 0.3 | extracted, CI |
@@ -129,10 +129,13 @@ with other runs.
 ![Model error after the trim](doc/model_error.png)
 
 The planted fault `tests/faults/sampler_cv_width.patch` types C_V's width as 7.7011 um for 7.0711 um.
-C_A(32)/C_V falls to 13.23, every trim leaves the code range and keeps 32, and the trimmed error reads
-13.0, 13.1 and 13.1 C at tt, slow and fast (`signoff run signoff/ilotrim.toml --only faults`). The
-clean rerun of every row that the fault check starts with was stopped after the faulted runs, so that
-check's verdict is not recorded.
+C_A(32)/C_V falls to 13.23 and every trim leaves the code range. A failed trim at 35, 40 or 45 C is an
+error of the model bench, which then exits with no trimmed figure, so in the clean-clone run of 03c8f99
+the model bench stopped at all three corners with "the 35 C trim failed, the 40 C trim failed, the 45 C
+trim failed". signoff counts a bench that fails as no catch, so this fault stands in `signoff/pending`
+until a row fails on it with a figure. The planted fault `tests/faults/trim_window_narrowed.patch`
+narrows the rise window to 36 to 44 C in the logic and in its Python reference alike, and the logic bench
+catches it, because its 35 and 45 C trims of the model fail.
 
 ### Mismatch of the whole conversion
 
@@ -190,20 +193,23 @@ Python module.
 
 ## Run time
 
-The last clean-clone run of `bash .ci/run` (commit fc45ffb), with an empty HOME on an otherwise quiet
-machine of 8 cores, ended with SIGNOFF PASS for both `signoff/ilotrim.toml` and `signoff/core.toml`, and
-exit 0. It used 141 CPU-minutes (8380 s user, 100 s system) and 45.7 minutes of wall time. The tt
-conversion is the long pole, at 35.3 minutes. The plan's budgets are 150 CPU-minutes and 45 minutes on
-8 cores, with 25 minutes for the conversion, so the CPU total is met, and the wall time (by 0.7 minutes)
-and the conversion are not (listed in `signoff/pending`). Gear integration and a looser charge tolerance
-were tried for the conversion and not kept (`doc/runs/integration.rst`). On a 2-core machine the CPU total
-alone needs about 71 minutes, inside CI's 120, and the conversion runs beside the rest.
+CI starts `signoff run signoff/ilotrim.toml`, which holds the tt conversion, and runs the unit tests, the
+readout check and the other configurations in `signoff/` beside it, with the cores shared by `nproc`
+(`doc/runs/run-time.rst`). The loop bench runs its three modes one after another, because signoff already
+runs its corners side by side.
 
-The run before it (commit e566773) met every row and failed the fault check, because the model bench
-stopped on the planted sampler fault instead of printing its error (`doc/notes.rst`). It used 164
-CPU-minutes and 49.4 minutes. The run above has that fix and a `loop` bench whose model takes its
-front-end table around the corner's temperature only; how much of the difference each made was not
-measured, because CPU times here move with the machine's load.
+The clean-clone run of `bash .ci/run` at commit 03c8f99, with an empty HOME on an otherwise quiet machine
+of 8 cores, took 62.2 minutes and 205.5 CPU-minutes (12193 s user, 137 s system). The tt conversion took
+54.0 minutes alone on its core, started 3.6 minutes into the sign-off, so the CPU total is 3.8 times the
+conversion's own. Both targets are missed: the conversion by 24 minutes against its 30, and the ratio
+against 3. On 2 cores the CPU total alone needs about 103 minutes, close to CI's 120. The breakpoints
+through each regeneration add 11 to 13.5 % of Newton iterations, and the conversion's halves side by side,
+a shorter logic tick, bypass and a 100 ns maximum step were tried and not kept, because each moved COUNT
+or the decisions (`doc/runs/run-time.rst`). The row `run_time` in `signoff/pending` holds these figures.
+That run ended with SIGNOFF PASS for `signoff/core.toml`, SIGNOFF OPEN for the sampler and OTA
+configurations, and SIGNOFF FAIL for `signoff/ilotrim.toml`: every one of its 20 rows passed, and the
+planted sampler fault was not counted as caught, because the model bench now stops with an error on the
+failed trims that the fault causes. That fault is listed in `signoff/pending`.
 
 ## Logic
 
