@@ -54,6 +54,26 @@ xotaload2 vload 0 vcm2 otaout2 otaout2 nbias2 ota
 icm 0 vcm dc 0 ac 0
 imid 0 vmid dc 0 ac 0
 
+* OPERATING-POINT START
+* From zero every operating point here failed over into gmin stepping, about 1750 Newton iterations
+* each, and under ngspice's HSPICE mode a DC sweep repeats that at every point. Started near the
+* solution, with the PMOS gates counted down from VDD, it converges directly at every corner. Under the
+* default tolerances such a start stops short (the unit current 0.05 % low at slow), so they are tightened.
+.nodeset v(pbias)={vdd-1.35} v(pcasc)={vdd-1.7} v(nbias)=0.67 v(vcm)=0.49 v(vmid)=0.89 v(otaout)=0.49
++ v(xdut.xamp.mirror)={vdd-0.99} v(xdut.xamp.stage1)={vdd-0.99} v(xdut.xamp.tail)=0.17
++ v(xdut.xcore.cmref)=1.08 v(xdut.xcore.midref)=0.9 v(xdut.xcore.mmirror)={vdd-1.03} v(xdut.xcore.mtail)=0.3
++ v(xdut.xcore.sense)=0
++ v(xotaload.fold1)=0.22 v(xotaload.fold2)=0.22 v(xotaload.mirror)={vdd-1.12} v(xotaload.ncasc)=0.9
++ v(xotaload.pbias)={vdd-1.15} v(xotaload.pcasc)={vdd-0.93} v(xotaload.tail)=0.94
++ v(xotaload.top1)={vdd-0.25} v(xotaload.top2)={vdd-0.25}
+.nodeset v(pbias2)={vdd-1.35} v(pamp)={vdd-1.35} v(pcasc2)={vdd-1.7} v(nbias2)=0.67 v(vcm2)=0.49 v(vmid2)=0.89
++ v(otaout2)=0.49 v(xamp.mirror)={vdd-0.99} v(xamp.stage1)={vdd-0.99} v(xamp.tail)=0.17
++ v(xcore.cmref)=1.08 v(xcore.midref)=0.9 v(xcore.mmirror)={vdd-1.03} v(xcore.mtail)=0.3 v(xcore.sense)=0
++ v(xotaload2.fold1)=0.22 v(xotaload2.fold2)=0.22 v(xotaload2.mirror)={vdd-1.12} v(xotaload2.ncasc)=0.9
++ v(xotaload2.pbias)={vdd-1.15} v(xotaload2.pcasc)={vdd-0.93} v(xotaload2.tail)=0.94
++ v(xotaload2.top1)={vdd-0.25} v(xotaload2.top2)={vdd-0.25}
+.option reltol=1e-6 vntol=1e-9
+
 .control
 * ngspice's fallback transient op lasts 10 us unless set, which stops inside the bias start-up (25 to 60 us).
 optran 1 1 1 100n 200u 0
@@ -74,16 +94,16 @@ set vhigh = $&vhigh
 print iu_ua idd_ua vcm_v vmid_v
 print pbias_v pcasc_v nbias_v emitter_v amp_tail_v unit_vds_v
 
-* drain range of a unit with its cascode
-dc vdrain 0.35 1.3 0.01
-meas dc idlow find i(vdrain) at=0.4
-meas dc idhigh find i(vdrain) at=$vhigh
-let drain_shift_pct = 100*abs(idhigh/idlow - 1)
-print drain_shift_pct
-
-* saturation margins of that unit and cascode at the top of the drain range
+* drain range of a unit with its cascode, and its saturation margins at the top of that range
+alter vdrain dc = 0.4
+op
+set lowplot = $curplot
 alter vdrain dc = $vhigh
 op
+let idlow = {$lowplot}.i(vdrain)
+let idhigh = i(vdrain)
+let drain_shift_pct = 100*abs(idhigh/idlow - 1)
+print idlow idhigh drain_shift_pct
 let unit_margin_v = abs(@m.xdunit.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdunit.msky130_fd_pr__pfet_01v8[vdsat])
 let casc_margin_v = abs(@m.xdcasc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdcasc.msky130_fd_pr__pfet_01v8[vdsat])
 let top_drain_v = v(ddrain)
