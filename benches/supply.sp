@@ -1,5 +1,6 @@
 front-end reading at both ends of the supply range
 .include benches/frontend.inc
+.include benches/frontend_start.inc
 
 .control
 * ngspice's fallback transient op lasts 10 us unless set, which stops inside the bias start-up (25 to 60 us).
