@@ -32,40 +32,54 @@ def preamble(title):
 def frontend_deck(states, temperatures=FRONTEND_TEMPS):
     """EA, EB and BASE of the front end at every table temperature in the given DEM states.
 
-    Every point is its own operating point after a reset, at the core bench's temperatures. A DC sweep of
-    temperature is several times cheaper, but above 100 C at the fast corner it left every state but
-    the first up to 0.8 mV from its operating point, which is symmetric between states as the nominal
-    circuit must be. At 16 C the slow corner's operating point settled at a false point (VBE 0.52 V), so
-    parse_frontend holds every point to PTAT. echo prints six digits, so each voltage goes out as whole
-    millivolts and the rest in microvolts.
+    Every point is its own operating point, at the core bench's temperatures. A DC sweep of temperature is
+    several times cheaper, but above 100 C at the fast corner it left every state but the first up to
+    0.8 mV from its operating point, which is symmetric between states as the nominal circuit must be. At
+    16 C the slow corner's operating point settled at a false point (VBE 0.52 V), so parse_frontend holds
+    every point to PTAT. echo prints six digits, so each voltage goes out as whole millivolts and the rest
+    in microvolts.
+
+    The DEM state is set by altering the gate sources, because alterparam takes effect only after a reset,
+    which reloads the models (1.3 s a point). An op starts afresh either way, and the points came out the
+    same to the last digit, except those that fell back to a transient op, which moved by up to 25 nV.
 
     ngspice's fallback transient op lasts 10 us by default and stops inside the bias start-up (25 to 60 us),
     so it is lengthened to 200 us. The log then shows which points fell back.
     """
     temps = " ".join(f"{t:g}" for t in temperatures)
-    listed = " ".join(str(state) for state in states)
+    loops = "\n".join(f"""* STATE {state}
+{dem_gate_lines(state)}
+foreach t {temps}
+  option temp = $t reltol=1e-6 vntol=1e-9
+  op
+  let ea_mv = floor(v(ea)*1e3)
+  let ea_uv = (v(ea)*1e3 - ea_mv)*1e3
+  let eb_mv = floor(v(eb)*1e3)
+  let eb_uv = (v(eb)*1e3 - eb_mv)*1e3
+  let base_mv = floor(v(base)*1e3)
+  let base_uv = (v(base)*1e3 - base_mv)*1e3
+  echo "{STATE_LINE} $t {state} $&ea_mv $&ea_uv $&eb_mv $&eb_uv $&base_mv $&base_uv"
+end""" for state in states)
     return preamble("front end in the DEM states over temperature") + f""".include {ROOT}/benches/frontend.inc
+.csparam supply_level={{vsupply}}
 .control
 set num_threads=1
 {OPTRAN}
-foreach s {listed}
-  foreach t {temps}
-    alterparam dem_state = $s
-    reset
-    option temp = $t reltol=1e-6 vntol=1e-9
-    op
-    let ea_mv = floor(v(ea)*1e3)
-    let ea_uv = (v(ea)*1e3 - ea_mv)*1e3
-    let eb_mv = floor(v(eb)*1e3)
-    let eb_uv = (v(eb)*1e3 - eb_mv)*1e3
-    let base_mv = floor(v(base)*1e3)
-    let base_uv = (v(base)*1e3 - base_mv)*1e3
-    echo "{STATE_LINE} $t $s $&ea_mv $&ea_uv $&eb_mv $&eb_uv $&base_mv $&base_uv"
-  end
-end
+let high = supply_level
+{loops}
 .endc
 .end
 """
+
+
+def dem_gate_lines(state):
+    """alter lines that put the gate sources of frontend.inc where its dem_state would put them."""
+    lines = []
+    for unit in range(6):
+        to_b = state == unit if state < 6 else state != unit + 6
+        lines.append(f"alter vga{unit} dc = {0 if to_b else '$&high'}")
+        lines.append(f"alter vgb{unit} dc = {'$&high' if to_b else 0}")
+    return "\n".join(lines)
 
 
 SAMPLER_GATES = ["V_BASE", "V_EA", "V_EB", "A_EA", "A_EB", "R_REF", "R_REFN", "V_CM", "V_INT", "A_CM", "A_INT",
