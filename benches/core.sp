@@ -8,13 +8,23 @@ core emitter voltages over the DEM rotation from 0 to 110 C
 vforce FORCE 0 0.5
 rforce EA FORCE {force > 0 ? 1 : 1e15}
 
+.csparam supply_level={vsupply}
+
 .control
 * ngspice's fallback transient op lasts 10 us unless set, which stops inside the bias start-up (25 to 60 us).
 optran 1 1 1 100n 200u 0
+* The gate sources are altered where dem_state would set them, because alterparam needs a reset, and a
+* reset reloads the models for every point.
+let high = supply_level
 foreach t 0 10 27 40 55 67 80 95 110
   foreach s 0 1 2 3 4 5 6 7 8 9 10 11
-    alterparam dem_state = $s
-    reset
+    foreach u 0 1 2 3 4 5
+      let to_b = ($s lt 6)*($s eq $u) + ($s ge 6)*($s ne ($u + 6))
+      let level_a = high*(1 - to_b)
+      let level_b = high*to_b
+      alter vga$u dc = $&level_a
+      alter vgb$u dc = $&level_b
+    end
     option temp = $t
     op
     let vea = v(ea)
