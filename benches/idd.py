@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Supply current at the typical corner: analog from a transistor transient, logic from OpenSTA.
 
-The analog part averages the VDD current over 64 converting cycles of the whole circuit. d_cosim draws no
+The analog part averages the VDD current over 24 converting cycles of the whole circuit. d_cosim draws no
 current, so the logic's power comes from OpenSTA on the Yosys netlist of ilotrim_digital, with activity
 from an Icarus run of one fast conversion of that netlist around an ideal integrator.
 """
@@ -14,7 +14,7 @@ import sys
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 LIBERTY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_MODELS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-CYCLES = 64
+CYCLES = 24             # within 0.03 uA of the 64-cycle average at tt, in under half the run
 FIRST_US = 8.0          # first integrating cycle after START at 6 us
 
 
