@@ -40,7 +40,7 @@ def frontend_deck(states, temperatures=FRONTEND_TEMPS):
     in microvolts.
 
     The DEM state is set by altering the gate sources, because alterparam takes effect only after a reset,
-    which reloads the models (1.3 s a point). An op starts afresh either way, and the points came out the
+    which reloads the circuit for every point. An op starts afresh either way, and the points came out the
     same to the last digit, except those that fell back to a transient op, which moved by up to 25 nV.
 
     ngspice's fallback transient op lasts 10 us by default and stops inside the bias start-up (25 to 60 us),
