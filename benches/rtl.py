@@ -10,6 +10,7 @@ scripts/trim_reference.py on the counts that the trim itself produced.
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -181,8 +182,10 @@ def main():
     with open(case_path, "w") as handle:
         handle.writelines(f"{name} {' '.join(str(count) for count in counts)}\n" for name, counts in cases.items())
 
-    model_bench = model_sim.build(work, "logic_bench_tb", MODEL_BENCH + RTL)
-    scripted_bench = model_sim.build(work, "trim_tb", SCRIPTED_BENCH + RTL)
+    objects = os.path.join(work, "obj")
+    shutil.rmtree(objects, ignore_errors=True)
+    model_bench = model_sim.build(work, "logic_bench_tb", MODEL_BENCH + RTL, objects)
+    scripted_bench = model_sim.build(work, "trim_tb", SCRIPTED_BENCH + RTL, objects)
     model_output = run(work, model_bench, [f"+params={parameters}"])
     scripted_output = run(work, scripted_bench, [f"+cases={case_path}"])
     if not re.search(r"^end$", model_output, re.M):

@@ -16,14 +16,36 @@ TRIM_AMBIENT = 27.0
 TAU = 0.05
 
 
-def build(work, top="model_tb", sources=SOURCES):
+# Verilator's own library, which every testbench links
+RUNTIME_OBJECTS = ("verilated.o", "verilated_threads.o", "verilated_timing.o")
+
+
+def kept_runtime(objects):
+    """Verilator arguments that keep the library objects already compiled in the folder `objects`.
+
+    Verilator's makefile recompiles them for each new top, because their options could have changed. Every
+    build that shares a folder here uses the same C++ options, so the first build's objects serve the rest.
+    """
+    arguments = []
+    for name in RUNTIME_OBJECTS:
+        if os.path.exists(os.path.join(objects, name)):
+            arguments += ["-MAKEFLAGS", f"--assume-old={name}"]
+    return arguments
+
+
+def build(work, top="model_tb", sources=SOURCES, objects=None):
     """Verilate a testbench and its sources into work/obj_TOP; return the binary's path.
 
-    model/ is on the include path for the testbenches' shared harness.
+    Tops built into one folder `objects` instead share Verilator's library objects, so the caller starts
+    that folder empty. model/ is on the include path for the testbenches' shared harness.
     """
-    objects = os.path.join(work, f"obj_{top}")
+    shared = objects is not None
+    if not shared:
+        objects = os.path.join(work, f"obj_{top}")
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--timescale", "1ns/1ps", "-j", "2",
                "--top-module", top, f"-I{os.path.join(ROOT, 'model')}", "-Mdir", objects, "-o", top]
+    if shared:
+        command += kept_runtime(objects)
     command += [os.path.join(ROOT, source) for source in sources]
     with open(os.path.join(work, f"verilator_{top}.log"), "w") as log:
         result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)

@@ -29,8 +29,8 @@ def ideal_parameters(offset=0.0, gain=1e4):
 
 
 @pytest.fixture(scope="module")
-def binary(tmp_path_factory):
-    return model_sim.build(str(tmp_path_factory.mktemp("model")))
+def binary(tmp_path_factory, verilator_objects):
+    return model_sim.build(str(tmp_path_factory.mktemp("model")), objects=verilator_objects)
 
 
 def model_with(binary, tmp_path, text):

@@ -8,9 +8,9 @@ import pytest
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
+import model_sim  # noqa: E402
 import trim_reference  # noqa: E402
 
-BUILD = os.path.join(ROOT, "build", "tests", "trim")
 SOURCES = ["tests/rtl/trim_tb.sv", "rtl/ilotrim_ctrl.sv", "rtl/trim_seq.sv", "rtl/ilotrim_digital.sv"]
 
 CASE_FILE = os.path.join(ROOT, "tests", "cases", "trim_counts.txt")
@@ -29,18 +29,22 @@ def read_cases():
 CASES = read_cases()
 
 
+def verilate(objects, top, sources):
+    subprocess.run(["verilator", "--binary", "--timing", "-j", "4", "--timescale", "1ns/1ps", "-Mdir", objects,
+                    "--top-module", top, "-o", top] + model_sim.kept_runtime(objects)
+                   + [os.path.join(ROOT, s) for s in sources], check=True, capture_output=True)
+    return os.path.join(objects, top)
+
+
 @pytest.fixture(scope="module")
-def results():
-    os.makedirs(BUILD, exist_ok=True)
-    subprocess.run(["verilator", "--binary", "--timing", "-j", "4", "--timescale", "1ns/1ps",
-                    "-Mdir", os.path.join(BUILD, "obj"), "--top-module", "trim_tb", "-o", "trim_tb"]
-                   + [os.path.join(ROOT, s) for s in SOURCES], check=True, capture_output=True)
-    case_path = os.path.join(BUILD, "cases.txt")
+def results(verilator_objects, tmp_path_factory):
+    binary = verilate(verilator_objects, "trim_tb", SOURCES)
+    case_path = str(tmp_path_factory.mktemp("trim") / "cases.txt")
     with open(case_path, "w") as handle:
         for name, counts in CASES.items():
             handle.write(f"{name} {' '.join(str(c) for c in counts)}\n")
-    output = subprocess.run([os.path.join(BUILD, "obj", "trim_tb"), f"+cases={case_path}"], capture_output=True,
-                            text=True, check=True, timeout=120).stdout
+    output = subprocess.run([binary, f"+cases={case_path}"], capture_output=True, text=True, check=True,
+                            timeout=120).stdout
     trims = {}
     for match in re.finditer(r"^trim (\S+)(?: \d+){6} code (\d+) fail (\d+)", output, re.M):
         trims[match.group(1)] = (int(match.group(2)), bool(int(match.group(3))))
@@ -80,15 +84,9 @@ def test_reset_during_a_trim_turns_the_heater_off(results):
     assert re.search(r"^reset_during_trim heat 0 code 32$", output, re.M), output
 
 
-def test_digital_top_passes_conversions_through_unchanged():
-    build = os.path.join(ROOT, "build", "tests", "passthrough")
-    os.makedirs(build, exist_ok=True)
-    subprocess.run(["verilator", "--binary", "--timing", "-j", "4", "--timescale", "1ns/1ps", "-Mdir",
-                    os.path.join(build, "obj"), "--top-module", "passthrough_tb", "-o", "passthrough_tb"]
-                   + [os.path.join(ROOT, s) for s in ["tests/rtl/passthrough_tb.sv"] + SOURCES[1:]],
-                   check=True, capture_output=True)
-    output = subprocess.run([os.path.join(build, "obj", "passthrough_tb")], capture_output=True, text=True,
-                            check=True, timeout=60).stdout
+def test_digital_top_passes_conversions_through_unchanged(verilator_objects):
+    binary = verilate(verilator_objects, "passthrough_tb", ["tests/rtl/passthrough_tb.sv"] + SOURCES[1:])
+    output = subprocess.run([binary], capture_output=True, text=True, check=True, timeout=60).stdout
     assert re.search(r"^mismatches = 0$", output, re.M), output
     conversions = int(re.search(r"^conversions = (\d+)$", output, re.M).group(1))
     assert conversions >= 50, output
