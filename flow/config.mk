@@ -40,3 +40,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
+
+# REPORTS
+# No check reads the flow's own metric reports, and skipping them leaves every database unchanged.
+export SKIP_REPORT_METRICS = 1

@@ -68,7 +68,10 @@ def main():
     names = ["RESULTS_DIR", "LOG_DIR", "REPORTS_DIR"] + [f"{corner.upper()}_LIB_FILES" for corner in CORNERS]
     paths = flow_variables(orfs, settings, names)
     results = paths["RESULTS_DIR"]
-    run(make_command(orfs, settings, ["finish"]), os.path.join(work, "orfs.log"))
+    # The flow stops at its final report, which writes the database and SPEF that are timed below. No check
+    # reads the GDS that the finish target would stream.
+    report = os.path.join(paths["LOG_DIR"], "6_report.log")
+    run(make_command(orfs, settings, [report]), os.path.join(work, "orfs.log"))
 
     # TIMING, ONE CORNER A SESSION
     timing = {}
