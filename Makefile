@@ -93,12 +93,13 @@ model-mismatch: layout
 
 # EVERYTHING CI RUNS
 # The main configuration holds the tt conversion, the longest run, so it starts first and the unit tests,
-# the readout check and the other configurations run beside it on a quarter of the cores. Below 4 cores nothing runs beside the main
-# configuration, and the rest follows it on every core. A failing lane does not stop the other, and each
-# configuration's verdict is printed again at the end.
+# the readout check and the other configurations run beside it on a quarter of the cores. The conversion's
+# two halves are one job of the main configuration, so it gets one job fewer than its cores. Below 4 cores
+# nothing runs beside the main configuration, and the rest follows it on every core. A failing lane does not
+# stop the other, and each configuration's verdict is printed again at the end.
 CORES ?= $(shell nproc)
 SIDE_JOBS := $(shell echo $$(( $(CORES) / 4 )))
-MAIN_JOBS := $(shell echo $$(( $(SIDE_JOBS) > 0 ? $(CORES) - $(SIDE_JOBS) : $(CORES) )))
+MAIN_JOBS := $(shell echo $$(( $(SIDE_JOBS) > 0 ? $(CORES) - $(SIDE_JOBS) - 1 : $(CORES) )))
 CI_LOGS := build/ci
 
 check: rtl layout

@@ -313,8 +313,8 @@ that no bench used, and the trim was tried against a saturation-current spread t
      - The comparator was strobed one gate before the top plates opened, so its first kick reached the
        summing node while C_A and C_V were still on it.
      - minor
-     - The comparator is strobed by a NAND of the three integrator top-plate gates, buffered, so it fires only after every plate in use has opened (0.22 ns after the last gate falls at tt, 35.7 ns before PH1). The regeneration is crossed with a burst of breakpoints every 100 ps for 0.8 ns after each strobe.
-     - ``drivers`` bench (``strobe_after_plates_ns``, ``strobe_to_ph1_ns``); ``make decisions`` (``doc/runs/decisions.rst``): no wrong decision in the first 60 us of the tt conversion at CI's settings against the reference; ``loop`` at three corners (model_diff +1 at each)
+     - The comparator is strobed by a NAND of the three integrator top-plate gates, buffered, so it fires only after every plate in use has opened (0.22 ns after the last gate falls at tt, 35.7 ns before PH1). The strobe and the regeneration are crossed with a burst of breakpoints every 100 ps for 2.5 ns from each clock rise, so no step across them exceeds 53 ps at any corner; the first burst, which followed the strobe, began only after one long step across it.
+     - ``drivers`` bench (``strobe_after_plates_ns``, ``strobe_to_ph1_ns``); ``make decisions`` (``doc/runs/decisions.rst``): no wrong decision in the first 60 us of the tt conversion at CI's settings against the reference; the conversion bench's ``decisions_off_threshold`` over all its decisions; ``loop`` at three corners (model_diff +1 at each)
    * - 33
      - The trim's own error dominates once the spread is corrected: 0.10 C at a 40 C rise, 0.4 to 0.5 C
        at 35 or 45 C.

@@ -410,3 +410,18 @@ Drivers bench measure shadowed by its own vector
 The first strobe measures in the ``drivers`` bench failed: the bench's node was named ``strobe``, and
 the control block already held a vector of that name from an earlier measure, so ``v(strobe)`` read the
 vector. Fix: the node is ``comparator_clock``.
+
+Regeneration crossed before its breakpoints
+-------------------------------------------
+
+The burst that followed the strobe began only at the first time point past the strobe's rise, and that
+point came after one step of 0.4 to 1.2 ns that crossed the clock's edge, the strobe and the whole
+regeneration at once. The decision was therefore still made inside one long trapezoidal step. The 60 us
+record at the start of the conversion happened to take steps near 0.5 ns there and agreed with the
+reference, but a whole tt conversion saved strobe by strobe decided 0 with the integrator 25 to 135 mV
+above the threshold 11 times, all in the chopped half, where steps of 1.15 ns crossed the strobe. COUNT
+was still 1003, because the loop takes a wrong bit back on the next cycles. Fix: the burst is timed from
+the CLK rise, whose ramp the solver always resolves, and runs for 2.5 ns, which covers the strobe (1.4 ns
+after the ramp starts at fast, 1.9 ns at slow) and the latch until it settles (2.7 ns at slow). The
+largest step within 0.5 ns of the strobe is now 53 ps at every corner, against 0.3 to 0.5 ns before, for
+18 % more Newton iterations than the old burst at tt.

@@ -30,7 +30,7 @@ SETTINGS = {
     "ci": ("set xtrtol=7", "", True, None),
     "ci_without_steps": ("set xtrtol=7", "", False, None),
     "reference": ("", ".options reltol=1e-4", False, None),
-    "ci_50ps": ("set xtrtol=7", "", True, ".param step_time = 50p step_window = 0.8n"),
+    "ci_50ps": ("set xtrtol=7", "", True, ".param step_time = 50p step_window = 2.5n"),
 }
 
 

@@ -83,4 +83,46 @@ module ilotrim_digital_cosim (
   // a wider port and hung on a 51-bit one, so the 54 outputs are padded to two 32-bit words.
   always_comb {out_high, out_low} = {v1_base, v1_ea, v1_eb, v2_base, v2_ea, v2_eb, a1_ea, a1_eb, a2_ea, a2_eb, r1_ref, r1_refn, r2_ref, r2_refn, use_v, use_a, use_r, integrator_reset, dem_a, trim_code, heat_en, bitstream, busy, done, count, trim_done, trim_fail, 10'd0};
 
+  // CONVERSION HALVES
+  // A bench may run the two chopped halves of a conversion as two simulations. Each half prints the
+  // sequencer state that it ends in. With +second_half, the conversion that START begins enters the chopped
+  // half at once, in the state given by +pointer_vbe, +pointer_dvbe, +dem_state and +packet, and its bench
+  // must check that state against the end of the first half. The ones and the first residue are left at
+  // zero, so the bench adds the two halves' counts.
+  localparam logic [1:0] RESET_HALF = 2'd1;
+  localparam logic [1:0] INTEGRATE  = 2'd2;
+
+  bit second_half;
+  bit second_half_entered;
+  int start_pointer_vbe;
+  int start_pointer_dvbe;
+  int start_dem_state;
+  int start_packet;
+
+  initial begin
+    second_half = $test$plusargs("second_half");
+    if (!$value$plusargs("pointer_vbe=%d", start_pointer_vbe)) start_pointer_vbe = 0;
+    if (!$value$plusargs("pointer_dvbe=%d", start_pointer_dvbe)) start_pointer_dvbe = 0;
+    if (!$value$plusargs("dem_state=%d", start_dem_state)) start_dem_state = 0;
+    if (!$value$plusargs("packet=%d", start_packet)) start_packet = 0;
+  end
+
+  always @(digital.ctrl.state)
+    if (second_half && !second_half_entered && digital.ctrl.state == RESET_HALF) begin
+      digital.ctrl.chop         = 1'b1;
+      digital.ctrl.pointer_vbe  = 4'(start_pointer_vbe);
+      digital.ctrl.pointer_dvbe = 4'(start_pointer_dvbe);
+      digital.ctrl.dem_state    = 4'(start_dem_state);
+      digital.ctrl.packet       = 1'(start_packet);
+      second_half_entered       = 1'b1;
+      $display("half_start chop = 1 pointer_vbe = %0d pointer_dvbe = %0d dem_state = %0d packet = %0d",
+               digital.ctrl.pointer_vbe, digital.ctrl.pointer_dvbe, digital.ctrl.dem_state, digital.ctrl.packet);
+    end
+
+  always @(posedge in[14])
+    if (digital.ctrl.state == INTEGRATE && digital.ctrl.cycle == digital.ctrl.half_length)
+      $display("half_end chop = %0d ones = %0d decision = %0d pointer_vbe = %0d pointer_dvbe = %0d dem_state = %0d packet = %0d",
+               digital.ctrl.chop, digital.ctrl.ones, digital.ctrl.decision, digital.ctrl.pointer_vbe,
+               digital.ctrl.pointer_dvbe, digital.ctrl.dem_state, digital.ctrl.packet);
+
 endmodule

@@ -62,11 +62,15 @@ layout and say so; the others are on the schematic.
        with the digital top the bench's level passes an OR gate and the logic's bridge first. The first
        extracted run read 63 in trim T, off and on, before the later circuit changes
    * - ``decisions.rst``, ``decisions.txt``
-     - ``scripts/decisions.py`` by hand as written there (``make decisions`` repeats it), and
-       ``scripts/decisions.py --loop`` for the loop counts
-     - the comparator's decisions in 60 us of the tt conversion at CI's settings, with 50 ps gaps,
-       without the regeneration breakpoints and at reltol 1e-4 with XSPICE's own tolerance, and the loop
-       counts and time points at the three corners before and after the strobe and breakpoint change
+     - ``signoff sim signoff/ilotrim.toml loop --corner tt`` and ``scripts/decisions.py`` at the CI and
+       reference settings (``make decisions`` adds the run without breakpoints); the first version by
+       hand as written there, and ``scripts/decisions.py --loop`` for its loop counts; ``signoff sim
+       ... loop --corner C`` for the counts with the burst from the clock
+     - the comparator's decisions in 60 us of the tt conversion at CI's settings and at reltol 1e-4 with
+       XSPICE's own tolerance, with the burst of breakpoints from each clock rise and, in the first
+       version, with the burst after the strobe, 50 ps gaps and no breakpoints; the loop counts and time
+       points at the three corners for each burst. ``decisions.txt`` is the listing with the burst from
+       the clock
    * - ``mismatch-loop.txt``
      - ``make mismatch-loop``
      - the ``loop`` bench over three fixed-seed mismatch samples at tt, with the OTA's tail and folding

@@ -10,71 +10,77 @@ use has left the summing node. At tt the top-plate gates fall about 0.07 ns afte
 fell.
 
 Every bench that includes ``benches/ilotrim_tb.inc`` (``loop``, ``conversion``, ``idd``, ``heater``)
-also includes ``benches/strobe_steps.inc``. An adc_bridge senses the strobe, and a gated XSPICE ring
-drives a dac_bridge that sets a breakpoint every 100 ps for 0.8 ns after each rise. After each
-breakpoint the solver restarts at a tenth of the gap, so the steps through the regeneration stay under
-about 45 ps, against 0.3 to 0.5 ns without it. The burst follows the strobe at every corner and adds no
-point between strobes.
+also includes ``benches/strobe_steps.inc``. An adc_bridge senses the clock at 0.4 V on its rising ramp,
+and a gated XSPICE ring drives a dac_bridge that sets a breakpoint every 100 ps for 2.5 ns from there.
+After each breakpoint the solver restarts at a tenth of the gap, so the steps stay under about 55 ps
+across the strobe and the whole regeneration. The clock's ramp starts a cycle, the first time point past
+0.4 V on it lies 0.6 ns into the ramp, and the burst ends 3.1 ns into it.
+
+The strobe reaches half of VDD 1.41 ns (fast), 1.56 ns (tt) and 1.90 ns (slow) after the ramp starts,
+and the latch's output stops moving by 2.0, 2.15 and 2.7 ns. Within 0.3 ns before and 0.5 ns after each
+strobe the largest step is now 46 to 53 ps at every corner, against 0.21 to 0.49 ns with the first burst,
+which followed the strobe itself (first 40 us of the conversion at tt, first 20 us at slow and fast, by
+hand from the conversion deck with the clock, strobe, integrator and latch saved).
+
+The first burst began at the first time point past the strobe's rise. That point came after one step that
+crossed the clock's edge, the strobe and the regeneration together, so each bit was still made inside one
+long trapezoidal step, and it broke down where that step grew to 1.15 ns (``doc/notes.rst``, regeneration
+crossed before its breakpoints).
 
 Decisions at CI's settings and at a reference
 ---------------------------------------------
 
 We ran the first 60 us of the tt conversion (typical code 31, START at 6 us, the reset cycle's strobe at
-7.5 us and 52 integrating strobes from 8.5 us) with ``scripts/decisions.py`` four ways:
+7.5 us and 52 integrating strobes from 8.5 us) with ``scripts/decisions.py`` at two settings:
 
 * CI: trapezoidal, ``xtrtol=7``, the breakpoints as committed,
-* CI with the breakpoints 50 ps apart,
-* CI without the breakpoints,
 * reference: reltol 1e-4, XSPICE's own truncation tolerance (1), no breakpoints.
 
 The integrator output less VMID is read where the rising strobe passes a tenth of VDD, before the tail
-conducts. Read at mid-rail it already carried the start of the kick, which differed between the runs by
-7 to 12 mV. The bit is the comparator's Q 20 ns after the strobe.
+conducts. The bit is the comparator's Q 20 ns after the strobe.
 
-=========================  ==========  ==========  =====  ========  ========  ==========  =======
-run                        highest 0   lowest 1    wrong  accepted  rejected  Newton      CPU (s)
-                           (mV)        (mV)               points    points    iterations
-=========================  ==========  ==========  =====  ========  ========  ==========  =======
-CI                         12.965      15.884      0      9240      2039      59840       365
-CI, 50 ps gaps             12.762      15.735      0      11226     2066      64945       383
-CI without breakpoints     85.489      -21.150     17     7453      2056      54937       153
-reference                  15.670      18.426      0      59004     23917     308134      1129
-=========================  ==========  ==========  =====  ========  ========  ==========  =======
+=====================================  ==========  ==========  =====  ========  ========  ==========
+run                                    highest 0   lowest 1    wrong  accepted  rejected  Newton
+                                       (mV)        (mV)               points    points    iterations
+=====================================  ==========  ==========  =====  ========  ========  ==========
+CI                                     15.195      17.488      0      14395     1940      70772
+reference                              15.670      18.426      0      59004     23917     308134
+CI with the first burst (earlier run)  12.965      15.884      0      9240      2039      59840
+CI without breakpoints (earlier run)   85.489      -21.150     17     7453      2056      54937
+=====================================  ==========  ==========  =====  ========  ========  ==========
 
-"Highest 0" and "lowest 1" are OUT − VMID over each run's integrating decisions. The reference puts its
-threshold between 15.67 and 18.43 mV, and one threshold between 15.67 and 15.88 mV separates every
-decision of the CI run and of the reference, so the two decide the same bit wherever the integrator is
-more than 1 mV from it. The 60 us do not place the threshold closer: at the middle of the reference's
-own bounds (17.05 mV) the CI run's 1 at 15.88 mV would lie 1.16 mV on the wrong side. Without the
-breakpoints 17 of the 52 decisions disagreed with the integrator, by up to 68 mV. The CPU seconds come
-from a shared machine with different loads and compare nothing; the points and iterations do. The
-breakpoints cost 24 % more accepted points and 9 % more Newton iterations than no breakpoints. The
-reference took 7.4 times CI's points (accepted and rejected) and 5.1 times its iterations.
+"Highest 0" and "lowest 1" are OUT − VMID over each run's integrating decisions. One threshold between
+15.67 and 17.49 mV separates every decision of the CI run and of the reference, so the two decide the
+same bit wherever the integrator is more than 1 mV from it. The last two rows are the runs of the first
+version of this record. The reference, which has no breakpoints, was run again and gave the same
+decisions and counts as then. The burst costs 18 % more Newton iterations than the first one and 29 % more than no
+breakpoints. The reference took 5.1 times CI's points (accepted and rejected) and 4.4 times its
+iterations.
 
 The decisions nearest the threshold, in mV of OUT − VMID with the bit:
 
-===========  ==========  ===============  ====================  ==========
-strobe (us)  CI          CI, 50 ps gaps   without breakpoints    reference
-===========  ==========  ===============  ====================  ==========
-34.5         +21.21, 1   +21.26, 1        +147.76, 1            +21.32, 1
-36.5         +18.55, 1   +18.42, 1        +18.52, 0             +18.43, 1
-38.5         +15.88, 1   +15.74, 1        +15.54, 0             +15.67, 0
-40.5         +12.97, 0   +12.76, 0        +12.93, 1             +12.76, 0
-42.5         +10.11, 0   +9.93, 0         +10.23, 0             +9.79, 0
-===========  ==========  ===============  ====================  ==========
+===========  ==========  ==========
+strobe (us)  CI          reference
+===========  ==========  ==========
+34.5         +24.94, 1   +21.32, 1
+36.5         +22.46, 1   +18.43, 1
+38.5         +20.20, 1   +15.67, 0
+40.5         +17.49, 1   +12.76, 0
+42.5         +15.20, 0   +9.79, 0
+===========  ==========  ==========
 
-After 38.5 us the CI run and the reference follow different bitstreams, as they may for a decision
-within 1 mV of the threshold; each is still separated by the same threshold. The full listing is
+From 38.5 us on the two runs follow different bitstreams, as they may once a decision lies within a few
+mV of the threshold; each is still separated by the same threshold. The full listing is
 ``decisions.txt``.
 
 The threshold sits about 16 mV of OUT − VMID above zero in the circuit, where the comparator bench reads
-it near zero. The kick reaches OUT and VMID through different impedances; this run does not separate the
-causes. A constant threshold is cancelled in COUNT by the chopping, as the other offsets are.
+it near zero. At tt OUT − VMID moves by about 30 mV within 0.1 ns of the strobe, as the latch's kick
+reaches OUT and VMID through different impedances; this record does not separate the causes. A constant threshold is cancelled in COUNT by the
+chopping, as the other offsets are.
 
-The runs were made by ``scripts/decisions.py`` on the tt header and cell netlists of the loop bench,
-with the committed breakpoints for CI (the 50 ps case through its ``ci_50ps`` setting), in two
-invocations; the listing was printed from their folders with ``--reuse``. ``make decisions`` makes the
-CI, no-breakpoint and reference runs again, after a ``loop`` run at tt that supplies the netlists.
+``make decisions`` runs the ``loop`` bench at tt, which supplies the netlists, and then
+``scripts/decisions.py`` at the CI, no-breakpoint and reference settings. For this record the loop run
+and the CI and reference settings were run (``decisions.txt``), not the no-breakpoint one.
 
 Loop counts
 -----------
@@ -100,6 +106,21 @@ error +0.52 before, −0.48 after), and at slow convert moved from 56 to 57 agai
 +0.02 after). Nothing else moved. The breakpoints add about 37 accepted points to each of the 131
 strobes of a loop run at tt, and 11 to 14 % to the Newton iterations at the three corners. The analysis
 seconds are CPU time on a shared machine, the before and after runs of a corner under similar loads.
+
+With the burst timed from the clock (``signoff sim signoff/ilotrim.toml loop --corner C``, one core each,
+three modes in turn; ones as convert, trim V, trim T):
+
+========  ============  =====================  ==========================================================
+corner    ones          count error, model     time points and Newton iterations of the three runs,
+                        difference             first burst → burst from the clock
+========  ============  =====================  ==========================================================
+tt        63, 67, 65    0.479, +1              accepted 66427 → 99554, iterations 420022 → 494126 (+17.6 %)
+slow      57, 73, 59    0.342, +1              accepted 63128 → 95680, iterations 412616 → 487844 (+18.2 %)
+fast      80, 49, 83    0.442, +1              accepted 69575 → 103493, iterations 446630 → 510085 (+14.2 %)
+========  ============  =====================  ==========================================================
+
+At tt convert moved from 62 to 63 against 62.59 expected and trim T from 64 to 65 against 64.57; the
+model reads 63, 68 and 65 there. Slow and fast kept their ones.
 
 Conversion
 ----------

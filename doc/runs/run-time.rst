@@ -4,21 +4,22 @@ Run time of CI
 CI runs ``make check``. It builds the logic image and draws the core once, then starts ``signoff run
 signoff/ilotrim.toml``, which holds the tt conversion, and runs the unit tests, the readout check and
 every other configuration in ``signoff/`` beside it, one configuration at a time. The conversion is
-listed first in that configuration. ``make check`` shares the cores that ``nproc`` reports as follows.
+listed first in that configuration, and its two chopped halves run side by side as one job of two
+ngspice processes. ``make check`` shares the cores that ``nproc`` reports as follows.
 
 ======  ==========================  ==========================================
 cores   ``signoff/ilotrim.toml``    beside it
 ======  ==========================  ==========================================
-8       ``-j 6``                    ``-j 2``
-4       ``-j 3``                    ``-j 1``
+8       ``-j 5``                    ``-j 2``
+4       ``-j 2``                    ``-j 1``
 2       ``-j 2``                    nothing; the rest follows on ``-j 2``
 ======  ==========================  ==========================================
 
 ``signoff run --help`` gives ``-j`` as the cores to use, and ``signoff help`` does not say in which
-order a run starts its benches and corners, so the conversion is listed first and started with its
-configuration. The model bench runs up to three ngspice processes of its own and the flow two threads,
-which ``-j`` does not count. Each lane keeps going when the other fails, each configuration's verdict is
-printed again at the end, and any failure fails CI.
+order a run starts its benches and corners. In the clean-clone run of 4d7ef20 the conversion started
+4.7 minutes after the model, noise, dem, supply, ota and idd benches. The model bench runs up to three
+ngspice processes of its own and the flow two threads, which ``-j`` does not count. Each lane keeps going
+when the other fails, each configuration's verdict is printed again at the end, and any failure fails CI.
 
 The crossed corners are not part of CI. Their configuration lives in ``sweeps/crossed.toml`` and is run
 by ``make crossed``. ``signoff run`` reads its pending rows from ``signoff/pending`` there too (a row
@@ -31,6 +32,13 @@ The last clean-clone CI runs used 141 CPU-minutes and 45.7 minutes on a quiet 8-
 conversion taking 35.3 minutes, and 224 CPU-minutes and 81 minutes on a slower one (the architecture's
 section on run time). On the slower machine the benches took these CPU-minutes: conversion 67, loop
 51, dem 17, flow 12, model 11, idd 9, bias 9.
+
+In the clean-clone run of 4d7ef20 on a quiet 8-core machine (the file times of each bench's run folder
+in ``build/signoff/ilotrim``, one ngspice thread each, so about its CPU), the benches of
+``signoff/ilotrim.toml`` took: loop 1716, 1688 and 1864 s (tt, slow, fast), bias 236, 321 and 262 s,
+model 186, 181 and 250 s with up to three ngspice each, dem 40 samples of 13 to 34 s (about 14 minutes),
+flow 388 s, idd 373 s, supply, noise and ota 24 to 45 s a run, and the core configuration's spec check
+502 s.
 
 We measured the benches below on a shared machine (load 5 to 8 on 8 cores), each pinned to three
 cores with ``taskset``, so the seconds are those of this machine and compare runs made together only.
@@ -75,6 +83,53 @@ Cuts
   three modes of each made nine ngspice processes beside the conversion. The decks are unchanged, so
   the ones are too: 62, 68, 64 at tt (modes side by side), 56, 73, 58 at slow and 80, 49, 82 at fast
   (modes in turn), convert, trim V and trim T.
+* Operating points of the block benches start from nodesets near the solution, with the PMOS gates
+  counted from the supply, under ``reltol=1e-6 vntol=1e-9`` (``benches/bias.sp``,
+  ``benches/frontend_start.inc``). From zero every point failed over into gmin or source stepping, 1500
+  to 2600 Newton iterations each, and under ngspice's HSPICE mode a DC sweep repeats that at every point.
+  With the nodesets alone a point stopped short (0.5 mV on an emitter), hence the tolerances. The bias
+  bench reads its drain range from two operating points instead of a 96-point sweep.
+* The DEM state is set by altering the gate sources instead of ``alterparam`` and ``reset``, which
+  reloads the circuit for every point (``benches/dem_rotation.inc``, ``benches/core.sp``, the model's
+  front-end decks).
+* The model's generated code is compiled at -O2 instead of Verilator's -Os, and the builds of one bench
+  run or one pytest session share Verilator's library objects instead of compiling them each time.
+* The ``idd`` bench averages 24 converting cycles instead of 64. Over windows from 8 us the analog
+  average reads 45.632 uA (12 cycles), 45.633 (24), 45.649 (36), 45.654 (48) and 45.655 (64).
+* The flow stops at its final report, so the GDS that nothing reads is not streamed, and skips ORFS's
+  metric reports. Every database is byte-identical to the one before.
+* The conversion's two chopped halves run side by side (below).
+
+Each pair below ran at the same time on a shared machine, the unchanged tree (15b078d) on one core and
+the changed one on another, because CPU seconds of one deck varied by up to 40 % between runs here. CPU
+is user and system time from ``/usr/bin/time`` of the whole command.
+
+==========================================  ==========================================  =============  ==========================
+bench                                       command                                     CPU (s)        printed figures
+==========================================  ==========================================  =============  ==========================
+bias, three corners                         ``signoff sim signoff/ilotrim.toml bias``   575.6 → 7.9    the same; ``drain_shift_pct``
+                                                                                                       now from full-precision
+                                                                                                       currents, 0.0040931 →
+                                                                                                       0.0040929 at tt
+dem, 40 samples, tt                         same, ``dem -j 1``                          568.3 → 94.0   the same (sigma 0.002718704)
+core configuration's dem, 40 samples        ``signoff sim signoff/core.toml dem``       545.6 → 75.2   the same
+supply, three corners                       ``signoff sim ... supply``                  101.7 → 20.7   the same
+noise, three corners                        ``signoff sim ... noise``                   43.7 → 8.4     the same
+model, tt                                   ``signoff sim ... model --corner tt``       245.7 → 230.1  the same (48 figures)
+model, slow                                 same, ``--corner slow``                     270.3 → 229.1  the same
+model, fast                                 same, ``--corner fast``                     537.8 → 538.6  the same
+idd                                         ``signoff sim ... idd --corner tt``         217.8 → 125.3  52.266 → 52.244 uA
+readout check's core run                    ``signoff sim ... core --corner tt``        146.7 → 126.8  the same
+rtl                                         ``signoff sim ... rtl --corner tt``         78.9 → 62.9    the same
+unit tests, three pairs                     ``python3 -m pytest -q tests``              146 → 99       the same verdicts
+flow                                        ``signoff sim ... flow --corner tt``        635 → 662      the same; within noise
+==========================================  ==========================================  =============  ==========================
+
+The dem and core-configuration rows were measured with the nodesets and the altered gates of their own
+branch each; the two changes are merged. At fast every front-end state at 10 C still falls back to the
+200 us transient op in the model's decks, which is why the model at fast costs twice tt, and a nodeset
+from one solved point, which made those points converge directly, moved an emitter by 363 nV and was not
+kept.
 
 Tried and not kept
 ------------------
@@ -99,20 +154,46 @@ one ngspice for the loop's three       the Icarus bridge does not start a second
 modes (``alterparam`` and ``reset``)   ("mismatched XSPICE/co-simulator input counts: 15/0"), and the
                                        start-up (6.4 s of parsing and an operating point of 1941
                                        iterations) is about 2 % of a mode
+2 ns maximum step in the comparator     points 149750 → 33378 outside the regeneration windows, but the
+deck outside its regeneration windows   tt threshold went from +0.195 to −0.195 mV: the bisection's trial
+                                       at 0 mV is a metastable decision
+nodesets on the OTA bench               a tt run 23.9 → 3.2 s, but at slow ``last2`` moved from
+                                       7.517946e-07 to 7.517951e-07, and the old start lay closer to
+                                       the exact solution
+nodeset on all 573 nodes of the         all 36 points converged directly (612 iterations against 53000),
+model's front-end decks                 but EA moved by up to 363 nV
+one flow thread instead of two          identical databases, CPU 663 → 622 s, within the noise
+Verilator testbenches at -O2            ``trim_tb`` ran 21.6 s instead of 28.7 s and compiled 4 s
+                                       longer, about nothing per run
 =====================================  ===============================================================
 
-The conversion's two chopped halves were also run side by side, the second one entering the chopped
-half in the sequencer state that the first one ends in (the DEM pointers, the DEM state and the packet,
-set through hooks in the d_cosim wrapper and checked against the first half's end after both finished).
-The state matched, and with the 100 ns tick the first half ended with ones 251 and residue 0 after
-66215 accepted and 18663 rejected points and 490059 Newton iterations (1125 CPU-seconds). The second
-half gave ones 251 and a final residue of 1, so COUNT was 1005 against 1003 of the whole conversion,
-two half counts (about 0.6 C) that the front end does not explain: COUNT less 2 N times the front end's
-ratio would be +3.1, outside the 0 to 2 that an ideal loop leaves. With the 1 ns tick the halves gave
-1005 and the whole run 1006. The second half starts from the circuit's operating point after a long
-reset, where in the whole run it follows one reset cycle after the first half, and one marginal decision
-is enough to move COUNT, so the halves change the figure that CI holds. They were not kept, and the
-conversion runs whole.
+The conversion's halves
+-----------------------
+
+The conversion bench (``benches/conversion.py``) runs the two chopped halves side by side. The second
+one enters the chopped half at once, in the sequencer state (DEM pointers, DEM state and packet) that
+``benches/second_half.txt`` gives, through hooks in the d_cosim wrapper. After both finish, the first
+half's end state must equal it, or the second half runs again from the state that the first one ended in.
+COUNT is the sum of the two halves' ones in half counts and their final residues.
+
+In its first trial the halves gave COUNT 1005 against 1003 of the whole run, and they were not kept.
+Before keeping them now we ran the bench's two halves and a whole conversion side by side on the same tt
+netlists, with the first burst, and saved the integrator, VMID, the strobe, the latch and the bias nodes:
+
+* The whole run read COUNT 1003 (first half ones 250 and residue 1, second half ones 251 and residue 0),
+  and so did the halves, with the same ones and residues and the same end state.
+* The first half matched the whole run's first 520 us at every strobe, to better than 0.1 uV of
+  OUT − VMID.
+* The second half started from the circuit's operating point after a long reset, where the whole run
+  arrives after one reset cycle. At its first integrating strobe NBIAS, VCM and CMREF lay within 50 uV of
+  the whole run's and OUT within 10 uV, and twelve cycles later every node within 1 uV. Its OUT − VMID
+  then followed the whole run's within 0.18 mV at every strobe until 544.5 us, where the whole run decided
+  1 at +26.9 mV and the half 0 at +27.4 mV, one of the wrong decisions of the first burst.
+
+The halves thus start the second half in the state that the whole run reaches, and they differ from it
+only where a decision does. The first trial's 1005 was made on a tree without the strobe after the top
+plates and without any breakpoints through the regeneration, whose decisions were the time steps' own
+(``decisions.rst``); its halves' states had matched, and it was not traced further.
 
 Where the targets stand
 -----------------------

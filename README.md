@@ -73,13 +73,16 @@ trimmed error, the quantization steps and the trim code come from the model (nex
 
 The comparator is strobed once the integrator's top plates have opened, from a NAND of their gates
 (`cir/drivers.sp`), so its kick no longer reaches the summing node while C_A and C_V are on it. The
-whole-circuit benches set a breakpoint every 100 ps for 0.8 ns after each strobe
-(`benches/strobe_steps.inc`), so that the latch's regeneration is crossed in steps short against its time
-constant. Without them CI's tolerance (xtrtol 7) decided 17 of the first 52 bits of the tt conversion
-unlike a reference run at reltol 1e-4 and TRTOL 1; with them none differs, for 11 to 13.5 % more Newton
-iterations in `loop` (`doc/runs/decisions.rst`). CI's `loop` then counted 62, 67, 64 ones at tt, 57, 73,
-59 at slow and 80, 49, 83 at fast (convert, trim V, trim T), one count away from the runs before in three
-places. The OTA is measured with OUT servoed to the bias block's own VMID (within 0.1 mV in every run),
+whole-circuit benches set a breakpoint every 100 ps for 2.5 ns from each clock rise
+(`benches/strobe_steps.inc`), so that the strobe and the latch's regeneration are crossed in steps short
+against its time constant (at most 53 ps at every corner). Without breakpoints CI's tolerance (xtrtol 7)
+decided 17 of the first 52 bits of the tt conversion unlike a reference run at reltol 1e-4 and TRTOL 1,
+and a first burst that followed the strobe still let one step of up to 1.15 ns cross it, which decided 11
+bits of a whole conversion's chopped half wrongly. With the burst from the clock none of the 52 differs,
+for 14 to 18 % more Newton iterations in `loop` than the first burst (`doc/runs/decisions.rst`), and the
+conversion bench prints how many of its decisions lie more than 1 mV on the wrong side of one threshold
+(`decisions_off_threshold`). `loop` then counted 63, 67, 65 ones at tt, 57, 73, 59 at slow and 80, 49,
+83 at fast (convert, trim V, trim T), with the model one count away at each corner. The OTA is measured with OUT servoed to the bias block's own VMID (within 0.1 mV in every run),
 with the bias block's VCM and NBIAS and with C_int behind the integrator's in-loop switch, and the bias
 and start-up benches load NBIAS with the OTA itself.
 
@@ -195,21 +198,19 @@ Python module.
 
 CI starts `signoff run signoff/ilotrim.toml`, which holds the tt conversion, and runs the unit tests, the
 readout check and the other configurations in `signoff/` beside it, with the cores shared by `nproc`
-(`doc/runs/run-time.rst`). The loop bench runs its three modes one after another, because signoff already
-runs its corners side by side.
+(`doc/runs/run-time.rst`). The conversion runs its two chopped halves side by side, the second one from
+the sequencer state that `benches/second_half.txt` gives, and runs that half again if the first one ends
+elsewhere. The loop bench runs its three modes one after another, because signoff already runs its
+corners side by side. The operating points of the block benches start from nodesets, and the DEM state is
+set by altering the gate sources instead of reloading the circuit, which took the bias, dem, supply and
+noise benches from 1835 to 206 CPU-seconds with the same figures.
 
-The clean-clone run of `bash .ci/run` at commit 03c8f99, with an empty HOME on an otherwise quiet machine
-of 8 cores, took 62.2 minutes and 205.5 CPU-minutes (12193 s user, 137 s system). The tt conversion took
-54.0 minutes alone on its core, started 3.6 minutes into the sign-off, so the CPU total is 3.8 times the
-conversion's own. Both targets are missed: the conversion by 24 minutes against its 30, and the ratio
-against 3. On 2 cores the CPU total alone needs about 103 minutes, close to CI's 120. The breakpoints
-through each regeneration add 11 to 13.5 % of Newton iterations, and the conversion's halves side by side,
-a shorter logic tick, bypass and a 100 ns maximum step were tried and not kept, because each moved COUNT
-or the decisions (`doc/runs/run-time.rst`). The row `run_time` in `signoff/pending` holds these figures.
-That run ended with SIGNOFF PASS for `signoff/core.toml`, SIGNOFF OPEN for the sampler and OTA
-configurations, and SIGNOFF FAIL for `signoff/ilotrim.toml`: every one of its 20 rows passed, and the
-planted sampler fault was not counted as caught, because the model bench now stops with an error on the
-failed trims that the fault causes. That fault is listed in `signoff/pending`.
+The last clean-clone run of `bash .ci/run` recorded here in full is that of commit 03c8f99, with an empty
+HOME on an otherwise quiet machine of 8 cores: 62.2 minutes and 205.5 CPU-minutes (12193 s user, 137 s
+system), with the tt conversion taking 54.0 minutes alone on its core and the CPU total 3.8 times the conversion's.
+Both targets were missed then: the conversion by 24 minutes against its 30, and the ratio against 3. On
+2 cores that CPU total alone needs about 103 minutes, close to CI's 120. The row `run_time` in
+`signoff/pending` holds the figures and what was tried.
 
 ## Logic
 
@@ -320,8 +321,9 @@ them `signoff/core.toml` (kind analog, the drawn core). It prints each verdict a
 fails if any configuration fails. The crossed corners (`sweeps/crossed.toml`) are run by `make crossed`
 only, because of their cost; `signoff run` reads their pending rows from `signoff/pending` as well.
 
-`make demo-transistors` runs one 1024-cycle conversion of the whole circuit on transistors at tt (about
-35 minutes) and prints its count and temperature.
+`make demo-transistors` runs one 1024-cycle conversion of the whole circuit on transistors at tt, its two
+halves side by side on two cores (about 40 minutes each on a loaded machine), and prints its count and
+temperature.
 
 Longer runs outside CI, each recorded in `doc/runs/` (its README says which circuit made each):
 
