@@ -357,8 +357,8 @@ Review of the plan beyond the specification
      - CI used 141 CPU-minutes and 45.7 minutes on a quiet machine (224 and 81 on a slower one), before
        any new block.
      - major
-     - The loop bench runs its modes one after another, and CI starts the main configuration first with the rest beside it, sized by ``nproc``. The crossed corners left CI. Running the conversion's halves side by side moved COUNT by two half counts and was not kept (``doc/runs/run-time.rst``).
-     - CI's own timing, in the README and ``doc/runs/run-time.rst``; the conversion and the CPU ratio stay in pending ``run_time`` while over their targets
+     - The loop bench runs its modes one after another, and CI starts the main configuration first with the rest beside it, sized by ``nproc``. The crossed corners left CI. The conversion's two chopped halves run side by side, the second from the state that the first ends in, checked after both; they read COUNT 1003 as the whole run does (``doc/runs/run-time.rst``). The block benches' operating points start from nodesets and the DEM state is altered instead of reloaded.
+     - CI's own timing, in the README and ``doc/runs/run-time.rst``: 42.4 minutes, 209.4 CPU-minutes, ratio 2.98 in the run of 8124a7f; the conversion (35.6 minutes) stays in pending ``run_time`` while over its 30
    * - 38
      - An alert on raw COUNT moves with the trim code and with FINE.
      - major

@@ -419,7 +419,7 @@ point came after one step of 0.4 to 1.2 ns that crossed the clock's edge, the st
 regeneration at once. The decision was therefore still made inside one long trapezoidal step. The 60 us
 record at the start of the conversion happened to take steps near 0.5 ns there and agreed with the
 reference, but a whole tt conversion saved strobe by strobe decided 0 with the integrator 25 to 135 mV
-above the threshold 11 times, all in the chopped half, where steps of 1.15 ns crossed the strobe. COUNT
+above the threshold 11 times, all in the chopped half, where steps of up to 1.15 ns crossed the strobe. COUNT
 was still 1003, because the loop takes a wrong bit back on the next cycles. Fix: the burst is timed from
 the CLK rise, whose ramp the solver always resolves, and runs for 2.5 ns, which covers the strobe (1.4 ns
 after the ramp starts at fast, 1.9 ns at slow) and the latch until it settles (2.7 ns at slow). The

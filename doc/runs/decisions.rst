@@ -125,9 +125,16 @@ model reads 63, 68 and 65 there. Slow and fast kept their ones.
 Conversion
 ----------
 
-``signoff sim signoff/ilotrim.toml conversion --corner tt`` with the change read COUNT 1003 at code 31,
-as before the change (1003, CI run of fc45ffb), 27.137 C against 27 C (error 0.137 C), with the front
-end's own prediction at a residue of +0.08 half count. It ran on one core of a loaded machine beside the
-loop runs, about 52 CPU-minutes against the 35 minutes of the quiet clean-clone run, so its time was not
-measured as a budget figure. From the loop runs' 11 to 14 % more Newton iterations, the breakpoints
-should add about 4 to 5 minutes to the conversion on a quiet machine.
+A whole tt conversion with the first burst, its integrator, VMID, strobe and latch saved at every point
+(the conversion deck by hand, beside the bench's two halves on the same netlists), read COUNT 1003 as
+before, but 11 of its 512 chopped-half decisions lay 25 to 135 mV on the wrong side of the threshold,
+each where one step of up to 1.15 ns crossed the strobe. The first half had none. The halves run beside
+it had 11 such decisions of their own in the chopped half, at other cycles.
+
+The bench's two halves with the burst from the clock (``benches/conversion.py`` as committed, the
+strobe vectors saved by hand) read COUNT 1003 again: the first half ended with ones 251 and residue 0,
+the second with ones 250 and residue 1. One threshold, 16.8 mV, separates all 1024 integrating
+decisions within 1 mV: the lowest 1 lies at 17.49 mV and the highest 0 at 17.77 mV. The conversion bench
+now prints this as ``decisions_off_threshold``, the decisions more than 1 mV on the wrong side of the
+threshold that the fewest of them contradict. The first half took 625384 Newton iterations, 16 % more
+than with the first burst (538209).

@@ -198,9 +198,30 @@ plates and without any breakpoints through the regeneration, whose decisions wer
 Where the targets stand
 -----------------------
 
-The clean-clone CI run of commit 03c8f99 (quiet 8-core machine, empty HOME) took 62.2 minutes and
-205.5 CPU-minutes. The tt conversion, with the strobe after the top plates and the breakpoints through each
-regeneration, took 54.0 minutes alone on its core and read COUNT 1003, as before. The conversion misses its
-30 minutes by 24, and the CPU total is 3.8 times the conversion's own against 3. On 2 cores the CPU total
-alone needs about 103 minutes. Most of a conversion's CPU is device evaluation at the clock and phase
-edges, and no setting tried here removed points there without moving the decisions or COUNT.
+The clean-clone CI run of commit 8124a7f (quiet 8-core machine, empty HOME) exited 0 in 42.4 minutes and
+used 209.4 CPU-minutes (12421.7 s user, 143.0 s system, ``/usr/bin/time -v`` of ``bash .ci/run``). The
+tt conversion started 110 s into the main configuration and took 35.6 minutes, its halves 2099 and 2120
+CPU-seconds, and read COUNT 1003 with no decision more than 1 mV off one threshold. Its own CPU is 70.3
+minutes, so the CPU total is 2.98 times the conversion's, inside the target of 3, while the conversion
+misses its 30 minutes by 5.6. On 2 cores the CPU total alone needs about 105 minutes. The side lane
+(unit tests, readout check, core, OTA and sampler configurations) finished within its first 11 minutes.
+
+The benches of ``signoff/ilotrim.toml`` in that run, from the file times of their run folders: loop 1739,
+1739 and 1846 s (tt, slow, fast), conversion 2135 s, flow 327 s, model 130, 130 and 188 s with up to three
+ngspice each, idd 155 s, ota 15 to 27 s a run, supply about 10 s a corner, startup 6 to 8 s, bias 1 to
+2 s, noise 2 to 4 s, rtl 53 s, and the faults 289 s (sampler, the model bench at three corners), 18 s
+(start-up) and 58 and 45 s (logic bench).
+
+The run before, of 03c8f99, took 62.2 minutes and 205.5 CPU-minutes with the conversion whole on one core
+(54.0 minutes, a ratio of 3.8). Since then the block benches gave back about 30 CPU-minutes and the halves
+cut the conversion's wall time by a third, but the breakpoints through every regeneration, timed from the
+clock so that no decision is made in one long step, added 14 to 18 % of Newton iterations to the
+conversion, the loop and idd, which are three quarters of the CPU.
+
+A conversion half of 512 cycles takes 625000 Newton iterations, about 3.4 ms each in that run, 78 % of
+it in evaluating 468 BSIM4 devices, 276 of them in the phase generator and the drivers. The halves are the only
+split that the sequencer's state allows, so 30 minutes needs a third fewer iterations or cheaper device
+evaluation, and every setting tried for either moved the decisions or COUNT (the table above). The loop
+bench simulates 1152 cycles at three corners against the conversion's 1024, so it alone is about as large
+as the conversion, and the CPU total stays near three times the conversion's however the conversion's own
+cost moves.

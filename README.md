@@ -42,19 +42,20 @@ the mismatch column is the fixed-seed mismatch run at tt.
 
 | figure | tt | slow | fast | mismatch run (tt) | limit | source, run |
 |---|---|---|---|---|---|---|
-| conversion error, one 1024-cycle conversion at 27 C (C) | 0.14 (COUNT 1003 at code 31, reads 27.14, as before the strobe change) | | | see below | 1.5 | extracted, CI |
-| front end's own prediction of that conversion | reads 27.11, residue +0.08 half count (COUNT less 2 N ratio +1.10) | | | see below | | extracted, CI |
+| conversion error, one 1024-cycle conversion at 27 C (C) | 0.14 (COUNT 1003 at code 31, reads 27.14) | | | see below | 1.5 | extracted, CI |
+| front end's own prediction of that conversion | reads 27.00, residue +0.44 half count (COUNT less 2 N ratio +1.47) | | | see below | | extracted, CI |
 | alpha_chord / typical trim code | 14.387 / 31 | 14.374 / 31 | 14.403 / 32 | | code in 32 +- 8 | extracted, `make core-corners` |
 | emitter switch leakage (nA) | 0.0045 | 0.0028 | 0.052 | | 0.6 at fast | extracted, `make core-corners` |
 | front-end shift over 1.62 to 1.98 V (C) | 0.0075 | 0.0083 | 0.025 | | 0.3 | extracted, CI |
-| bitstream, 128 cycles, worst of three modes (counts) | 0.60 | 0.34 | 0.43 | worst 6.4, sigma 2.6 | 3 | extracted, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
+| bitstream, 128 cycles, worst of three modes (counts) | 0.48 | 0.34 | 0.44 | worst 6.4, sigma 2.6 | 3 | extracted, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
 | VBE packet settling, end of phase 2 (mV) | | 0.0095 | | | 0.1 (plan) | extracted, gear, `make settling-slow`, before the VCM change |
 | OTA DC gain with integrator load, OUT at VMID (dB) | 79.07 | 78.55 at 0 C, 78.79 at 110 C | 79.26 | | 72 at slow | CI |
 | OTA phase margin with integrator load, OUT at VMID (deg) | 74.3 | 71.5 at 0 C, 75.4 at 110 C | 71.5 | | 55 | CI |
 | bias loop phase margin, NBIAS loaded by the OTA (deg) | 67.3 | 67.3 | 70.0 | | 45 | CI |
 | start-up settling, NBIAS loaded by the OTA (us) | 19.5 | 58.1 | 10.9 | | 100 | CI |
 | comparator decisions unlike the reference, first 60 us of the tt conversion | 0 of 52 | | | | 0 | extracted, `make decisions` (`doc/runs/decisions.rst`) |
-| supply current, heater excluded (uA) | 52.2 (45.6 analog, 6.6 logic of ilotrim_digital) | | | | 80 at tt | extracted and OpenSTA, CI |
+| conversion decisions more than 1 mV off one threshold | 0 of 1024 (threshold 16.8 mV of OUT - VMID) | | | | | extracted, CI |
+| supply current, heater excluded (uA) | 52.3 (45.65 analog over 24 cycles, 6.6 logic of ilotrim_digital) | | | | 80 at tt | extracted and OpenSTA, CI |
 | dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0027 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
 | C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.0001 / 0.001 | +0.014 / +0.117 | +0.014 / -0.115 | | +-0.05 of tt / +-0.5 | sampler schematic, `make bank-corners` |
 | fine-mode noise, estimate from .noise (C rms) | 0.047 | 0.043 | 0.056 | | 0.05 (stretch) | extracted, CI |
@@ -133,10 +134,11 @@ with other runs.
 
 The planted fault `tests/faults/sampler_cv_width.patch` types C_V's width as 7.7011 um for 7.0711 um.
 C_A(32)/C_V falls to 13.23 and every trim leaves the code range. A failed trim at 35, 40 or 45 C is an
-error of the model bench, which then exits with no trimmed figure, so in the clean-clone run of 03c8f99
-the model bench stopped at all three corners with "the 35 C trim failed, the 40 C trim failed, the 45 C
-trim failed". signoff counts a bench that fails as no catch, so this fault stands in `signoff/pending`
-until a row fails on it with a figure. The planted fault `tests/faults/trim_window_narrowed.patch`
+error of the model bench, which then exits with no trimmed figure, so in the clean-clone runs of 03c8f99
+and 8124a7f the model bench stopped with "the 35 C trim failed, the 40 C trim failed, the 45 C trim
+failed". signoff counts a bench that fails as no catch, so this fault stands in `signoff/pending` for
+`signoff/ilotrim.toml` until a row there fails on it with a figure. The same patch is planted in
+`signoff/sampler.toml`, where the bank bench reads alpha as 13.23 at fast and `alpha_nominal` catches it. The planted fault `tests/faults/trim_window_narrowed.patch`
 narrows the rise window to 36 to 44 C in the logic and in its Python reference alike, and the logic bench
 catches it, because its 35 and 45 C trims of the model fail.
 
@@ -205,12 +207,21 @@ corners side by side. The operating points of the block benches start from nodes
 set by altering the gate sources instead of reloading the circuit, which took the bias, dem, supply and
 noise benches from 1835 to 206 CPU-seconds with the same figures.
 
-The last clean-clone run of `bash .ci/run` recorded here in full is that of commit 03c8f99, with an empty
-HOME on an otherwise quiet machine of 8 cores: 62.2 minutes and 205.5 CPU-minutes (12193 s user, 137 s
-system), with the tt conversion taking 54.0 minutes alone on its core and the CPU total 3.8 times the conversion's.
-Both targets were missed then: the conversion by 24 minutes against its 30, and the ratio against 3. On
-2 cores that CPU total alone needs about 103 minutes, close to CI's 120. The row `run_time` in
-`signoff/pending` holds the figures and what was tried.
+The last clean-clone run of `bash .ci/run` is that of commit 8124a7f, with an empty HOME on an otherwise
+quiet machine of 8 cores (the commits after it change only documents and the text of the pending row `run_time`). It exited 0 in 42.4 minutes and
+used 209.4 CPU-minutes (12421.7 s user, 143.0 s system). The tt conversion took 35.6 minutes, its two
+halves 2099 and 2120 CPU-seconds side by side, so its own CPU is 70.3 minutes and the CPU total is 2.98
+times that. The ratio meets its target of 3, and the conversion misses its 30 minutes by 5.6. On 2 cores
+the CPU total alone needs about 105 minutes, inside CI's 120 on a machine of this speed but not on one
+1.6 times slower. The breakpoints that resolve every regeneration cost 14 to 18 % of Newton iterations,
+and the cuts to the block benches (`doc/runs/run-time.rst`) took back less than that added. The row
+`run_time` in `signoff/pending` holds these figures and what was tried.
+- `signoff/ilotrim.toml`: SIGNOFF OPEN. All 20 rows passed, and 3 of 4 planted faults were caught; the
+  sampler fault is listed in `signoff/pending` (the model bench stops with an error on the failed trims it
+  causes, which signoff counts as no catch). The same fault planted in `signoff/sampler.toml` is caught
+  there by `alpha_nominal` on the schematic.
+- `signoff/core.toml`: SIGNOFF PASS.
+- `signoff/sampler.toml` and `signoff/ota.toml`: SIGNOFF OPEN, with the rows that wait for the drawn blocks.
 
 ## Logic
 
