@@ -6,8 +6,8 @@ directly in the chopped half, in the sequencer state that the first half is expe
 (benches/second_half.txt), so that both can run at once, one ngspice thread each. Once both have finished,
 the first half's end state must equal the second half's start; where it does not, the second half is run
 again from the state that the first half ended in. COUNT is the sum of the two halves. The second half
-starts from the circuit's operating point, not from the end of the first, and the one comparison made
-with a whole conversion gave 1005 against 1006 (doc/runs/run-time.rst).
+starts from the circuit's operating point, not from the end of the first; beside a whole conversion both
+read COUNT 1003 (doc/runs/run-time.rst).
 """
 
 import os
@@ -50,9 +50,7 @@ def expected_state():
 
 
 def deck(name, stop_us, data_path, second_half=None):
-    testbench = loop.read(os.path.join(ROOT, "benches/ilotrim_tb.inc")).replace("$ROOT", ROOT)
-    testbench = testbench.replace(".include cir/ilotrim.sp", f".include {ROOT}/cir/ilotrim.sp")
-    testbench = testbench.replace(".include benches/strobe_steps.inc", f".include {ROOT}/benches/strobe_steps.inc")
+    testbench = loop.testbench()
     if second_half is not None:
         image = 'ilotrim_digital_cosim.vvp"'
         if testbench.count(image) != 1:

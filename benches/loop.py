@@ -47,14 +47,18 @@ def integration():
     return f".options method={method}"
 
 
+def testbench():
+    """The whole-circuit testbench with its includes made absolute, for decks that run in another folder."""
+    text = read(os.path.join(ROOT, "benches/ilotrim_tb.inc")).replace("$ROOT", ROOT)
+    text = text.replace(".include cir/ilotrim.sp", f".include {ROOT}/cir/ilotrim.sp")
+    return text.replace(".include benches/strobe_steps.inc", f".include {ROOT}/benches/strobe_steps.inc")
+
+
 def deck(mode, code, data_path, heat=0):
-    testbench = read(os.path.join(ROOT, "benches/ilotrim_tb.inc")).replace("$ROOT", ROOT)
-    testbench = testbench.replace(".include cir/ilotrim.sp", f".include {ROOT}/cir/ilotrim.sp")
-    testbench = testbench.replace(".include benches/strobe_steps.inc", f".include {ROOT}/benches/strobe_steps.inc")
     return f"""bitstream of the whole circuit, mode {mode}, heater {'on' if heat else 'off'}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
-{testbench}
+{testbench()}
 .param mode = {mode}
 .param code = {code}
 .param heat = {heat}
