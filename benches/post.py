@@ -148,28 +148,41 @@ def conversion(log, data_path=None):
 
 
 def noise(log):
+    """Fine-mode noise from .noise of the front end and of the integrator in its transfer phase.
+
+    Per cycle the integrator gains the charge of C_V and C_A (C_s) with the sampling noise of phase 1 on their
+    top plates and the summing node's noise at the end of phase 2 on their top plates. The hold capacitor and
+    C_int stay on the summing node, so their share of that node's noise cancels from one cycle to the next and
+    leaves only the first and last sample. The phase-2 noise is taken from the summing node of the
+    integrator with its own loop, so it follows the closed loop's bandwidth.
+    """
     import readout_constants
 
-    figures = measure.parse_figures(log, ["vbe_noise_v", "dvbe_noise_v", "ota_noise_v", "vbe_v", "dvbe_v"])
+    figures = measure.parse_figures(log, ["vbe_noise_v", "dvbe_noise_v", "transfer_noise_v", "c_v_f", "vbe_v",
+                                          "dvbe_v"])
     check_fallbacks(log, [], False)
     code = readout_constants.TYPICAL_CODE
     alpha = measure.capacitor_alpha(code)
     kelvin = corner_temp() + 273.15
-    unit = 100e-15
-    hold = 10                # hold capacitor on the summing node, in units of C_u
-    # charge noise of one cycle, in volts on C_u
-    thermal = 2 * 1.380649e-23 * kelvin * (1 + alpha) / unit
+
+    # charge noise of one cycle, in volts on C_V
+    sampling = 1.380649e-23 * kelvin * (1 + alpha) / figures["c_v_f"]
     front = figures["vbe_noise_v"] ** 2 + (alpha * figures["dvbe_noise_v"]) ** 2
-    # OTA noise at the summing node is held on C_V, C_A and the 1 pF hold capacitor when phase 2 opens;
-    # the unity-gain run integrates it over a wider band than the integrator has, so this term is high
-    ota = (figures["ota_noise_v"] * (1 + alpha + hold)) ** 2
-    cycle = math.sqrt(thermal + front + ota)
+    transfer = (figures["transfer_noise_v"] * (1 + alpha)) ** 2
+    cycle = math.sqrt(sampling + front + transfer)
+
     full_scale = figures["vbe_v"] + alpha * figures["dvbe_v"]
     sigma_mu = cycle / (math.sqrt(8192) * full_scale)
     value = measure.mu_prime(measure.mu(figures["vbe_v"], figures["dvbe_v"], alpha), code)
     constants = readout_constants.CONSTANTS
     slope = (constants["A"] + 2 * constants["C"] * value) * measure.TRIM_STEPS / (768 + code)
-    return {"cycle_noise_mv": 1e3 * cycle, "fine_rms_c": slope * sigma_mu}
+    return {
+        "cycle_noise_mv": 1e3 * cycle,
+        "sampling_noise_mv": 1e3 * math.sqrt(sampling),
+        "front_noise_mv": 1e3 * math.sqrt(front),
+        "transfer_noise_mv": 1e3 * math.sqrt(transfer),
+        "fine_rms_c": slope * sigma_mu,
+    }
 
 
 BENCHES = {"core": core, "dem": dem, "supply": supply, "conversion": conversion, "noise": noise}

@@ -263,15 +263,27 @@ Supply current and noise
        logic from OpenSTA on the synthesised ``ilotrim_digital``, ``idd`` bench in the CI run of commit
        8124a7f
    * - fine-mode noise (C rms)
-     - 0.047
-     - 0.043
-     - 0.056
+     - 0.027
+     - 0.025
+     - 0.030
      - 0.05 (stretch)
-     - estimate from ``.noise`` of the sampled front end and the integrator OTA, not from a transient,
-       ``noise`` bench in the CI run of commit fc45ffb
+     - estimate from ``.noise``, not from a transient, ``noise`` bench
+       (``signoff sim signoff/ilotrim.toml noise`` at the three corners, commit given in the README)
 
-The noise estimate integrates the OTA's noise at unity gain over a wider band than the integrator has,
-so it reads high. It misses the stretch limit at fast.
+The noise is an estimate, because ngspice has no periodic noise analysis. Each cycle the integrator
+takes the charge of C_V and C_A, and three parts of it are noise:
+
+* the kT/C noise sampled on C_V and C_A in phase 1, kT (C_V + C_A) in charge;
+* the front end's noise, from ``.noise`` of VBE and of dVBE at the emitters up to 1 GHz, with dVBE's
+  scaled by alpha;
+* the summing node's noise at the end of phase 2 on C_V + C_A. It is taken from ``.noise`` of the
+  OTA in its phase-2 loop, with a sampler's C_V and C_A on the summing node, its in-loop switch and
+  C_int, the hold capacitor and the comparator's input, so it follows the closed loop's own bandwidth
+  and holds the OTA, VCM and the switches. The hold capacitor and C_int stay on the node, and their
+  share of its noise cancels from cycle to cycle.
+
+The three add in power per cycle and average over the 8192 cycles of a fine conversion. The summing
+node's term is the largest, 4.1 mV of 4.9 mV per cycle at tt in units of C_V.
 
 Implementation
 --------------

@@ -425,3 +425,18 @@ the CLK rise, whose ramp the solver always resolves, and runs for 2.5 ns, which 
 after the ramp starts at fast, 1.9 ns at slow) and the latch until it settles (2.7 ns at slow). The
 largest step within 0.5 ns of the strobe is now 53 ps at every corner, against 0.3 to 0.5 ns before, for
 18 % more Newton iterations than the old burst at tt.
+
+Noise estimate with the hold capacitor and a unity-gain OTA
+-----------------------------------------------------------
+
+The first noise estimate took the OTA's output noise in unity gain with a 1 pF load, integrated to 1 GHz,
+and multiplied it by C_V + C_A + C_hold in units of C_V, with twice kT/C for the sampling. It read
+0.056 C rms at fast against the 0.05 stretch limit. Two parts of it were wrong. The OTA in the integrator
+works at a feedback factor near 0.27 in phase 2, so its noise bandwidth is narrower than in unity gain.
+The hold capacitor and C_int never leave the summing node, so the charge that the node's noise puts on
+them in one phase is taken back in the next, and over a conversion only the first and last samples
+remain. Fix: the bench runs the OTA in its phase-2 loop with a second sampler's C_V and C_A on the
+summing node and takes that node's noise, which then carries the OTA, VCM and the switches through the
+loop's own bandwidth. Only C_V + C_A carry it into the integrator, and the sampling term is phase 1's
+kT/C alone, because phase 2's switch noise is in the node's noise. The estimate is now 0.027, 0.025
+and 0.030 C rms at tt, slow and fast.

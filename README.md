@@ -58,7 +58,7 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | supply current, heater excluded (uA) | 52.3 (45.65 analog over 24 cycles, 6.6 logic of ilotrim_digital) | | | | 80 at tt | extracted and OpenSTA, CI |
 | dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0027 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
 | C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.0001 / 0.001 | +0.014 / +0.117 | +0.014 / -0.115 | | +-0.05 of tt / +-0.5 | sampler schematic, `make bank-corners` |
-| fine-mode noise, estimate from .noise (C rms) | 0.047 | 0.043 | 0.056 | | 0.05 (stretch) | extracted, CI |
+| fine-mode noise, estimate from .noise of the integrator in its phase-2 loop (C rms) | 0.027 | 0.025 | 0.030 | | 0.05 (stretch) | extracted core, `signoff sim ... noise` |
 | heater on against off, 128 trim cycles (counts) | 0 (trim V), 1 (trim T) | | | | 1 | extracted, `make heater-review` |
 | routed logic, setup / hold slack with 5 % derate (ns) | | 3.373 / 0.441 | 7.692 / 0.102 | | 0 | OpenSTA on the routed `ilotrim_digital`, CI |
 | routed logic, violations left by the detailed router | 0 | | | | 0 | `make flow` |
@@ -68,8 +68,8 @@ OTA's and the comparator's offsets, which nothing cancels within one half, so `m
 spreads by 4.0 counts (sigma) in convert, and its worst sample reads 6.4 counts against the 3-count
 limit; a conversion chops that offset out. The settling figure that CI prints from the trapezoidal `loop` runs is not the one to
 read, because that method alternates by about 4 mV from step to step on the emitter; the gear run
-above is (`doc/notes.rst`). The noise estimate misses the stretch limit, which gates nothing; its OTA
-term is integrated at unity gain over a wider band than the integrator has, so it reads high. The
+above is (`doc/notes.rst`). The noise estimate takes the summing node's noise from the OTA in its own
+phase-2 loop, and its method is given in the datasheet. The
 trimmed error, the quantization steps and the trim code come from the model (next section).
 
 The comparator is strobed once the integrator's top plates have opened, from a NAND of their gates
