@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/core.gds
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout layout-png flow test readout readout-check demo demo-transistors model model-plots model-mismatch check ci-main ci-side readout-compare signoff mismatch-loop mismatch-conversion heater-review settling-slow decisions core-corners bank-corners crossed clean
+.PHONY: all rtl layout layout-png flow test readout readout-check demo demo-transistors model model-plots model-mismatch check ci-main ci-side readout-compare signoff mismatch-loop mismatch-conversion heater-review settling-slow decisions core-corners bank-corners crossed conversion-sweep clean
 
 all: rtl
 
@@ -175,6 +175,13 @@ bank-corners:
 # Block benches at the crossings of the specification's ranges, on three cores.
 crossed: layout
 	$(SIGNOFF) run sweeps/crossed.toml -j 3 2>&1 | tee doc/runs/crossed.txt
+
+# Whole conversions at four points that no other bench converts at, beside the model at each.
+conversion-sweep: rtl layout
+	$(SIGNOFF) run sweeps/conversion.toml -j 4 2>&1 | tee doc/runs/conversion-sweep.txt
+	for run in build/signoff/conversion/spec/conversion/*; do \
+	  echo "$$run"; grep -hE '^ *(count|code|reading_c|predicted_reading_c|residue_half_counts|count_residue_half_counts|model_count|model_diff_half_counts|decisions_off_threshold|decision_threshold_mv|cpu_whole_s) =' $$run/command.log; \
+	done 2>&1 | tee -a doc/runs/conversion-sweep.txt
 
 clean:
 	rm -rf build

@@ -8,6 +8,9 @@ the first half's end state must equal the second half's start; where it does not
 again from the state that the first half ended in. COUNT is the sum of the two halves. The second half
 starts from the circuit's operating point, not from the end of the first; beside a whole conversion both
 read COUNT 1003 (doc/runs/run-time.rst).
+
+With --whole the conversion runs in one piece, as the recorded sweep does at corners where no expected
+state is kept, and the model converts at the same corner, temperature and code beside it.
 """
 
 import os
@@ -28,6 +31,7 @@ HALF_US = 513           # the second half's cycles start this much later in a wh
 FIRST_STOP_US = 520.2   # first half's last decision at about 519.54 us
 SECOND_STOP_US = 521
 COUNT_AT_US = 520.5
+WHOLE_STOP_US = HALF_US + SECOND_STOP_US
 STATE = ("pointer_vbe", "pointer_dvbe", "dem_state", "packet")
 HALF_END = re.compile(r"^half_end chop = (\d) ones = (\d+) decision = (\d) pointer_vbe = (\d+) "
                       r"pointer_dvbe = (\d+) dem_state = (\d+) packet = (\d)$", re.M)
@@ -49,7 +53,7 @@ def expected_state():
     return state
 
 
-def deck(name, stop_us, data_path, second_half=None):
+def deck(name, stop_us, data_path, second_half=None, pins_at_us=None):
     testbench = loop.testbench()
     if second_half is not None:
         image = 'ilotrim_digital_cosim.vvp"'
@@ -59,7 +63,9 @@ def deck(name, stop_us, data_path, second_half=None):
         testbench = testbench.replace(image, f"{image} {arguments}")
     code = loop.read(os.path.join(ROOT, "benches/typical_code.inc"))
     pins = " ".join(f"v({pin})" for pin in PINS)
-    measures = "\n".join(f"meas tran {pin.lower()} find v({pin}) at = {COUNT_AT_US}u" for pin in PINS)
+    if pins_at_us is None and second_half is not None:
+        pins_at_us = COUNT_AT_US
+    measures = "\n".join(f"meas tran {pin.lower()} find v({pin}) at = {pins_at_us}u" for pin in PINS)
     return f"""{name} of one 1024-cycle conversion of the whole circuit at the typical trim code
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -72,7 +78,7 @@ tran 50n {stop_us}u
 rusage all
 wrdata {data_path} v(RESET) v(xdut.EA) v(xdut.EB) v(xdut.BASE)
 wrdata {strobe_path(data_path)} {STROBE_VECTORS}
-{measures if second_half is not None else ""}
+{measures if pins_at_us is not None else ""}
 .endc
 .end
 """
@@ -129,20 +135,24 @@ def half_end(log, name, chop):
     return fields[1], fields[2], dict(zip(STATE, fields[3:]))
 
 
+def pins(log, name, expected):
+    """COUNT and the trim code on the pins at the end; COUNT must equal the sequencer's own `expected`."""
+    levels = {pin: float(value) > 0.9 for pin, value in
+              re.findall(r"^(count\d+|trim\d|done)\s*=\s*(\S+)", log, re.M)}
+    if len(levels) != len(PINS) or not levels["done"]:
+        sys.exit(f"{name} did not finish its conversion")
+    count = sum(1 << bit for bit in range(18) if levels[f"count{bit}"])
+    if count != expected:
+        sys.exit(f"{name}: COUNT {count} on the pins, {expected} from the sequencer")
+    return sum(1 << bit for bit in range(6) if levels[f"trim{bit}"])
+
+
 def second_half_count(log, name, state):
     starts = HALF_START.findall(log)
     if len(starts) != 1 or dict(zip(STATE, (int(value) for value in starts[0]))) != state:
         sys.exit(f"{name} did not start its half in the state it was given")
     ones, decision, _ = half_end(log, name, 1)
-    pins = {pin: float(value) > 0.9 for pin, value in
-            re.findall(r"^(count\d+|trim\d|done)\s*=\s*(\S+)", log, re.M)}
-    if len(pins) != len(PINS) or not pins["done"]:
-        sys.exit(f"{name} did not finish its conversion")
-    count = sum(1 << bit for bit in range(18) if pins[f"count{bit}"])
-    if count != 2 * ones + decision:
-        sys.exit(f"{name}: COUNT {count} on the pins, {2 * ones + decision} from the sequencer")
-    code = sum(1 << bit for bit in range(6) if pins[f"trim{bit}"])
-    return ones, decision, code
+    return ones, decision, pins(log, name, 2 * ones + decision)
 
 
 def frontend(work, first, second):
@@ -161,8 +171,30 @@ def frontend(work, first, second):
     return path
 
 
-def main():
-    work = os.environ["SIGNOFF_DIR"]
+def report(work, count, code, data_path, names):
+    """Print the conversion's figures and its decisions against one threshold."""
+    log = f"count = {count}\ncycles = {CYCLES}\ncode = {code}\ndone = 1\n"
+    figures = post.conversion(log, data_path)
+    print(log, end="")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    # DECISIONS AGAINST ONE THRESHOLD
+    # Every bit should follow the integrator's side of one threshold. A bit more than MARGIN on the wrong
+    # side of the best one was made by the time steps, not by the comparator.
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    found = []
+    for name in names:
+        times, rows = strobes.load(strobe_path(os.path.join(work, f"{name}.data")))
+        found += strobes.decisions(times, rows, vdd)
+    level, wrong, judged = threshold(found)
+    print(f"decisions_judged = {judged}")
+    print(f"decision_threshold_mv = {1e3 * level:.3f}")
+    print(f"decisions_off_threshold = {len(wrong)}")
+    print(f"decisions_worst_off_mv = {1e3 * max((abs(x - level) for x, _ in wrong), default=0.0):.3f}")
+
+
+def halves(work):
     expected = expected_state()
     runs = {"first_half": start("first_half", deck("first half", FIRST_STOP_US, "first_half.data"), work),
             "second_half": start("second_half", deck("second half", SECOND_STOP_US, "second_half.data", expected),
@@ -182,28 +214,51 @@ def main():
     second_ones, last_residue, code = second_half_count(results["second_half"][0], "second_half", ended)
 
     count = 2 * (first_ones + second_ones) + first_residue + last_residue
-    log = f"count = {count}\ncycles = {CYCLES}\ncode = {code}\ndone = 1\n"
-    figures = post.conversion(log, frontend(work, os.path.join(work, "first_half.data"),
-                                            os.path.join(work, "second_half.data")))
-    print(log, end="")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    # DECISIONS AGAINST ONE THRESHOLD
-    # Every bit should follow the integrator's side of one threshold. A bit more than MARGIN on the wrong
-    # side of the best one was made by the time steps, not by the comparator.
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    found = []
-    for name in ("first_half", "second_half"):
-        times, rows = strobes.load(strobe_path(os.path.join(work, f"{name}.data")))
-        found += strobes.decisions(times, rows, vdd)
-    level, wrong, judged = threshold(found)
-    print(f"decisions_judged = {judged}")
-    print(f"decision_threshold_mv = {1e3 * level:.3f}")
-    print(f"decisions_off_threshold = {len(wrong)}")
-    print(f"decisions_worst_off_mv = {1e3 * max((abs(x - level) for x, _ in wrong), default=0.0):.3f}")
+    report(work, count, code, frontend(work, os.path.join(work, "first_half.data"),
+                                       os.path.join(work, "second_half.data")), ("first_half", "second_half"))
     print(f"second_half_restarted = {restarted}")
     print(f"cpu_first_half_s = {results['first_half'][1]:.1f}")
     print(f"cpu_second_half_s = {results['second_half'][1]:.1f}")
+
+
+def whole_count(log):
+    """COUNT and trim code of a conversion run in one piece, its two halves' ends in order."""
+    ends = HALF_END.findall(log)
+    if [int(end[0]) for end in ends] != [0, 1]:
+        sys.exit("the whole conversion did not end its two halves in order")
+    count = sum(2 * int(end[1]) + int(end[2]) for end in ends)
+    return count, pins(log, "whole", count)
+
+
+def whole(work):
+    import model_sim
+
+    results = finish({"whole": start("whole", deck("whole", WHOLE_STOP_US, "whole.data",
+                                                   pins_at_us=HALF_US + COUNT_AT_US), work)}, work)
+    log, cpu = results["whole"]
+    count, code = whole_count(log)
+    report(work, count, code, os.path.join(work, "whole.data"), ("whole",))
+    print(f"cpu_whole_s = {cpu:.1f}")
+
+    # THE MODEL AT THE SAME CORNER, TEMPERATURE AND CODE
+    # As in the loop bench, the front-end table spans the four points around the temperature that its
+    # interpolation takes.
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    model, _ = model_sim.prepare(os.path.join(work, "model"), float(os.environ["SIGNOFF_VDD"]),
+                                 float(os.environ["SIGNOFF_VREF"]), [temp - 2.0, temp - 1.0, temp, temp + 1.0])
+    model_count, = model.counts([temp], False, code)
+    print(f"model_count = {model_count}")
+    print(f"model_diff_half_counts = {model_count - count}")
+
+
+def main():
+    work = os.environ["SIGNOFF_DIR"]
+    if sys.argv[1:] == ["--whole"]:
+        whole(work)
+    elif sys.argv[1:]:
+        sys.exit("usage: conversion.py [--whole]")
+    else:
+        halves(work)
 
 
 if __name__ == "__main__":

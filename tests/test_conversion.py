@@ -82,3 +82,33 @@ def test_threshold_counts_only_decisions_beyond_the_margin():
     assert judged == 6
     assert wrong == [(0.027, 0)]
     assert 0.015 <= level <= 0.017
+
+
+FIRST_END = "half_end chop = 0 ones = 251 decision = 1 pointer_vbe = 2 pointer_dvbe = 6 dem_state = 5 packet = 1\n"
+SECOND_END = "half_end chop = 1 ones = 250 decision = 0 pointer_vbe = 0 pointer_dvbe = 0 dem_state = 0 packet = 0\n"
+
+
+def test_whole_count_adds_both_halves():
+    assert conversion.whole_count(FIRST_END + SECOND_END + pins_log(1003, 31)) == (1003, 31)
+
+
+def test_whole_count_needs_both_halves_in_order():
+    with pytest.raises(SystemExit):
+        conversion.whole_count(SECOND_END + FIRST_END + pins_log(1003, 31))
+    with pytest.raises(SystemExit):
+        conversion.whole_count(FIRST_END + pins_log(503, 31))
+
+
+def test_whole_count_pins_must_agree():
+    with pytest.raises(SystemExit):
+        conversion.whole_count(FIRST_END + SECOND_END + pins_log(1002, 31))
+
+
+def test_whole_deck_reads_pins_after_the_second_half(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = conversion.deck("whole", conversion.WHOLE_STOP_US, "whole.data",
+                           pins_at_us=conversion.HALF_US + conversion.COUNT_AT_US)
+    assert f"tran 50n {conversion.WHOLE_STOP_US}u" in text
+    assert "+second_half" not in text
+    assert text.count(f"at = {conversion.HALF_US + conversion.COUNT_AT_US}u") == len(conversion.PINS)
