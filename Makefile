@@ -32,6 +32,21 @@ layout:
 	@test -s $(LAYOUT) || { tail -20 build/layout/core.log; echo "layout: $(LAYOUT) was not written" >&2; exit 1; }
 	@grep "magic drc errors" build/layout/core.log
 
+# OTA LAYOUT
+# Redrawn on every call, as the core is.
+.PHONY: build/layout/ota.gds ota-layout-png
+layout: build/layout/ota.gds
+
+build/layout/ota.gds:
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/layout/ota.log 2>&1
+	@test -s $@ || { tail -20 build/layout/ota.log; echo "layout: $@ was not written" >&2; exit 1; }
+	@grep "magic drc errors" build/layout/ota.log
+
+ota-layout-png: build/layout/ota.gds
+	$(PYTHON_KLAYOUT) scripts/layout_png.py $< doc/ota_layout.png 800 640
+
 layout-png: layout
 	$(PYTHON_KLAYOUT) scripts/layout_png.py $(LAYOUT) doc/core_layout.png
 

@@ -67,9 +67,4 @@ xm8 top2 mirror VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.5
 xm9 mirror pcasc top1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low-Vt keeps pcasc clear of ground, wide for the high output swing
 xm10 OUT pcasc top2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* WIRE LOADS
-c1 fold1 VSS 3f  $ pair drain to sink and cascode
-c2 fold2 VSS 3f
-c3 mirror VSS 3f  $ mirror gate strap
-c4 tail VSS 3f
 .ends
