@@ -277,7 +277,8 @@ Implementation
 --------------
 
 The bipolar core and its six unit sources are drawn common-centroid with Magic (``layout/core.tcl``,
-42.6 x 58.2 um); the other analog blocks are schematics. ``ilotrim_digital`` goes through the OpenROAD
+42.6 x 58.2 um), and so is the integrator OTA (``layout/ota.tcl``, 66.3 x 52.5 um); the other analog
+blocks are schematics. ``ilotrim_digital`` goes through the OpenROAD
 flow on sky130hd: 2348 cells on a die of 194.1 um square, setup slack 3.37 ns and hold slack 0.10 ns at
 the worst of the slow and fast corners with a 5 % derate, and no routing violation (``flow`` bench, CI of
 commit fc45ffb).
