@@ -107,7 +107,7 @@ proc pads {name} {
     return [lrange $geometry($name) 5 6]
 }
 
-# A strip joins the gate contacts from finger first to finger last and reaches 0.4 um from the channel.
+# gate strip over the contacts of fingers first to last, 0.4 um wide
 proc strip {name first last} {
     global geometry
     lassign $geometry($name) left pitch l d0 d1 p0 p1
@@ -302,7 +302,7 @@ trunk $fold1_x $track_a1 $track_p1
 trunk $fold2_x $track_a2 $track_p2
 
 # TAIL ROW
-# Sixteen tail units between the two bias diodes at the ends, all on PBIAS.
+# Sixteen tail units between the PBIAS diode and the ncasc leg, all on PBIAS.
 set rail_t [expr {$yt - 1.57}]
 device tail pfet_01v8 2 2 18 $cx $yt top
 dummy dtail0 pfet_01v8 2 2 [expr {$cx - 22.345}] $yt $rail_t top

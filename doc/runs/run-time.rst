@@ -212,6 +212,10 @@ ngspice each, idd 155 s, ota 15 to 27 s a run, supply about 10 s a corner, start
 2 s, noise 2 to 4 s, rtl 53 s, and the faults 289 s (sampler, the model bench at three corners), 18 s
 (start-up) and 58 and 45 s (logic bench).
 
+The drawn OTA came after that run. It adds DRC (15 s), LVS and extraction (4 s) and its layout fault
+(11 s) to the OTA configuration, which took 96 s in all on one core of a shared machine (``signoff run
+signoff/ota.toml``).
+
 The run before, of 03c8f99, took 62.2 minutes and 205.5 CPU-minutes with the conversion whole on one core
 (54.0 minutes, a ratio of 3.8). Since then the block benches gave back about 30 CPU-minutes and the halves
 cut the conversion's wall time by a third, but the breakpoints through every regeneration, timed from the
