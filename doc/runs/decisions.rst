@@ -122,6 +122,22 @@ fast      80, 49, 83    0.442, +1              accepted 69575 → 103493, iterat
 At tt convert moved from 62 to 63 against 62.59 expected and trim T from 64 to 65 against 64.57; the
 model reads 63, 68 and 65 there. Slow and fast kept their ones.
 
+With the extracted OTA (``signoff sim signoff/ilotrim.toml loop --corner tt``, one core, three modes in
+turn), the ones and the model stay where they were with the OTA's schematic (``decisions.txt``):
+
+==========================  ====================  ====================
+figure at tt                OTA schematic         OTA extracted
+==========================  ====================  ====================
+ones                        63, 67, 65            63, 67, 65
+expected ones               62.59, 67.479, 64.57  62.598, 67.479, 64.587
+count error, model diff.    0.479, +1             0.479, +1
+accepted points             99554                 99448
+Newton iterations           494126                499561 (+1.1 %)
+==========================  ====================  ====================
+
+The extracted run rejected 13453 points and took 2119 s of analysis (767, 724 and 628 s) on a shared
+machine.
+
 Conversion
 ----------
 

@@ -84,7 +84,8 @@ bits of a whole conversion's chopped half wrongly. With the burst from the clock
 for 14 to 18 % more Newton iterations in `loop` than the first burst (`doc/runs/decisions.rst`), and the
 conversion bench prints how many of its decisions lie more than 1 mV on the wrong side of one threshold
 (`decisions_off_threshold`). `loop` then counted 63, 67, 65 ones at tt, 57, 73, 59 at slow and 80, 49,
-83 at fast (convert, trim V, trim T), with the model one count away at each corner. The OTA is measured with OUT servoed to the bias block's own VMID (within 0.1 mV in every run),
+83 at fast (convert, trim V, trim T), with the model one count away at each corner. With the extracted OTA
+the tt run counted the same 63, 67, 65 (`doc/runs/decisions.rst`). The OTA is measured with OUT servoed to the bias block's own VMID (within 0.1 mV in every run),
 with the bias block's VCM and NBIAS and with C_int behind the integrator's in-loop switch, and the bias
 and start-up benches load NBIAS with the OTA itself.
 
