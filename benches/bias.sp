@@ -2,7 +2,7 @@ PTAT bias loop, operating point and stability
 
 .subckt unitload VDD PBIAS PCASC
 xunit VDD PBIAS SRC VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcasc SRC PCASC EMIT VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcasc SRC PCASC EMIT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq 0 0 EMIT sky130_fd_pr__pnp_05v5_W3p40L3p40
 .ends
 
@@ -24,13 +24,13 @@ xotaload vload 0 vcm otaout otaout nbias ota  $ the integrator OTA hangs 24 gate
 
 * REPLICA UNIT
 xrunit vload pbias rsrc vload sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrcasc rsrc pcasc rdrain vload sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcasc rsrc pcasc rdrain vload sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vrep rdrain remit 0
 xrq 0 0 remit sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * DRAIN RANGE UNIT
 xdunit vload pbias dsrc vload sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdcasc dsrc pcasc ddrain vload sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdcasc dsrc pcasc ddrain vload sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vdrain ddrain 0 0.6
 
 * SAME BLOCK SPLIT AT THE OP-AMP OUTPUT FOR A TIAN PROBE
@@ -59,14 +59,14 @@ imid 0 vmid dc 0 ac 0
 * each, and under ngspice's HSPICE mode a DC sweep repeats that at every point. Started near the
 * solution, with the PMOS gates counted down from VDD, it converges directly at every corner. Under the
 * default tolerances such a start stops short (the unit current 0.05 % low at slow), so they are tightened.
-.nodeset v(pbias)={vdd-1.35} v(pcasc)={vdd-1.7} v(nbias)=0.67 v(vcm)=0.49 v(vmid)=0.89 v(otaout)=0.49
+.nodeset v(pbias)={vdd-1.35} v(pcasc)={vdd-1.2} v(nbias)=0.67 v(vcm)=0.49 v(vmid)=0.89 v(otaout)=0.49
 + v(xdut.xamp.mirror)={vdd-0.99} v(xdut.xamp.stage1)={vdd-0.99} v(xdut.xamp.tail)=0.17
 + v(xdut.xcore.cmref)=1.08 v(xdut.xcore.midref)=0.9 v(xdut.xcore.mmirror)={vdd-1.03} v(xdut.xcore.mtail)=0.3
 + v(xdut.xcore.sense)=0
 + v(xotaload.fold1)=0.22 v(xotaload.fold2)=0.22 v(xotaload.mirror)={vdd-1.12} v(xotaload.ncasc)=0.9
 + v(xotaload.pbias)={vdd-1.15} v(xotaload.pcasc)={vdd-0.93} v(xotaload.tail)=0.94
 + v(xotaload.top1)={vdd-0.25} v(xotaload.top2)={vdd-0.25}
-.nodeset v(pbias2)={vdd-1.35} v(pamp)={vdd-1.35} v(pcasc2)={vdd-1.7} v(nbias2)=0.67 v(vcm2)=0.49 v(vmid2)=0.89
+.nodeset v(pbias2)={vdd-1.35} v(pamp)={vdd-1.35} v(pcasc2)={vdd-1.2} v(nbias2)=0.67 v(vcm2)=0.49 v(vmid2)=0.89
 + v(otaout2)=0.49 v(xamp.mirror)={vdd-0.99} v(xamp.stage1)={vdd-0.99} v(xamp.tail)=0.17
 + v(xcore.cmref)=1.08 v(xcore.midref)=0.9 v(xcore.mmirror)={vdd-1.03} v(xcore.mtail)=0.3 v(xcore.sense)=0
 + v(xotaload2.fold1)=0.22 v(xotaload2.fold2)=0.22 v(xotaload2.mirror)={vdd-1.12} v(xotaload2.ncasc)=0.9
@@ -105,7 +105,7 @@ let idhigh = i(vdrain)
 let drain_shift_pct = 100*abs(idhigh/idlow - 1)
 print idlow idhigh drain_shift_pct
 let unit_margin_v = abs(@m.xdunit.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdunit.msky130_fd_pr__pfet_01v8[vdsat])
-let casc_margin_v = abs(@m.xdcasc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdcasc.msky130_fd_pr__pfet_01v8[vdsat])
+let casc_margin_v = abs(@m.xdcasc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let top_drain_v = v(ddrain)
 print unit_margin_v casc_margin_v top_drain_v
 

@@ -2,7 +2,7 @@ PTAT bias start-up from a 1 ms supply ramp
 
 .subckt unitload VDD PBIAS PCASC
 xunit VDD PBIAS SRC VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcasc SRC PCASC EMIT VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcasc SRC PCASC EMIT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq 0 0 EMIT sky130_fd_pr__pnp_05v5_W3p40L3p40
 .ends
 
@@ -26,7 +26,7 @@ xotaload vdd 0 vcm otaout otaout nbias ota  $ the integrator OTA hangs 24 gates 
 
 * REPLICA UNIT
 xrunit vdd pbias rsrc vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrcasc rsrc pcasc rdrain vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcasc rsrc pcasc rdrain vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vrep rdrain remit 0
 xrq 0 0 remit sky130_fd_pr__pnp_05v5_W3p40L3p40
 

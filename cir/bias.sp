@@ -18,10 +18,10 @@ xcomp ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=39 l=39  $ 3 pF keeps the loop cross
 .subckt bias_core VDD VSS PBIAS PCASC NBIAS VCM VMID VE1 VE8
 * PTAT CORE
 xunit1 VDD PBIAS SRC1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcasc1 SRC1 PCASC VE1 VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcasc1 SRC1 PCASC VE1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq1 VSS VSS VE1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xunit8 VDD PBIAS SRC8 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcasc8 SRC8 PCASC VE8 VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcasc8 SRC8 PCASC VE8 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xptat VE8 VQ8 VSS sky130_fd_pr__res_high_po_0p35 l=53.8  $ delta-VBE over 54 k sets I_u = 1.0 uA at 27 C
 xq8a VSS VSS VQ8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq8b VSS VSS VQ8 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -34,17 +34,20 @@ xq8h VSS VSS VQ8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * NMOS BIAS AND VMID REFERENCE
 xunit3 VDD PBIAS SRC3 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcasc3 SRC3 PCASC MIDREF VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcasc3 SRC3 PCASC MIDREF VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmidres MIDREF NBIAS VSS sky130_fd_pr__res_high_po_0p35 l=220  $ VMID sits 0.22 V above NBIAS, whose VGS hardly moves with temperature at this density
 xdiode NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CASCODE GATE
-xcbias PCASC PCASC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak diode holds PCASC near VDD - 1.75 V, about 0.45 V across the unit at 27 C
+* The diode is the cascode's own low-Vt device made 16 times weaker, so the unit's drain sits at the
+* difference of their VSG. That difference grows with the overdrive, as the unit's vdsat does, and
+* leaves the unit 0.16 to 0.21 V above its edge at ss and 1.62 V from 0 to 110 C.
+xcbias PCASC PCASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.25 l=20 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xcsink PCASC NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VCM
 xunit5 VDD PBIAS SRC5 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcasc5 SRC5 PCASC CMREF VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcasc5 SRC5 PCASC CMREF VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmres CMREF VQ5 VSS sky130_fd_pr__res_high_po_0p35 l=410  $ PTAT drop cancels the fall of VBE minus the follower VGS
 xq5 VSS VSS VQ5 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * Every phase 1 the returning bottom plates kick VCM through the sampling capacitors on it (+15 mV after a

@@ -33,11 +33,11 @@ proc pin {name layer x0 y0 x1 y1} {
 # The generator puts the well's lower left corner at the box, and rotate keeps that corner in place.
 # Without a guard ring the well reaches 0.5 um beyond the channel's width and 0.47 um beyond its length.
 # Turned, the gate runs from top to bottom, with the source and drain strips above and below it.
-proc pfet {name cx cy w l} {
+proc pfet {name cx cy w l {device sky130_fd_pr__pfet_01v8}} {
     set halfx [expr {$w / 2.0 + 0.5}]
     set halfy [expr {$l / 2.0 + 0.47}]
     box values [expr {$cx - $halfx}]um [expr {$cy - $halfy}]um [expr {$cx - $halfx}]um [expr {$cy - $halfy}]um
-    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l $l nf 1 guard 0
+    magic::gencell sky130::$device $name w $w l $l nf 1 guard 0
     select cell $name
     rotate 90
     select clear
@@ -114,11 +114,13 @@ ring {psubdiffcont viali} [expr {$px0 + 0.12}] [expr {$py0 + 0.12}] [expr {$px1 
 
 # PMOS ROWS
 # Eight columns: a dummy at each end and the six units, each a source over its cascode over two switches.
+# Each unit's switches sit in an n-well of their own on node S, so the step and the gap under the
+# cascodes leave the 1.27 um well spacing.
 set columns 8
-set step 5.2
+set step 5.8
 set mx [expr {$ax + $side / 2.0 - $columns * $step / 2.0}]
 set ysw [expr {$py1 + 5.3}]
-set ycas [expr {$ysw + 3.19}]
+set ycas [expr {$ysw + 5.8}]
 set ysrc [expr {$ycas + 6.94}]
 set ytop [expr {$ysrc + 6.8}]
 
@@ -127,7 +129,7 @@ for {set k 0} {$k < $columns} {incr k} {
     set unit [expr {$k - 1}]
     if {$k == 0 || $k == $columns - 1} {
         pfet dsrc$k $cx $ysrc 2 8
-        pfet dcas$k $cx $ycas 2 2
+        pfet dcas$k $cx $ycas 2 2 sky130_fd_pr__pfet_01v8_lvt
 
         # dummy tied to VDD
         rect metal1 [expr {$cx - 1.435}] [expr {$ysrc + 3.9}] [expr {$cx + 1.435}] [expr {$ysrc + 4.26}]
@@ -136,9 +138,21 @@ for {set k 0} {$k < $columns} {incr k} {
         rect metal1 [expr {$cx - 1.435}] [expr {$ycas - 1.26}] [expr {$cx + 1.435}] [expr {$ycas - 0.9}]
     } else {
         pfet xu$unit $cx $ysrc 2 8
-        pfet xc$unit $cx $ycas 2 2
-        pfet xsa$unit [expr {$cx - 1.25}] $ysw 1 0.5
-        pfet xsb$unit [expr {$cx + 1.25}] $ysw 1 0.5
+        pfet xc$unit $cx $ycas 2 2 sky130_fd_pr__pfet_01v8_lvt
+        pfet xsa$unit [expr {$cx - 1.25}] $ysw 1 0.35 sky130_fd_pr__pfet_01v8_lvt
+        pfet xsb$unit [expr {$cx + 1.25}] $ysw 1 0.35 sky130_fd_pr__pfet_01v8_lvt
+
+        # inner gate heads, too small for the metal1 area rule at this length
+        rect metal1 [expr {$cx - 0.545}] [expr {$ysw - 0.23}] [expr {$cx - 0.315}] [expr {$ysw + 0.23}]
+        rect metal1 [expr {$cx + 0.315}] [expr {$ysw - 0.23}] [expr {$cx + 0.545}] [expr {$ysw + 0.23}]
+
+        # switch well, tapped to node S so that the switches lose their body effect
+        rect nwell [expr {$cx - 2.25}] [expr {$ysw - 0.645}] [expr {$cx + 2.25}] [expr {$ysw + 1.7}]
+        rect nsubdiff [expr {$cx - 0.6}] [expr {$ysw + 0.95}] [expr {$cx + 0.6}] [expr {$ysw + 1.45}]
+        rect locali [expr {$cx - 0.6}] [expr {$ysw + 0.95}] [expr {$cx + 0.6}] [expr {$ysw + 1.45}]
+        rect metal1 [expr {$cx - 0.6}] [expr {$ysw + 0.95}] [expr {$cx + 0.6}] [expr {$ysw + 1.45}]
+        rect nsubdiffcont [expr {$cx - 0.48}] [expr {$ysw + 1.07}] [expr {$cx + 0.48}] [expr {$ysw + 1.33}]
+        rect viali [expr {$cx - 0.48}] [expr {$ysw + 1.07}] [expr {$cx + 0.48}] [expr {$ysw + 1.33}]
 
         # node S joins the cascode to both switches
         rect metal1 [expr {$cx - 1.75}] [expr {$ysw + 0.4}] [expr {$cx + 1.75}] [expr {$ysw + 0.75}]
@@ -194,11 +208,22 @@ rect metal2 $spine_b 0 [expr {$spine_b + 1.0}] [expr {$ysw - 1.9}]
 # NWELL AND ITS TAP RING
 set nx0 [expr {$mx - 0.1}]
 set nx1 [expr {$mx + $columns * $step + 0.1}]
-set ny0 [expr {$ysw - 3.4}]
+set ny0 [expr {$ycas - 2.4}]
 set ny1 [expr {$ysrc + 5.67}]
 rect nwell [expr {$nx0 - 0.4}] [expr {$ny0 - 0.4}] [expr {$nx1 + 0.4}] [expr {$ny1 + 0.4}]
-ring {nsubdiff locali metal1} $nx0 $ny0 $nx1 $ny1 0.6
-ring {nsubdiffcont viali} [expr {$nx0 + 0.12}] [expr {$ny0 + 0.12}] [expr {$nx1 - 0.12}] [expr {$ny1 - 0.12}] 0.36
+ring {nsubdiff locali} $nx0 $ny0 $nx1 $ny1 0.6
+ring nsubdiffcont [expr {$nx0 + 0.12}] [expr {$ny0 + 0.12}] [expr {$nx1 - 0.12}] [expr {$ny1 - 0.12}] 0.36
+
+# The S lines cross the bottom side on metal1, so metal1 and its contacts follow the other three.
+foreach layer {metal1 viali} inset {0 0.12} {
+    set x0 [expr {$nx0 + $inset}]
+    set x1 [expr {$nx1 - $inset}]
+    set y1 [expr {$ny1 - $inset}]
+    set width [expr {0.6 - 2 * $inset}]
+    rect $layer $x0 [expr {$ny0 + $inset}] [expr {$x0 + $width}] $y1
+    rect $layer [expr {$x1 - $width}] [expr {$ny0 + $inset}] $x1 $y1
+    rect $layer $x0 [expr {$y1 - $width}] $x1 $y1
+}
 rect metal1 $nx0 [expr {$ny1 - 0.6}] $nx1 [expr {$ny1 + 0.4}]
 
 # PORTS
