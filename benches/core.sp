@@ -30,6 +30,12 @@ foreach t 0 10 27 40 55 67 80 95 110
     let vea = v(ea)
     let veb = v(eb)
     echo "state $t $s $&vea $&veb"
+
+    * headroom of every unit, cascode and switch, with one unit alone on either PNP
+    if $s eq 0 or $s eq 6
+      echo "headroom $t $s"
+      show m : id vds vdsat
+    end
   end
 end
 alterparam dem_state = 12

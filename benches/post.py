@@ -52,6 +52,9 @@ def core(log):
     thermal = measure.BOLTZMANN_OVER_Q * (corner_temp() + 273.15)
     leak = figures["leak_forced_a"] * math.exp((figures["leak_free_v"] - 0.5) / thermal)
     vbe, dvbe = front[27.0]
+    with open(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cells.spice")) as handle:
+        roles = measure.core_roles(handle.read())
+    unit, cascode, switch, drop = measure.core_headroom(measure.parse_show(log, "headroom"), roles)
     return {
         "alpha_chord": alpha,
         "typical_code": measure.trim_code(alpha),
@@ -59,6 +62,10 @@ def core(log):
         "dvbe27_mv": 1e3 * dvbe,
         "leak_na": 1e9 * leak,
         "op_fallbacks": fallbacks,
+        "unit_margin_v": unit,
+        "cascode_margin_v": cascode,
+        "switch_margin_v": switch,
+        "switch_drop_v": drop,
     }
 
 

@@ -231,3 +231,105 @@ def worst(values):
     if not values:
         raise MeasureError("no values")
     return max(abs(v) for v in values)
+
+
+# CORE HEADROOM
+SHOW_NAME = re.compile(r"^m\.xcore\.([^.]+)\.")
+
+
+def core_roles(netlist):
+    """Unit, cascode and switch devices of the core subcircuit in a netlist, by lower-case instance name.
+
+    Returns {name: (role, node)}, where node is the switch's own cascode node (the end that is not an
+    emitter), so that the two switches of a unit share it. Dummies, with the gate on VDD, are left out.
+    """
+    roles = {}
+    inside = False
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "core"
+            continue
+        if keyword.startswith(".ends"):
+            inside = False
+            continue
+        if not inside or not keyword.startswith("x") or len(fields) < 6 or "fet" not in fields[5]:
+            continue
+        drain, gate, source = fields[1:4]
+        if gate == "PBIAS":
+            roles[keyword] = ("unit", None)
+        elif gate == "PCASC":
+            roles[keyword] = ("cascode", None)
+        elif gate.startswith(("TOA", "TOB")):
+            node = source if drain in ("EA", "EB") else drain
+            roles[keyword] = ("switch", node)
+    counts = [role for role, _ in roles.values()]
+    if counts.count("unit") != 6 or counts.count("cascode") != 6 or counts.count("switch") != 12:
+        raise MeasureError("the core netlist lacks some of its 6 units, 6 cascodes and 12 switches")
+    return roles
+
+
+def parse_show(text, tag):
+    """Tables of ngspice's 'show m : id vds vdsat' that follow each line starting with `tag`.
+
+    Returns one {device: {parameter: value}} per table, device names as ngspice prints them.
+    """
+    tables = []
+    names = None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == tag:
+            tables.append({})
+            names = None
+        elif fields[0] == "state":
+            names = None
+        elif tables and fields[0] == "device":
+            names = fields[1:]
+            for name in names:
+                tables[-1].setdefault(name, {})
+        elif tables and names and fields[0] in ("id", "vds", "vdsat") and len(fields) == len(names) + 1:
+            for name, value in zip(names, fields[1:]):
+                tables[-1][name][fields[0]] = float(value)
+    return tables
+
+
+def core_headroom(tables, roles):
+    """Least vds - vdsat of the units and cascodes, and of vdsat - vds of each conducting switch.
+
+    A switch conducts when it carries more than its partner on the same cascode node. Its figure is
+    vdsat - vds, because a switch must stay in triode. The largest drop of a conducting switch is kept too.
+    """
+    if not tables:
+        raise MeasureError("no headroom table in the run")
+    least = {"unit": math.inf, "cascode": math.inf, "switch": math.inf}
+    drop = 0.0
+    for table in tables:
+        found = {}
+        for name, values in table.items():
+            match = SHOW_NAME.match(name)
+            if match and match.group(1) in roles:
+                if set(values) != {"id", "vds", "vdsat"}:
+                    raise MeasureError(f"headroom table lacks a parameter of {name}")
+                found[match.group(1)] = values
+        if set(found) != set(roles):
+            raise MeasureError("a headroom table lacks some of the core's devices")
+        pairs = {}
+        for name, (role, node) in roles.items():
+            values = found[name]
+            vds, vdsat = abs(values["vds"]), abs(values["vdsat"])
+            if role == "switch":
+                pairs.setdefault(node, []).append((abs(values["id"]), vds, vdsat))
+            else:
+                least[role] = min(least[role], vds - vdsat)
+        for pair in pairs.values():
+            if len(pair) != 2:
+                raise MeasureError("a cascode node without its two switches")
+            _, vds, vdsat = max(pair)
+            least["switch"] = min(least["switch"], vdsat - vds)
+            drop = max(drop, vds)
+    return least["unit"], least["cascode"], least["switch"], drop

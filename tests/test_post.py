@@ -20,8 +20,40 @@ def rotation(key, vbe, dvbe):
     return "\n".join(lines)
 
 
+CORE_NETLIST = """.subckt core VDD VSS PBIAS PCASC TOA0 TOB0 EA EB BASE
+""" + "".join(f"""xu{unit} D{unit} PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8
+xc{unit} S{unit} PCASC D{unit} VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+xsa{unit} EA TOA{unit} S{unit} VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+X{unit + 40} S{unit} TOB{unit} EB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+""" for unit in range(6)) + """xdummy VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8
+.ends
+"""
+
+
+def headroom_table(unit=0.2, cascode=0.3, drop=0.05):
+    """A 'show m' table of the core in three-column blocks, unit 0 on PNP A and the rest on PNP B."""
+    devices = []
+    for index in range(6):
+        devices.append((f"m.xcore.xu{index}.msky130_f", 1e-6, unit + 0.3, 0.3))
+        devices.append((f"m.xcore.xc{index}.msky130_f", 1e-6, cascode + 0.2, 0.2))
+        on_a = index == 0
+        devices.append((f"m.xcore.xsa{index}.msky130", 1e-6 if on_a else 1e-20, drop if on_a else 0.04, 0.15))
+        devices.append((f"m.xcore.x{index + 40}.msky130_f", 1e-20 if on_a else 1e-6, 0.04 if on_a else drop, 0.15))
+    devices.append(("m.xbias.xcore.xunit1.ms", 1e-6, 0.1, 0.3))
+    lines = ["headroom 27 0"]
+    for start in range(0, len(devices), 3):
+        block = devices[start:start + 3]
+        lines.append("     device " + " ".join(name for name, *_ in block))
+        for column, parameter in enumerate(("id", "vds", "vdsat"), start=1):
+            lines.append(f"{parameter:>11} " + " ".join(str(values[column]) for values in block))
+    return "\n".join(lines)
+
+
 @pytest.fixture
-def corner(monkeypatch):
+def corner(monkeypatch, tmp_path):
+    (tmp_path / "cells.spice").write_text(CORE_NETLIST)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
     def set_temp(temp):
         monkeypatch.setenv("SIGNOFF_TEMP", str(temp))
     set_temp(27)
@@ -29,7 +61,7 @@ def corner(monkeypatch):
 
 
 def test_core_alpha_and_leakage(corner):
-    log = "\n".join([rotation(27, 0.65, 0.0420), rotation(67, 0.57, 0.0476),
+    log = "\n".join([rotation(27, 0.65, 0.0420), headroom_table(), rotation(67, 0.57, 0.0476),
                      "leak_free_v = 0.4", "leak_forced_a = 1e-6"])
     figures = post.core(log)
     assert figures["alpha_chord"] == pytest.approx(0.08 / 0.0056)
@@ -42,6 +74,31 @@ def test_core_without_67_fails(corner):
         post.core(rotation(27, 0.65, 0.042) + "\nleak_free_v = 0.4\nleak_forced_a = 1e-6")
 
 
+def test_core_headroom(corner):
+    log = "\n".join([rotation(27, 0.65, 0.0420), headroom_table(0.12, 0.25, 0.07), rotation(67, 0.57, 0.0476),
+                     headroom_table(0.2, 0.15, 0.02), "leak_free_v = 0.4", "leak_forced_a = 1e-6"])
+    figures = post.core(log)
+    assert figures["unit_margin_v"] == pytest.approx(0.12)
+    assert figures["cascode_margin_v"] == pytest.approx(0.15)
+    assert figures["switch_margin_v"] == pytest.approx(0.08)
+    assert figures["switch_drop_v"] == pytest.approx(0.07)
+
+
+def test_core_headroom_needs_every_device(corner):
+    table = headroom_table().replace("m.xcore.xc5.msky130_f", "m.xcore.xq5.msky130_f")
+    log = "\n".join([rotation(27, 0.65, 0.0420), table, rotation(67, 0.57, 0.0476),
+                     "leak_free_v = 0.4", "leak_forced_a = 1e-6"])
+    with pytest.raises(measure.MeasureError, match="lacks some of the core"):
+        post.core(log)
+
+
+def test_core_without_headroom_fails(corner):
+    log = "\n".join([rotation(27, 0.65, 0.0420), rotation(67, 0.57, 0.0476),
+                     "leak_free_v = 0.4", "leak_forced_a = 1e-6"])
+    with pytest.raises(measure.MeasureError, match="no headroom table"):
+        post.core(log)
+
+
 FALLBACK = "Note: Transient op started\nNote: Transient op finished successfully\n"
 
 
@@ -51,7 +108,7 @@ def core_log(dvbe_at_10=1.0):
     for temp in temps:
         text = rotation(temp, 0.7 - 2e-3 * temp, 1.4e-4 * (temp + 273.15) * (dvbe_at_10 if temp == 10 else 1.0))
         parts.append("\n".join(FALLBACK + line for line in text.splitlines()) if temp == 10 else text)
-    return "\n".join(parts + ["leak_free_v = 0.4", "leak_forced_a = 1e-6"])
+    return "\n".join(parts + [headroom_table(), "leak_free_v = 0.4", "leak_forced_a = 1e-6"])
 
 
 def test_core_keeps_a_settled_fallback(corner):
