@@ -79,7 +79,7 @@ The temperature is read as
     mu = (COUNT - 2) / (2 N - 2),    mu' = mu 800 / (768 + code),    T = A mu' + C mu'^2 - B
 
 with N = 1024 or 8192. The constants are the same for every part, fitted once at the typical corner
-(``scripts/readout_constants.py``): A = 687.0009, C = -73.7823 and B = 291.6918. The factor
+(``scripts/readout_constants.py``): A = 686.6599, C = -73.4901 and B = 291.5963. The factor
 800 / (768 + code) removes the trimmed alpha from the numerator. Taking 2 from COUNT removes the bias
 that COUNT carries in an ideal loop, because each half starts from the threshold with a delta-VBE
 packet.
