@@ -13,9 +13,9 @@ layout and say so; the others are on the schematic.
      - What it shows
    * - ``core-corners.txt``
      - ``make core-corners``
-     - alpha_chord and the typical code at tt, slow and fast, and the emitter leakage (leak_na, about
-       0.05 nA at the fast corner against the 0.6 nA budget), extracted core. The figures equal those
-       of the schematic run before it to the fourth digit
+     - alpha_chord and the typical code at tt, slow and fast, the emitter leakage (leak_na, 0.032 nA
+       at the fast corner against the 0.6 nA budget) and the least headroom of the units, cascodes and
+       conducting DEM switches over 0 to 110 C (0.156, 0.254 and 0.218 V at slow), extracted core
    * - ``bank-corners.txt``
      - ``make bank-corners``
      - C_A(code)/C_V at every code at tt, slow and fast, with alpha_32, its error against 14.4 and the
@@ -49,7 +49,7 @@ layout and say so; the others are on the schematic.
        benches do not read)
      - the bias block's rows at the crossed corners after the VCM follower and its held gate were
        changed: phase margin 66.0 to 74.8 degrees, start-up 14.1 to 29.3 us, and 58.8 us after the
-       slow 1 ms ramp. ``crossed.txt`` predates that change
+       slow 1 ms ramp. ``crossed.txt`` was rerun after it
    * - ``heater-review.txt``
      - ``make heater-review``
      - ones of 128 trim V and trim T cycles at tt with the heater off and at full current (about
@@ -98,12 +98,12 @@ layout and say so; the others are on the schematic.
    * - ``crossed.txt``
      - ``make crossed``
      - the block benches at five crossings of the specification's ranges and the start-up after a 1 ms
-       supply ramp at the slow corner, from the crossed-corner configuration (``sweeps/crossed.toml``, then
-       in ``signoff/``), extracted core. Every row is met
-       (SIGNOFF PASS), and the figures at each crossing are in the table below. The run on the schematic
-       core before it gave the same figures to the digits tabled, in 48 CPU-minutes (2891 s) and 17.5
-       minutes on three cores; this one took 61 CPU-minutes and 26 minutes while seven conversions
-       shared the machine. Most of it is the ``drivers`` bench, about 5 minutes at each corner
+       supply ramp at the slow corner, from the crossed-corner configuration (``sweeps/crossed.toml``),
+       extracted core, after the headroom change to the core and the bias block. It ends SIGNOFF FAIL
+       on two benches that gave no value at one crossing each, as they do on the commit before that
+       change (below); every other row is met, and the figures at each crossing are in the table
+       below. It took 61 CPU-minutes and 33 minutes with three jobs on two cores. Most of it is the
+       ``drivers`` bench, about 5 minutes at each corner
    * - ``model-corners.txt``
      - ``make model-plots``
      - the model bench at tt, slow and fast (extracted core): trim codes and rises, trimmed and
@@ -134,18 +134,25 @@ figures below were read from the run logs of ``make crossed``.
      - tt low
      - Limit
    * - bias loop phase margin (deg)
-     - 74.7
-     - 70.1
-     - 65.9
-     - 66.7
-     - 67.6
+     - 71.8
+     - 69.6
+     - 66.3
+     - 66.9
+     - 67.7
      - 45
    * - bias loop gain (dB)
-     - 59.6
-     - 73.2
+     - 63.4
+     - 73.8
      - 79.2
      - 77.9
-     - 77.2
+     - 77.3
+     -
+   * - bias op-amp tail voltage (V)
+     - 0.099
+     - 0.123
+     - 0.205
+     - 0.177
+     - 0.167
      -
    * - unit current (uA)
      - 1.478
@@ -155,53 +162,81 @@ figures below were read from the run logs of ``make crossed``.
      - 1.172
      -
    * - start-up settling (us)
-     - 31.0
-     - 20.8
-     - 13.9
+     - 29.0
+     - 24.8
+     - 12.8
      - 23.3
-     - 18.5
+     - 17.6
      - 100
    * - OTA DC gain (dB)
-     - 78.7
-     - 77.3
-     - 78.5
-     - 79.1
-     - 79.1
+     - 76.8
+     - 77.5
+     - 78.1 (no value)
+     - 78.6
+     - 79.6
      - 72
    * - OTA phase margin (deg)
-     - 71.7
-     - 74.2
-     - 74.1
-     - 76.4
-     - 72.4
+     - 71.2
+     - 73.9
+     - 74.1 (no value)
+     - 76.0
+     - 72.2
      - 55
    * - OTA settling (ns)
-     - 114
-     - 130
-     - 149
-     - 168
-     - 121
+     - 157
+     - 221
+     - 237
+     - 268
+     - 174
      -
    * - alpha_chord / typical code
-     - 14.37 / 30
-     - 14.41 / 32
+     - 14.36 / 30
      - 14.40 / 32
+     - 14.41 / 32
      - 14.39 / 31
      - 14.38 / 31
      - code 24 to 40
    * - emitter leakage (nA)
-     - 0.035
-     - 0.042
-     - 0.005
-     - 0.004
-     - 0.005
-     - 0.6
-   * - front-end shift over 1.62 to 1.98 V (C)
-     - 0.082
-     - 0.009
+     - 0.019
+     - 0.026
      - 0.001
-     - 0.010
-     - 0.017
+     - 0.001
+     - 0.001
+     - 0.6
+   * - unit headroom, vds - vdsat over 0 to 110 C (V)
+     - 0.169
+     - 0.179
+     - 0.186
+     - 0.167
+     - 0.178
+     - 0.1 at ss
+   * - cascode headroom, vds - vdsat over 0 to 110 C (V)
+     - 0.153
+     - 0.230
+     - 0.584
+     - 0.446
+     - 0.340
+     - 0.1 at ss
+   * - conducting switch, vdsat - vds over 0 to 110 C (V)
+     - 0.216
+     - 0.400
+     - 0.400
+     - 0.311
+     - 0.309
+     - 0.1 at ss
+   * - largest conducting switch drop (mV)
+     - 71
+     - 30
+     - 30
+     - 37
+     - 48
+     -
+   * - front-end shift over 1.62 to 1.98 V (C)
+     - no value
+     - 0.003
+     - 0.005
+     - 0.001
+     - 0.001
      - 0.3
    * - dVBE ratio error over one rotation, no mismatch (%)
      - 1.31
@@ -222,7 +257,7 @@ figures below were read from the run logs of ``make crossed``.
      - 22.3
      - 19.3
      - 25.4
-     - 15.7
+     - 15.6
      - above 0
    * - wrong driver levels out of 14 checks
      - 0
@@ -247,9 +282,21 @@ figures below were read from the run logs of ``make crossed``.
      -
 
 After a 1 ms ramp at ss, 0 C and 1.62 V with high passives, the bias follows the supply and is settled
-when the ramp ends. Held at zero current until then, it settles in 46.1 us.
+when the ramp ends. Held at zero current until then, it settles in 54.2 us.
 
-At the hot slow crossing the bias op-amp's tail is left 0.10 V, which costs 18 dB of loop gain, and
-the drain-range check of the ``bias`` bench puts a unit 60 mV out of saturation at a drain of
-VDD - 0.85 V (0.77 V). The emitters sit near 0.5 V at 110 C, well below that drain, and the unit
-current moves by 0.06 % over the whole range, so neither is a failure.
+The ``core`` bench also ran at the slow corner itself (ss, 1.62 V, high passives, 0 to 110 C) for the
+headroom rows: unit 0.156 V, cascode 0.254 V, conducting switch 0.218 V, with a switch drop of at most
+56 mV.
+
+At the hot slow crossing the bias op-amp's tail is left 0.10 V, which costs 14 dB of loop gain against
+tt (``signoff/pending``, ``doc/notes.rst``). The ``bias`` bench's drain-range check still forces VDD -
+0.85 V on a unit with no switch below it, a drain the emitters never reach, so its margins are not the
+core's. The core's own are the headroom rows above.
+
+Three rows gave no value. The ``ota`` bench at ff, 0 C and 1.98 V printed its figures (78.1 dB, 74.1
+degrees) but ended with ngspice's warning "upper limit 15 should be 14", which signoff takes as a failed
+run: its swing search reads one point past its sweep when the high swing edge lies beyond it. The
+``supply`` bench at the hot slow crossing lost its operating point at 1.98 V to a transient fallback,
+which its post rejects at one temperature. Both happen the same way on the commit before the headroom
+change (``signoff sim sweeps/crossed.toml ota --corner fast_cold_high_supply`` and ``supply --corner
+slow_hot`` in a copy of it), so the run ends SIGNOFF FAIL on them alone.
