@@ -293,7 +293,10 @@ that no bench used, and the trim was tried against a saturation-current spread t
      - major
      - PCASC from a leg that tracks the unit's saturation voltage, switches with the gate drive or
        threshold they need, and the front-end bench printing vds - vdsat of each device in the stack.
-     - later work: the core's headroom, with ``core`` at slow and ``make crossed``
+     - ``make core-corners`` (slow: unit 0.156, cascode 0.254, switch 0.218 V over 0 to 110 C) and
+       ``make crossed`` (rows ``unit_headroom``, ``cascode_headroom`` and ``switch_headroom`` at slow and
+       slow_hot, least 0.153 V), extracted core; the switch figure is vdsat - vds, since a switch must
+       stay in triode
    * - 30
      - The model is tied to the transistors by 128-cycle counts (4.7 C a count) and by one conversion at
        tt and 27 C.

@@ -425,3 +425,60 @@ the CLK rise, whose ramp the solver always resolves, and runs for 2.5 ns, which 
 after the ramp starts at fast, 1.9 ns at slow) and the latch until it settles (2.7 ns at slow). The
 largest step within 0.5 ns of the strobe is now 53 ps at every corner, against 0.3 to 0.5 ns before, for
 18 % more Newton iterations than the old burst at tt.
+
+No headroom in the unit stacks at the slow corner
+-------------------------------------------------
+
+The design review found that at ss, 1.62 V and 0 C with high passives PCASC sat at 0.05 V. It came from
+a standard-Vt diode of w=1 l=20 fed one unit by the NBIAS sink, and that diode needs more than the supply
+to carry a unit at this corner, so PCASC was clamped at VSS. An operating-point print of the front end
+there showed the rest. The standard-Vt cascode (VSG 1.27 V) left its source only 0.30 V below VDD. The
+DEM switches' gate drive is the emitter voltage plus their own drop, and with the body at VDD their
+threshold was 1.08 V, so each one took 0.48 V as a saturated device (about 0.55 Mohm). The unit kept 35
+mV above its saturation edge, the cascode was 3 mV below its own, and at ss and 110 C the unit was 60 mV
+out of saturation. The ``bias`` bench had not shown it, because its drain-range check forces 0.77 V on a
+unit with no switch below it.
+
+Fix:
+
+- The cascodes, in the core and in the bias block alike, are low-Vt (``pfet_01v8_lvt``, w=2 l=2).
+- PCASC comes from a diode of the same low-Vt device made 16 times weaker (w=1.25 l=20), still fed one
+  unit by the NBIAS sink. The unit's drain then sits at the difference of the two VSG, which grows with
+  the overdrive as the unit's own vdsat does (from 0.27 V at 0 C to 0.42 V at 110 C at ss in the same
+  operating-point prints).
+- The switches are low-Vt (w=1 l=0.35), and each unit's pair sits in an n-well of its own, tapped to
+  node S. With the body at VDD even the low-Vt switch kept about 1 V of reverse body bias, which left
+  it barely in triode at ss and 110 C, where the emitter is near 0.46 V.
+- The drawn core follows: a well and tap for each switch pair, a 5.8 um column pitch for the 1.27 um
+  well spacing, the cascode row 2.61 um higher, and the VDD tie ring with no metal1 on the side that the
+  S lines cross. The shorter switch's inner gate heads fell below the metal1 area rule (36 errors of
+  met1.6 in Magic's DRC) and got pads of their own.
+- The ``core`` bench prints, over every DEM state from 0 to 110 C, the least vds - vdsat of the units
+  and the cascodes, and the least vdsat - vds of a conducting switch, which must stay in triode. It reads
+  ngspice's ``show`` tables and finds each device by its gate in the core's own netlist, extracted when
+  the core is drawn.
+
+The ``core`` bench at the slow corner (``signoff sim signoff/ilotrim.toml core --corner slow``, extracted
+core) now gives 0.156 V for the units, 0.254 V for the cascodes and 0.218 V for the switches, with a
+switch drop of at most 56 mV. The hot slow crossing is in ``doc/runs/README.rst``. The emitter leakage
+at the fast corner went from 0.052 to 0.032 nA (budget 0.6, ``make core-corners``). The start-up at the
+slow corner slowed from 46.1 to 54.1 us (limit 100, ``signoff sim signoff/ilotrim.toml startup --corner
+slow``).
+
+The first ``dem`` run at the slow corner then lost sample 21 of 40 to an operating point that fell back
+to a transient one. Its solution lay within about 30 mV of sample 20's, which converged directly, and in
+both the OTA's tail, open loop in that deck, sat near 1.02 V against a start of 0.91 V. Started at 1.0 V
+(``benches/frontend_start.inc``), all 40 samples converged directly at tt, slow and fast.
+
+Bias op-amp short of headroom at the hot slow crossing
+------------------------------------------------------
+
+At ss, 110 C and 1.62 V with low passives the bias loop gain is 63.4 dB against 77.8 dB at tt
+(``signoff sim sweeps/crossed.toml bias --corner slow_hot``), with the new cascode bias in place. An
+operating-point print of that deck shows two causes. The NMOS input pair's tail is in triode (vds 0.099 V
+against a vdsat of 0.187 V), because the inputs sit at the emitter voltages, near 0.52 V, and the pair
+needs about 0.42 V of VGS. The output sink is near its edge too (vds 0.25 V against 0.187 V), because
+PBIAS itself, the op-amp's output, falls to 0.25 V when the unit needs 1.37 V of VSG. A low-Vt input pair
+raised the tail to 0.166 V but gave 61.2 dB of loop gain and moved the unit current by -0.19 %, so it
+was not kept. The phase margin (71.8 degrees) and the start-up still hold. The row stays in
+``signoff/pending`` until the op-amp is redesigned for this corner.

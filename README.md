@@ -44,8 +44,9 @@ the mismatch column is the fixed-seed mismatch run at tt.
 |---|---|---|---|---|---|---|
 | conversion error, one 1024-cycle conversion at 27 C (C) | 0.14 (COUNT 1003 at code 31, reads 27.14) | | | see below | 1.5 | extracted, CI |
 | front end's own prediction of that conversion | reads 27.00, residue +0.44 half count (COUNT less 2 N ratio +1.47) | | | see below | | extracted, CI |
-| alpha_chord / typical trim code | 14.387 / 31 | 14.374 / 31 | 14.403 / 32 | | code in 32 +- 8 | extracted, `make core-corners` |
-| emitter switch leakage (nA) | 0.0045 | 0.0028 | 0.052 | | 0.6 at fast | extracted, `make core-corners` |
+| alpha_chord / typical trim code | 14.387 / 31 | 14.371 / 30 | 14.403 / 32 | | code in 32 +- 8 | extracted, `make core-corners` |
+| emitter switch leakage (nA) | 0.0012 | 0.00058 | 0.032 | | 0.6 at fast | extracted, `make core-corners` |
+| headroom over 0 to 110 C, unit / cascode / switch (V) | 0.172 / 0.400 / 0.310 | 0.156 / 0.254 / 0.218 | 0.192 / 0.527 / 0.399 | | 0.1 at ss and 1.62 V | extracted, `make core-corners` |
 | front-end shift over 1.62 to 1.98 V (C) | 0.0075 | 0.0083 | 0.025 | | 0.3 | extracted, CI |
 | bitstream, 128 cycles, worst of three modes (counts) | 0.48 | 0.34 | 0.44 | worst 6.4, sigma 2.6 | 3 | extracted, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
 | VBE packet settling, end of phase 2 (mV) | | 0.0095 | | | 0.1 (plan) | extracted, gear, `make settling-slow`, before the VCM change |
@@ -171,14 +172,14 @@ removes (`cir/bias.sp`, `doc/notes.rst`).
 
 `sweeps/crossed.toml` runs the block benches at five crossings of the specification's ranges (ss at
 110 C and 1.62 V, ff at 110 C and 1.62 V, ff at 0 C and 1.98 V, tt with high and with low passives)
-and the start-up after a 1 ms supply ramp at the slow corner. Every row held there once the bias
-start-up was mended: at ff, 0 C and 1.98 V its leg had held on until the unit current overshot, and
-the loop cycled (`doc/notes.rst`). The figures at each crossing
-are tabled in `doc/runs/README.rst`. That run predates the VCM follower's change; after it the bias
-block's benches were rerun at the crossings and held (phase margin 66.0 to 74.8 degrees, start-up 14.1
-to 29.3 us, `doc/runs/crossed-bias.txt`), and the other blocks were not rerun. It costs 48 to 61
-CPU-minutes, so it lives with the recorded sweeps instead of in `signoff/`, and CI does not run it;
-`make crossed` does.
+and the start-up after a 1 ms supply ramp at the slow corner. It also holds the core's headroom rows
+at the slow corner and the hot slow crossing: vds - vdsat of every unit and cascode, and vdsat - vds of
+every conducting DEM switch, at least 0.1 V from 0 to 110 C (least 0.153 V). The last run, after the
+headroom change, met every row that gave a value. Two gave none at one crossing each, the `ota` bench at
+ff, 0 C and 1.98 V and the `supply` bench at the hot slow crossing, and both fail the same way on the
+commit before that change. The figures at each crossing are tabled in `doc/runs/README.rst`. It costs
+about 61 CPU-minutes, so it lives with the recorded sweeps instead of in `signoff/`, and CI does not run
+it; `make crossed` does.
 
 ## The drawn core
 
@@ -186,12 +187,14 @@ CPU-minutes, so it lives with the recorded sweeps instead of in `signoff/`, and 
 
 `layout/core.tcl` draws the core with Magic's device generators and plain wires: the twelve PNPs in a
 4 x 3 common-centroid array (rows ABBA, BAAB, ABBA) inside a ring of 18 dummy PNPs and a substrate ring,
-and above them eight columns (a dummy, six unit sources, a dummy), each a source over its cascode with
-its two DEM switches, inside an n-well tie ring. The cell is 42.6 x 58.2 um. `signoff/core.toml` holds
-it to zero DRC errors in KLayout's deck and Magic's rules, an LVS match, a C-only extraction and the
-dVBE ratio row on the extracted core alone. In CI it passed both DRC decks with no violation, matched
-36 devices and 19 ports, extracted 252.7 fF of wiring, and gave a dVBE ratio error of sigma 0.0027 %
-over 40 samples. The planted layout fault
+and above them eight columns (a dummy, six unit sources, a dummy), each a source over its low-Vt
+cascode inside an n-well tie ring. Below that ring each unit's two low-Vt DEM switches sit in an n-well
+of their own, tapped to the unit's node S, so that the emitter voltage, which is all their gate drive,
+is not spent on body effect. The cell is 47.4 x 60.8 um. `signoff/core.toml` holds it to zero DRC
+errors in KLayout's deck and Magic's rules, an LVS match, a C-only extraction and the dVBE ratio row on
+the extracted core alone. `signoff run signoff/core.toml` passed both DRC decks, matched 36 devices
+and 19 ports, extracted 248.7 fF of wiring, and gave a dVBE ratio error of sigma 0.0023 % over 40
+samples. The planted layout fault
 (`tests/faults/core_ea_track_short.patch`) stops the EA emitter tracks one pitch short, which leaves
 two A transistors unwired, and LVS catches it. The picture is generated by `scripts/layout_png.py` (`make layout-png`) with KLayout's
 Python module.
