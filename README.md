@@ -211,7 +211,7 @@ set by altering the gate sources instead of reloading the circuit, which took th
 noise benches from 1835 to 206 CPU-seconds with the same figures.
 
 The last clean-clone run of `bash .ci/run` is that of commit 8124a7f, with an empty HOME on an otherwise
-quiet machine of 8 cores. The commits after it change only documents, the text of the pending row `run_time`, and the conversion and loop deck code in a way that leaves their decks the same byte for byte. It exited 0 in 42.4 minutes and
+quiet machine of 8 cores. The commits after it change only documents, the text of the pending row `run_time`, and the conversion and loop deck code in a way that leaves their decks the same byte for byte, up to the headroom change of the core and the bias block (`doc/notes.rst`), which no clean-clone run has seen yet. It exited 0 in 42.4 minutes and
 used 209.4 CPU-minutes (12421.7 s user, 143.0 s system). The tt conversion took 35.6 minutes, its two
 halves 2099 and 2120 CPU-seconds side by side, so its own CPU is 70.3 minutes and the CPU total is 2.98
 times that. The ratio meets its target of 3, and the conversion misses its 30 minutes by 5.6. On 2 cores
