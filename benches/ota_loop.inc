@@ -58,6 +58,7 @@ let weight = 0
 let out_low = 0
 let out_high = 0
 let swing_drop = 0
+let walking = 0
 
 * OPERATING POINT
 op
@@ -150,9 +151,17 @@ while k lt swing_points
   let k = k + 1
 end
 let swing_drop = swing_gain[middle] - 6
+* ngspice evaluates both sides of an "and", so each walk tests its index before it reads the next point.
 let k = middle
-while k gt 0 and swing_gain[k - 1] gt swing_drop
-  let k = k - 1
+let walking = 1
+while walking = 1
+  let walking = 0
+  if k gt 0
+    if swing_gain[k - 1] gt swing_drop
+      let k = k - 1
+      let walking = 1
+    end
+  end
 end
 if k gt 0
   let weight = (swing_gain[k] - swing_drop)/(swing_gain[k] - swing_gain[k - 1])
@@ -161,8 +170,15 @@ if k gt 0
   let low_found = 1
 end
 let k = middle
-while k lt swing_points - 1 and swing_gain[k + 1] gt swing_drop
-  let k = k + 1
+let walking = 1
+while walking = 1
+  let walking = 0
+  if k lt swing_points - 1
+    if swing_gain[k + 1] gt swing_drop
+      let k = k + 1
+      let walking = 1
+    end
+  end
 end
 if k lt swing_points - 1
   let weight = (swing_gain[k] - swing_drop)/(swing_gain[k] - swing_gain[k + 1])
