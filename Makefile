@@ -9,6 +9,7 @@ RTL := rtl/ilotrim_ctrl.sv rtl/trim_seq.sv rtl/ilotrim_digital.sv
 COSIM := build/rtl/ilotrim_digital_cosim.vvp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/core.gds
+SAMPLER_LAYOUT := build/layout/sampler.gds
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all rtl layout layout-png flow test readout readout-check demo demo-transistors model model-plots model-mismatch check ci-main ci-side readout-compare signoff mismatch-loop mismatch-conversion heater-review settling-slow decisions core-corners bank-corners crossed clean
@@ -32,8 +33,22 @@ layout:
 	@test -s $(LAYOUT) || { tail -20 build/layout/core.log; echo "layout: $(LAYOUT) was not written" >&2; exit 1; }
 	@grep "magic drc errors" build/layout/core.log
 
+layout: $(SAMPLER_LAYOUT)
+
+# SAMPLER LAYOUT
+# Always redrawn, like the core.
+$(SAMPLER_LAYOUT): FORCE
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl < /dev/null > build/layout/sampler.log 2>&1
+	@test -s $@ || { tail -20 build/layout/sampler.log; echo "layout: $@ was not written" >&2; exit 1; }
+	@grep "magic drc errors" build/layout/sampler.log
+
+FORCE:
+
 layout-png: layout
 	$(PYTHON_KLAYOUT) scripts/layout_png.py $(LAYOUT) doc/core_layout.png
+	$(PYTHON_KLAYOUT) scripts/layout_png.py $(SAMPLER_LAYOUT) doc/sampler_layout.png 640 480
 
 # LOGIC THROUGH THE OPENROAD FLOW
 flow:

@@ -11,19 +11,23 @@ vbase BASE 0 0
 
 * DRIVEN AND HELD PLATES
 * EA drives the bottom plate under test through its emitter switch, and the source on INTN holds the top
-* plate under test through its integrator switch. The other capacitor's top plate is held at VCM, because
-* the VCM source also carries the current of the bank's idle plates.
+* plate under test through its integrator switch. Every other plate is parked on a quiet source, as it is
+* in the loop, because a floating bottom plate would follow EA through its open switch.
 vea EA 0 dc 0.6 ac 1
 vint INTN 0 dc 0.5
 
 * SELECTS
 * Every switch starts open. The control section closes those of each measurement.
+vvbasen V_BASE_N 0 0
+vvbasep V_BASE_P 0 {vdd}
 vvean V_EA_N 0 0
 vveap V_EA_P 0 {vdd}
 vvint V_INT_N 0 0
 vvcm V_CM_N 0 0
 vaean A_EA_N 0 0
 vaeap A_EA_P 0 {vdd}
+vaebn A_EB_N 0 0
+vaebp A_EB_P 0 {vdd}
 vaint A_INT_N 0 0
 vacm A_CM_N 0 0
 vt0n T0_N 0 0
@@ -41,8 +45,8 @@ vt5p T5_P 0 {vdd}
 
 * SAMPLER, RESET RELEASED
 xdut VDD 0 EA EB BASE VREF 0 VCM VMID INTN OUT
-+ 0 VDD V_EA_N V_EA_P 0 VDD A_EA_N A_EA_P 0 VDD
-+ 0 VDD 0 VDD V_CM_N VDD V_INT_N VDD A_CM_N VDD A_INT_N VDD 0 VDD 0 VDD
++ V_BASE_N V_BASE_P V_EA_N V_EA_P 0 VDD A_EA_N A_EA_P A_EB_N A_EB_P
++ 0 VDD VDD 0 V_CM_N VDD V_INT_N VDD A_CM_N VDD A_INT_N VDD VDD 0 0 VDD
 + 0 VDD 0 VDD T0_N T0_P T1_N T1_P T2_N T2_P T3_N T3_P T4_N T4_P T5_N T5_P sampler
 
 .csparam supply_level={vdd}
@@ -54,33 +58,43 @@ set noaskquit
 * Vectors that outlive an analysis are made before the first one and written by index. A plain let after
 * an analysis makes a new vector in that analysis's plot, which the next analysis hides.
 let failed = 0
-let drive_hz = 1e6
+let drive_hz = 100e3
 let alpha = vector(64)
 let c_v = 0
+let charge = 0
 let code = 0
 let alpha_32 = 0
 let step = 0
 let dnl_worst = 0
 let inl_worst = 0
+let step_mean = 0
 let high = supply_level
 
-* C_V
+* A capacitance is the charge that EA moves into INTN with the capacitor's emitter switch closed, less
+* that with its bottom plate parked, because static coupling from the EA net into a top plate moves the
+* same charge either way. 100 kHz keeps the switches' resistance out of the figure, and it is still fast
+* against the leakage of the bridge node.
+
+* C_V, PA PARKED ON EB AND TA ON VCM
+alter vaebn dc = $&high
+alter vaebp dc = 0
+alter vacm dc = $&high
+alter vvint dc = $&high
 alter vvean dc = $&high
 alter vveap dc = 0
-alter vvint dc = $&high
-alter vacm dc = $&high
-* Each capacitance is taken across its own plates, so the switch resistance drops out.
 ac lin 1 $&drive_hz $&drive_hz
-let c_v[0] = imag(i(vint)/(v(xdut.pv) - v(xdut.tv)))/(2*pi*drive_hz)
-
-* C_A AT EVERY CODE
+let charge[0] = imag(i(vint))/(2*pi*drive_hz)
 alter vvean dc = 0
 alter vveap dc = $&high
+alter vvbasen dc = $&high
+alter vvbasep dc = 0
+ac lin 1 $&drive_hz $&drive_hz
+let c_v[0] = charge - imag(i(vint))/(2*pi*drive_hz)
+
+* C_A AT EVERY CODE, PV PARKED ON BASE AND TV ON VCM
 alter vvint dc = 0
 alter vvcm dc = $&high
 alter vacm dc = 0
-alter vaean dc = $&high
-alter vaeap dc = 0
 alter vaint dc = $&high
 let code[0] = 0
 while code lt 64
@@ -91,9 +105,18 @@ while code lt 64
     alter vt{$bit}n dc = $&gate_n
     alter vt{$bit}p dc = $&gate_p
   end
+  alter vaebn dc = 0
+  alter vaebp dc = $&high
+  alter vaean dc = $&high
+  alter vaeap dc = 0
   ac lin 1 $&drive_hz $&drive_hz
-  let c_a = imag(i(vint)/(v(xdut.pa) - v(xdut.ta)))/(2*pi*drive_hz)
-  let alpha[code] = c_a/c_v
+  let charge[0] = imag(i(vint))/(2*pi*drive_hz)
+  alter vaean dc = 0
+  alter vaeap dc = $&high
+  alter vaebn dc = $&high
+  alter vaebp dc = 0
+  ac lin 1 $&drive_hz $&drive_hz
+  let alpha[code] = (charge - imag(i(vint))/(2*pi*drive_hz))/c_v
   let code[0] = code + 1
 end
 
@@ -101,6 +124,7 @@ end
 * Steps are counted in the ideal step of this corner, 1/800 of its own alpha(32).
 let alpha_32[0] = alpha[32]
 let step[0] = alpha_32/800
+let step_mean[0] = (alpha[63] - alpha[0])/63/step
 let code[0] = 0
 while code lt 64
   let inl = (alpha[code] - alpha_32*(1 + (code - 32)/800))/step
@@ -124,9 +148,12 @@ end
 if failed = 0
   let error_pct = (alpha_32/14.4 - 1)*100
   let c_v_ff = c_v*1e15
+  let alpha_0 = alpha[0]
   echo "c_v_ff = $&c_v_ff"
   echo "alpha_32 = $&alpha_32"
   echo "alpha_32_error_pct = $&error_pct"
+  echo "alpha_0 = $&alpha_0"
+  echo "step_mean = $&step_mean"
   echo "dnl_worst_step = $&dnl_worst"
   echo "inl_worst_step = $&inl_worst"
   let code[0] = 0

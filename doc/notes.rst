@@ -425,3 +425,46 @@ the CLK rise, whose ramp the solver always resolves, and runs for 2.5 ns, which 
 after the ramp starts at fast, 1.9 ns at slow) and the latch until it settles (2.7 ns at slow). The
 largest step within 0.5 ns of the strobe is now 53 ps at every corner, against 0.3 to 0.5 ns before, for
 18 % more Newton iterations than the old burst at tt.
+
+MIM units closer than Magic's rules allow
+-----------------------------------------
+
+The first draft of ``layout/sampler.tcl`` placed the 2.8 um MIM units 0.54 um apart and put each
+bottom-plate contact (via2) in the top cell. Magic's full rules gave 266 errors, all capm.11: a MIM must
+keep 1.34 um from unrelated metal3, and that counts the neighbour's bottom plate and, across the cell
+boundary, the contact's own metal3. Fix: every unit is flattened into the top cell after it is placed,
+and odd columns are mirrored, so that neighbours face each other bottom strip to bottom strip (0.54 um)
+or top plate to top plate (1.2 um). Magic's DRC then found nothing.
+
+Top-plate bars beside other capacitors' plates
+----------------------------------------------
+
+In the first drawn array every row had its own top-plate bar in the gap below or above it, 2.4 um from the
+plates of the next row, and C_A's rows alternated with the bank's. The bank bench on the extracted sampler
+(``signoff sim signoff/sampler.toml bank``) read alpha_32 at 14.4745 (+0.52 %) at tt, 14.4636 at slow and
+14.4879 at fast, a step 5.4 % above its ideal, and code 32 a step of 1.67 above code 31 at fast. The
+extraction showed 19 fF between TA and X beyond the bridge's own units, from TA bars facing the bank's
+top plates and X bars facing C_A's, and 1.5 fF from bit 5 straight into TA. Through the bridge this made
+the bridge 9 % larger. Fix: the rows pair up around one shared bar, a VSS shield on metal4 runs between
+pairs and is held by the ring's dummies, and each bridge half sits at one end of its own top plate's
+rows, so that its bottom plate reaches the other net's spine in a few micrometres.
+
+Fixed part and shunt set from the extraction
+--------------------------------------------
+
+With the rows paired, alpha_32 read 14.3930, 14.3940 and 14.3917 at tt, slow and fast, and the step
+0.972 of its ideal (same bench). Magic adds about 1.2 fF of plate-to-plate capacitance to every unit, which
+keeps the ratios, but the bridge node carries about 3 units of wiring to ground, and the plate wiring adds
+about 0.1 unit to the fixed part. Fix: 17 driven units behind the bridge instead of 18, and 16 shunt units
+instead of 18. ``make bank-corners`` then gave:
+
+======  ========  ==================  =========  ==============  ==============
+corner  alpha_32  alpha_32_error_pct  step_mean  dnl_worst_step  inl_worst_step
+======  ========  ==================  =========  ==============  ==============
+tt      14.3982   -0.013              0.998      +0.19           +0.17
+slow    14.3993   -0.005              1.002      +0.17           +0.13
+fast    14.3967   -0.023              0.992      +0.22           +0.28
+======  ========  ==================  =========  ==============  ==============
+
+The step lies within 0.6 % of its tt value at both corners, and the bank is monotonic everywhere. On the
+schematic, which has no wiring, the same counts give 14.407.
