@@ -1,9 +1,10 @@
 .subckt sampler VDD VSS EA EB BASE VREF VREFN VCM VMID INTN OUT V_BASE_N V_BASE_P V_EA_N V_EA_P V_EB_N V_EB_P A_EA_N A_EA_P A_EB_N A_EB_P R_REF_N R_REF_P R_REFN_N R_REFN_P V_CM_N V_CM_P V_INT_N V_INT_P A_CM_N A_CM_P A_INT_N A_INT_P R_CM_N R_CM_P R_INT_N R_INT_P RST_N RST_P OUTSW_N OUTSW_P T0_N T0_P T1_N T1_P T2_N T2_P T3_N T3_P T4_N T4_P T5_N T5_P
 * UNIT CAPACITOR
 * Every capacitor whose ratio sets alpha is made of one 2.8 um MIM square (17.4 fF at tt), so the kit's
-* edge term scales them all alike. C_V of 6 units keeps today's 104 fF, so the integrator's feedback
-* factors and the VBE packet's settling stay as they were. C_V of 19 units with strings of three was the
-* other choice, and its steps of 1/3 unit lie 2.5 % off the 0.342 units a code that the trim logic assumes.
+* edge term scales them all alike. C_V of 6 units is 104 fF, as the single square before it was, so the
+* integrator's feedback factors and the VBE packet's settling hold. C_V of 19 units with strings of three
+* was the other choice, and its steps of 1/3 unit lie 2.5 % off the 0.342 units a code that the trim
+* logic assumes.
 
 * C_V, 6 UNITS
 xcv0 TV PV sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8

@@ -18,8 +18,14 @@ layout and say so; the others are on the schematic.
        of the schematic run before it to the fourth digit
    * - ``bank-corners.txt``
      - ``make bank-corners``
-     - C_A(code)/C_V at every code at tt, slow and fast, with alpha_32, its error against 14.4 and the
-       worst DNL and INL. The tool's summary line stops after 25 codes, and the deck's own lines follow it
+     - C_A(code)/C_V at every code at tt, slow and fast, with alpha_32, its error against 14.4, the mean
+       step against 1/800 of alpha_32 and the worst DNL and INL, on the extracted sampler, each
+       capacitor taken as the charge it moves with its emitter switch closed less that with its bottom
+       plate parked. The tool's summary line stops after 25 codes, and the deck's own lines follow it
+   * - ``settling-slow.txt``
+     - ``make settling-slow``
+     - the loop bench at slow with gear integration, extracted core and sampler: vbe_settling_mv is the
+       single-unit emitter's error at the end of phase 2 of a VBE packet against its unloaded value
    * - ``bank-mismatch.txt``
      - ``signoff sim signoff/ilotrim.toml bank --corner tt --samples 6``, by hand
      - the bank bench over six fixed-seed mismatch samples, run to test whether the sampler's own
