@@ -352,7 +352,9 @@ Review of the plan beyond the specification
      - major
      - Unit counts and a bridge worked out, settling shown at slow, each capacitor measured as charge
        with its switch closed less open.
-     - later work: the sampler drawn; ``sampler:spec:alpha_nominal`` is pending until then
+     - ``signoff run signoff/sampler.toml`` (SIGNOFF PASS, alpha_32 14.397 to 14.399 on the extracted
+       sampler), ``make bank-corners`` (monotonic, step within 0.6 % of its tt value), ``make
+       settling-slow`` (-0.011 mV at the end of phase 2, extracted core and sampler)
    * - 37
      - CI used 141 CPU-minutes and 45.7 minutes on a quiet machine (224 and 81 on a slower one), before
        any new block.

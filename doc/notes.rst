@@ -468,3 +468,15 @@ fast    14.3967   -0.023              0.992      +0.22           +0.28
 
 The step lies within 0.6 % of its tt value at both corners, and the bank is monotonic everywhere. On the
 schematic, which has no wiring, the same counts give 14.407.
+
+Model's sampler deck with floating plates
+-----------------------------------------
+
+With the drawn sampler in ``signoff/ilotrim.toml``, ``signoff sim signoff/ilotrim.toml loop --corner tt``
+counted 62, 67 and 64 ones (convert, trim V, trim T) and the model 62, 70 and 65, so model_diff was 3
+against the row's 2. Cause: the model's sampler deck (``scripts/model_blocks.py``) left every plate that it
+did not measure floating. Drawn, a floating PR follows PV through 25 fF of wiring and reaches TV through
+C_R and TR, so the deck read C_V as 114.49 fF where the bank bench reads 111.57 fF, and C_V/C_R 2.4 % high,
+which is the model's three extra ones in trim V. Fix: the deck parks every bottom plate that it does not
+measure on a quiet source and every other top plate on VCM, as the loop always does. It then reads C_V
+111.572 fF, C_R/C_V 1.000 and alpha_32 14.3982, the bank bench's figures.

@@ -97,7 +97,12 @@ def gate_lines(closed):
 
 
 def sampler_deck():
-    """C_V, C_A at every code, C_R, C_int and the rest of the summing node, each across its own plates at 1 MHz."""
+    """C_V, C_A at every code, C_R, C_int and the rest of the summing node, each across its own plates at 1 MHz.
+
+    Every bottom plate that is not measured is parked on a quiet source, as it always is in the loop. In the
+    drawn sampler a floating PR or PA follows the driven plate through its wiring and reached TV, which read
+    C_V 2.6 % high.
+    """
     sources = "\n".join(f"v{gate.lower()}_n {gate}_N 0 0\nv{gate.lower()}_p {gate}_P 0 {{vdd}}" for gate in SAMPLER_GATES)
     ports = " ".join(f"{gate}_N {gate}_P" for gate in SAMPLER_GATES[:15]) + " " + \
         " ".join(f"T{bit}_N T{bit}_P" for bit in range(6))
@@ -131,12 +136,12 @@ let w = 2*pi*{DRIVE_HZ}
 
 * C_V
 alter vea acmag = 1
-{gate_lines(['V_EA', 'V_INT', 'A_CM'])}
+{gate_lines(['V_EA', 'V_INT', 'A_CM', 'A_EB', 'R_REFN', 'R_CM'])}
 ac lin 1 {DRIVE_HZ} {DRIVE_HZ}
 let c_v[0] = imag(i(vint)/(v(xdut.pv) - v(xdut.tv)))/w
 
 * C_A AT EVERY CODE
-{gate_lines(['V_CM', 'A_EA', 'A_INT'])}
+{gate_lines(['V_CM', 'A_EA', 'A_INT', 'V_BASE', 'R_REFN', 'R_CM'])}
 let code[0] = 0
 while code lt {CODES}
 {bank_bits}
@@ -149,14 +154,14 @@ end
 * C_R
 alter vea acmag = 0
 alter vref acmag = 1
-{gate_lines(['R_REF', 'R_INT', 'V_CM', 'A_CM'])}
+{gate_lines(['R_REF', 'R_INT', 'V_CM', 'A_CM', 'V_BASE', 'A_EB'])}
 ac lin 1 {DRIVE_HZ} {DRIVE_HZ}
 let c_r[0] = imag(i(vint)/(v(xdut.pr) - v(xdut.tr)))/w
 
 * C_INT, DRIVEN FROM OUT THROUGH ITS OUTPUT SWITCH
 alter vref acmag = 0
 alter vout acmag = 1
-{gate_lines(['OUTSW', 'V_CM', 'A_CM', 'R_CM'])}
+{gate_lines(['OUTSW', 'V_CM', 'A_CM', 'R_CM', 'V_BASE', 'A_EB', 'R_REFN'])}
 ac lin 1 {DRIVE_HZ} {DRIVE_HZ}
 let c_int[0] = imag(i(vint)/(v(xdut.ci) - v(intn)))/w
 
