@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-# Generates a layout picture for doc/ from a built GDS (doc/core_layout.png by default). Run it with $PYTHON_EXE,
-# which has the klayout module.
+# Generates the layout pictures in doc/ from the built layouts. Run it with $PYTHON_EXE, which has the klayout module.
 import os
 import sys
 

@@ -232,7 +232,7 @@ extracted (capacitance only), and both rows met on the extracted OTA alone.
 The planted layout fault (`tests/faults/ota_pair_gate_swapped.patch`) takes the gate of one fold1
 finger to INN, and LVS catches it. The estimated wire loads are gone from `cir/ota.sp`, and
 `signoff/ilotrim.toml` simulates the extracted OTA wherever a bench uses it. The picture is generated
-by `make ota-layout-png`.
+by `make layout-png`.
 
 ## Run time
 
