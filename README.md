@@ -12,10 +12,10 @@ in the analog domain, by a 6-bit bank on the delta-VBE sampling capacitor (steps
 code comes from a heater-assisted bandgap trim that the logic runs on chip. Each conversion runs as two chopped halves
 from a reset integrator: 1024 cycles with FINE low, 8192 with FINE high, at 1 MHz.
 
-Every block is on transistors, the bipolar core with its source array and the integrator OTA are drawn
-and extracted, and one
+Every block is on transistors, the bipolar core with its source array, the sampler and the integrator
+OTA are drawn and extracted, and one
 conversion of the whole circuit reads the die temperature at the typical corner. Every row of the
-models configuration simulates the extracted core. The trim sequencer and the digital top are built in
+models configuration simulates the extracted core, sampler and OTA. The trim sequencer and the digital top are built in
 RTL and checked by directed trims, the digital top is placed and routed on sky130hd by the OpenROAD
 flow, and the real-number model runs the trim and the conversion sweeps.
 
@@ -23,7 +23,7 @@ flow, and the real-number model runs the trim and the conversion sweeps.
  PTAT bias --PBIAS/PCASC--> six unit sources --DEM--> PNP A, PNP B --EA/EB--+
  (dVBE/R on res_high_po,      (cascoded PMOS)        (six W3p40L3p40      |
   two-stage Miller op-amp,                            each)               v
-  start-up leg)      VREF/VREFN (trim only) --> sampler: C_V, C_R, C_A = 13.824 C_u + 6-bit bank
+  start-up leg)      VREF/VREFN (trim only) --> sampler: C_V, C_R, C_A = 81 units + bridged 6-bit bank
                                                         |
                                    folded-cascode OTA with C_int = 1 pF
                                                         |
@@ -37,8 +37,8 @@ flow, and the real-number model runs the trim and the conversion sweeps.
 
 The datasheet (`doc/datasheet.rst`) gives the macro's pins, timing, readout and the figures a user
 needs, each with its run. The figures of the model are in the section below this table. Every figure names the run that made it
-and says whether the core was the extracted layout (`extracted`) or the schematic (`schematic`); the
-other blocks are schematics, except in the rows that name the extracted OTA. `CI` is the clean-clone run of `bash .ci/run` described below, and
+and says whether the drawn blocks were extracted (`extracted`: the core, and the sampler and the OTA
+where the row names them) or schematics (`schematic`). `CI` is the clean-clone run of `bash .ci/run` described below, and
 the mismatch column is the fixed-seed mismatch run at tt.
 
 | figure | tt | slow | fast | mismatch run (tt) | limit | source, run |
@@ -50,7 +50,7 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | headroom over 0 to 110 C, unit / cascode / switch (V) | 0.172 / 0.400 / 0.310 | 0.156 / 0.254 / 0.218 | 0.192 / 0.527 / 0.399 | | 0.1 at ss and 1.62 V | extracted, `make core-corners` |
 | front-end shift over 1.62 to 1.98 V (C) | 0.0075 | 0.0083 | 0.025 | | 0.3 | extracted, CI |
 | bitstream, 128 cycles, worst of three modes (counts) | 0.48 | 0.34 | 0.44 | worst 6.4, sigma 2.6 | 3 | extracted, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
-| VBE packet settling, end of phase 2 (mV) | | 0.0095 | | | 0.1 (plan) | extracted, gear, `make settling-slow`, before the VCM change |
+| VBE packet settling, end of phase 2 (mV) | | -0.011 | | | 0.1 | extracted core and sampler, gear, `make settling-slow` |
 | OTA DC gain with integrator load, OUT at VMID (dB) | 78.65 | 78.01 at 0 C, 77.52 at 110 C | 79.01 | | 72 at slow | extracted OTA, `signoff sim signoff/ilotrim.toml ota --corner C` |
 | OTA phase margin with integrator load, OUT at VMID (deg) | 73.3 | 70.6 at 0 C, 74.6 at 110 C | 70.5 | | 55 | extracted OTA, `signoff sim signoff/ilotrim.toml ota --corner C` |
 | bias loop phase margin, NBIAS loaded by the OTA (deg) | 67.3 | 67.3 | 70.0 | | 45 | CI |
@@ -59,7 +59,7 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | conversion decisions more than 1 mV off one threshold | 0 of 1024 (threshold 16.8 mV of OUT - VMID) | | | | | extracted, CI |
 | supply current, heater excluded (uA) | 52.3 (45.65 analog over 24 cycles, 6.6 logic of ilotrim_digital) | | | | 80 at tt | extracted and OpenSTA, CI |
 | dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0027 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
-| C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.0001 / 0.001 | +0.014 / +0.117 | +0.014 / -0.115 | | +-0.05 of tt / +-0.5 | sampler schematic, `make bank-corners` |
+| C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.013 / +0.19 | -0.005 / +0.17 | -0.023 / +0.22 | | +-0.05 / +-0.5 | extracted sampler, `make bank-corners` |
 | fine-mode noise, estimate from .noise of the integrator in its phase-2 loop (C rms) | 0.027 | 0.025 | 0.030 | | 0.05 (stretch) | extracted core, `signoff sim ... noise` |
 | heater on against off, 128 trim cycles (counts) | 0 (trim V), 1 (trim T) | | | | 1 | extracted, `make heater-review` |
 | routed logic, setup / hold slack with 5 % derate (ns) | | 3.373 / 0.441 | 7.692 / 0.102 | | 0 | OpenSTA on the routed `ilotrim_digital`, CI |
@@ -135,13 +135,10 @@ with other runs.
 
 ![Model error after the trim](doc/model_error.png)
 
-The planted fault `tests/faults/sampler_cv_width.patch` types C_V's width as 7.7011 um for 7.0711 um.
-C_A(32)/C_V falls to 13.23 and every trim leaves the code range. A failed trim at 35, 40 or 45 C is an
-error of the model bench, which then exits with no trimmed figure, so in the clean-clone runs of 03c8f99
-and 8124a7f the model bench stopped with "the 35 C trim failed, the 40 C trim failed, the 45 C trim
-failed". signoff counts a bench that fails as no catch, so this fault stands in `signoff/pending` for
-`signoff/ilotrim.toml` until a row there fails on it with a figure. The same patch is planted in
-`signoff/sampler.toml`, where the bank bench reads alpha as 13.23 at fast and `alpha_nominal` catches it. The planted fault `tests/faults/trim_window_narrowed.patch`
+The planted fault `tests/faults/sampler_cv_width.patch` types one unit of C_V as 8.2 um for 2.8 um.
+Since the sampler is drawn, the models configuration simulates its extraction, which the patched
+schematic never reaches, and that configuration has no LVS check, so the fault stands in
+`signoff/pending` for `signoff/ilotrim.toml`. In `signoff/sampler.toml` LVS catches it. The planted fault `tests/faults/trim_window_narrowed.patch`
 narrows the rise window to 36 to 44 C in the logic and in its Python reference alike, and the logic bench
 catches it, because its 35 and 45 C trims of the model fail.
 
@@ -200,6 +197,37 @@ samples. The planted layout fault
 (`tests/faults/core_ea_track_short.patch`) stops the EA emitter tracks one pitch short, which leaves
 two A transistors unwired, and LVS catches it. The picture is generated by `scripts/layout_png.py` (`make layout-png`) with KLayout's
 Python module.
+
+## The drawn sampler
+
+![Drawn sampler](doc/sampler_layout.png)
+
+Every capacitor whose ratio sets alpha is made of one 2.8 um MIM unit (17.4 fF at tt), so the kit's edge
+term scales them all alike. C_V and C_R are 6 units each. C_A is 81 units straight onto its top plate
+and, behind a 12-unit bridge, 17 driven units and the 63 units of the binary bank, with 16 shunt units
+on the bridge node, which passes about 0.108 of a unit per code. `layout/sampler.tcl` places the units
+in a common-centroid array of 14 columns by 17 rows inside a ring of dummy units, with C_V, C_R, C_A's
+fixed part, the bridge, the bank and the shunt point-symmetric about the centre. Rows are paired about
+a shared top-plate bar on metal4 with a VSS shield between pairs, and the 44 switches sit in one row
+below the array. The plate nets (PV, TV, PA, TA, PR, TR, the bridge node X and the bank's K0 to K5) and
+every port are labelled in the top cell.
+
+`signoff run signoff/sampler.toml` ended SIGNOFF PASS: no DRC violation, an LVS match, and
+`alpha_nominal` met on the extracted sampler at every corner. The `bank` bench measures each capacitor
+as the charge moved with its bottom-plate switch closed less that with its plate parked, because static
+coupling into a top plate would read as capacitance in a plain AC ratio.
+
+| corner | alpha_32 | against 14.4 | mean step against 1/800 | worst DNL (steps) | worst INL (steps) |
+|---|---|---|---|---|---|
+| tt | 14.3982 | -0.013 % | 0.998 | +0.19 | +0.17 |
+| slow | 14.3993 | -0.005 % | 1.002 | +0.17 | +0.13 |
+| fast | 14.3967 | -0.023 % | 0.992 | +0.22 | +0.28 |
+
+The figures come from `make bank-corners` (`doc/runs/bank-corners.txt`). The bank is monotonic at every
+corner, and its step stays within 0.6 % of its tt value. The VBE packet ends phase 2 0.011 mV from its
+final value at the slow corner (`make settling-slow`, gear). The planted layout fault
+(`tests/faults/sampler_bridge_unwired.patch`) stops the bottom-plate fingers of the six bridge units on
+the TA side short of the bridge node, and LVS catches it.
 
 ## The drawn OTA
 
