@@ -19,7 +19,7 @@ iprobe 0 INNOTA dc 0 ac 0
 xcint SUM CI sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36  $ 1 pF
 xnout CI VDD OUT 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpout CI 0 OUT VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcs SUM SAMPLE sky130_fd_pr__cap_mim_m3_1 w=27.75 l=27.75  $ 1.54 pF, every sampling capacitor connected
+xcs SUM SAMPLE sky130_fd_pr__cap_mim_m3_1 w=29.34 l=29.34  $ 1.72 pF, C_V and C_A(32) of the drawn sampler
 csum SUM 0 100f
 xchold SUM 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36  $ 1 pF hold capacitor on the summing node
 ccomp OUT 0 20f  $ comparator input

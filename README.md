@@ -51,8 +51,8 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | front-end shift over 1.62 to 1.98 V (C) | 0.0075 | 0.0083 | 0.025 | | 0.3 | extracted, CI |
 | bitstream, 128 cycles, worst of three modes (counts) | 0.48 | 0.34 | 0.44 | worst 6.4, sigma 2.6 | 3 | extracted, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
 | VBE packet settling, end of phase 2 (mV) | | -0.011 | | | 0.1 | extracted core and sampler, gear, `make settling-slow` |
-| OTA DC gain with integrator load, OUT at VMID (dB) | 78.65 | 78.01 at 0 C, 77.52 at 110 C | 79.01 | | 72 at slow | extracted OTA, `signoff sim signoff/ilotrim.toml ota --corner C` |
-| OTA phase margin with integrator load, OUT at VMID (deg) | 73.3 | 70.6 at 0 C, 74.6 at 110 C | 70.5 | | 55 | extracted OTA, `signoff sim signoff/ilotrim.toml ota --corner C` |
+| OTA DC gain with integrator load, OUT at VMID (dB) | 78.65 | 78.01 at 0 C, 77.53 at 110 C | 79.01 | | 72 at slow | extracted OTA, `signoff sim signoff/ilotrim.toml ota --corner C` |
+| OTA phase margin with integrator load, OUT at VMID (deg) | 74.8 | 72.1 at 0 C, 76.0 at 110 C | 72.1 | | 55 | extracted OTA, `signoff sim signoff/ilotrim.toml ota --corner C` |
 | bias loop phase margin, NBIAS loaded by the OTA (deg) | 67.3 | 67.3 | 70.0 | | 45 | CI |
 | start-up settling, NBIAS loaded by the OTA (us) | 19.5 | 58.1 | 10.9 | | 100 | CI |
 | comparator decisions unlike the reference, first 60 us of the tt conversion | 0 of 52 | | | | 0 | extracted, `make decisions` (`doc/runs/decisions.rst`) |
@@ -254,8 +254,8 @@ extracted (capacitance only), and both rows met on the extracted OTA alone.
 
 | figure at slow | 0 C | 110 C | limit | schematic with estimated wire loads |
 |---|---|---|---|---|
-| DC gain (dB) | 78.01 | 77.52 | 72 | 78.55, 78.79 |
-| phase margin (deg) | 70.59 | 74.61 | 55 | 71.5, 75.4 |
+| DC gain (dB) | 78.01 | 77.53 | 72 | 78.55, 78.79 |
+| phase margin (deg) | 72.14 | 75.98 | 55 | 71.5, 75.4 |
 
 The planted layout fault (`tests/faults/ota_pair_gate_swapped.patch`) takes the gate of one fold1
 finger to INN, and LVS catches it. The estimated wire loads are gone from `cir/ota.sp`, and
