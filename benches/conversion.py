@@ -222,11 +222,14 @@ def halves(work):
 
 
 def whole_count(log):
-    """COUNT and trim code of a conversion run in one piece, its two halves' ends in order."""
+    """COUNT and trim code of a conversion run in one piece, its two halves' ends in order.
+
+    The sequencer's ones run on through the chopped half, so the second end carries the conversion's total.
+    """
     ends = HALF_END.findall(log)
     if [int(end[0]) for end in ends] != [0, 1]:
         sys.exit("the whole conversion did not end its two halves in order")
-    count = sum(2 * int(end[1]) + int(end[2]) for end in ends)
+    count = 2 * int(ends[1][1]) + int(ends[0][2]) + int(ends[1][2])
     return count, pins(log, "whole", count)
 
 

@@ -85,10 +85,11 @@ def test_threshold_counts_only_decisions_beyond_the_margin():
 
 
 FIRST_END = "half_end chop = 0 ones = 251 decision = 1 pointer_vbe = 2 pointer_dvbe = 6 dem_state = 5 packet = 1\n"
-SECOND_END = "half_end chop = 1 ones = 250 decision = 0 pointer_vbe = 0 pointer_dvbe = 0 dem_state = 0 packet = 0\n"
+SECOND_END = "half_end chop = 1 ones = 501 decision = 0 pointer_vbe = 0 pointer_dvbe = 0 dem_state = 0 packet = 0\n"
 
 
-def test_whole_count_adds_both_halves():
+def test_whole_count_takes_the_running_ones_and_both_residues():
+    # the second end's ones count the whole conversion, as in the sweep run at slow, 0 C (COUNT 914 on the pins)
     assert conversion.whole_count(FIRST_END + SECOND_END + pins_log(1003, 31)) == (1003, 31)
 
 
