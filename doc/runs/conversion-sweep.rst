@@ -1,0 +1,146 @@
+Conversion sweep
+================
+
+``make conversion-sweep`` runs one whole 1024-cycle conversion of the whole circuit at each of four
+points that no other bench converts at, at the typical trim code, and beside each the model's COUNT at
+the same corner, temperature and code, with its block simulations at that corner. The first record below
+was made at commit 0f7bf20, before the sampler and the OTA were drawn, so it simulates the extracted core
+with the sampler, the OTA and the other blocks as schematics. The four runs shared two cores for most of
+their time (``taskset -c 6,7``, then cores 2 to 7).
+
+The run's own post-processing failed at every point, because it added the two halves' ones while the
+sequencer's count runs on through the chopped half (COUNT 914 on the pins against 1368 from the
+sequencer at slow, 0 C). The fix is in commit 794161f. The figures below were then read again from the
+same runs' logs and data with ``tests/cases/sweep_post.py`` (``HOME=build/signoff/conversion/spice
+python3 tests/cases/sweep_post.py CORNER VDD TEMP``), which applies the fixed count and runs the model
+at the corner. No simulation of the circuit was repeated.
+
+Residues and differences are in half counts (units of COUNT), and the threshold is in mV of OUT - VMID.
+
+==========  =====  =======  =========  =======  ===========  =====  ==========  =========  ==============
+point       COUNT  reading  predicted  residue  COUNT - 2Nr  model  model less  threshold  off by > 1 mV
+==========  =====  =======  =========  =======  ===========  =====  ==========  =========  ==============
+slow, 0 C   914    0.22     -0.08      +1.01    +2.12        913    -1          42.5       1 (1.7 mV)
+fast, 0 C   914    0.22     +0.35      -0.40    +0.71        914    0           5.8        4 (up to 47)
+fast, 110   1285   110.56   110.64     -0.26    +0.49        1286   +1          9.8        0
+tt, 60 C    1113   60.01    60.07      -0.20    +0.71        1113   0           17.4       3 (up to 35)
+==========  =====  =======  =========  =======  ===========  =====  ==========  =========  ==============
+
+The reading and the front end's prediction are in C. The residue is the readout's mu less the ratio
+that the run's own sampled VBE and dVBE predict, times 2 N.
+
+- The model's COUNT lies within one half count of the circuit's at every point, so the model carries
+  what the circuit does at these points too.
+- The residue lies within one half count except at slow and 0 C, where it is +1.01.
+- The comparator's threshold in the circuit, read as the level of OUT - VMID that the fewest decisions
+  contradict, moves from 5.8 mV (fast, 0 C) to 42.5 mV (slow, 0 C). At fast and 0 C four decisions, and
+  at tt and 60 C three decisions in the last 40 us, lie 12 to 47 mV on the wrong side of it. Chopping
+  cancels a fixed threshold, and COUNT still equals the model's there, but these decisions are not
+  explained yet. They stand with the threshold in ``signoff/pending`` (comparator_threshold_in_circuit).
+- Each run took about 75 CPU-minutes (1.22 to 1.35 million Newton iterations, 238,000 to 261,000
+  accepted points).
+
+The sweep with the sampler and the OTA drawn and extracted has not been run yet.
+
+What signoff printed
+--------------------
+
+::
+
+    signoff 1.6c: conversion (models, sky130); logs in build/signoff/conversion
+    N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: ilotrim is an analog macro, judged by its specification rows and not by timing tables
+    N/A   reference    no Liberty is given, and [[spec]] rows judge the model: ilotrim is an analog macro, judged by its specification rows and not by timing tables
+    N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: ilotrim is an analog macro, judged by its specification rows and not by timing tables
+    N/A   rebuilt      no [[rebuilt]] view is listed
+    N/A   logic        no Liberty is given, and [[spec]] rows judge the model: ilotrim is an analog macro, judged by its specification rows and not by timing tables
+    PASS  lock         1 of 1 items passed, 0 s
+            note: this configuration includes no locked *.limits.toml, so its limits are its own
+    ERROR spec         0 of 2 items passed, 8222 s
+            error model_against_circuit: 4 of 4 runs gave no value: at slow_0, the command of bench conversion exited with 1: whole: COUNT 914 on the pins, 1368 from the sequencer; see build/signoff/conversion/spec/conversion/slow_0/command.log
+            error residue: 4 of 4 runs gave no value: at slow_0, the command of bench conversion exited with 1: whole: COUNT 914 on the pins, 1368 from the sequencer; see build/signoff/conversion/spec/conversion/slow_0/command.log
+            note: bias, sampler, ota, comparator, phases and 2 more: simulated from the SPICE netlist, with no layout extracted
+    N/A   goals        no [[goal]] has a bound
+    N/A   faults       no [[fault]] is listed for this run
+    SIGNOFF FAIL conversion (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+
+What sweep_post.py printed
+--------------------------
+
+::
+
+    slow_0
+    count = 914
+    cycles = 1024
+    code = 31
+    done = 1
+    reading_c = 0.224007
+    error_c = 0.224007
+    predicted_ratio = 0.445253
+    predicted_reading_c = -0.0837696
+    residue_half_counts = 1.01346
+    count_residue_half_counts = 2.12196
+    vbe_mv = 687.569
+    dvbe_mv = 38.3715
+    decisions_judged = 1024
+    decision_threshold_mv = 42.497
+    decisions_off_threshold = 1
+    decisions_worst_off_mv = 1.683
+    model_count = 913
+    model_diff_half_counts = -1
+    fast_0
+    count = 914
+    cycles = 1024
+    code = 31
+    done = 1
+    reading_c = 0.224007
+    error_c = 0.224007
+    predicted_ratio = 0.445943
+    predicted_reading_c = 0.345369
+    residue_half_counts = -0.399659
+    count_residue_half_counts = 0.708846
+    vbe_mv = 684.639
+    dvbe_mv = 38.3149
+    decisions_judged = 1024
+    decision_threshold_mv = 5.803
+    decisions_off_threshold = 4
+    decisions_worst_off_mv = 47.119
+    model_count = 914
+    model_diff_half_counts = 0
+    fast_110
+    count = 1285
+    cycles = 1024
+    code = 31
+    done = 1
+    reading_c = 110.564
+    error_c = 0.564221
+    predicted_ratio = 0.627204
+    predicted_reading_c = 110.64
+    residue_half_counts = -0.259837
+    count_residue_half_counts = 0.486009
+    vbe_mv = 460.132
+    dvbe_mv = 53.827
+    decisions_judged = 1024
+    decision_threshold_mv = 9.786
+    decisions_off_threshold = 0
+    decisions_worst_off_mv = 0.000
+    model_count = 1286
+    model_diff_half_counts = 1
+    tt_60
+    count = 1113
+    cycles = 1024
+    code = 31
+    done = 1
+    reading_c = 60.014
+    error_c = 0.0139856
+    predicted_ratio = 0.543109
+    predicted_reading_c = 60.0735
+    residue_half_counts = -0.200683
+    count_residue_half_counts = 0.713295
+    vbe_mv = 565.86
+    dvbe_mv = 46.7696
+    decisions_judged = 1024
+    decision_threshold_mv = 17.376
+    decisions_off_threshold = 3
+    decisions_worst_off_mv = 35.047
+    model_count = 1113
+    model_diff_half_counts = 0
