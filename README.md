@@ -175,10 +175,32 @@ and the start-up after a 1 ms supply ramp at the slow corner. It also holds the 
 at the slow corner and the hot slow crossing: vds - vdsat of every unit and cascode, and vdsat - vds of
 every conducting DEM switch, at least 0.1 V from 0 to 110 C (least 0.153 V). The last run, after the
 headroom change, met every row that gave a value. Two gave none at one crossing each, the `ota` bench at
-ff, 0 C and 1.98 V and the `supply` bench at the hot slow crossing, and both fail the same way on the
-commit before that change. The figures at each crossing are tabled in `doc/runs/README.rst`. It costs
+ff, 0 C and 1.98 V and the `supply` bench at the hot slow crossing, and both failed the same way on the
+commit before that change. The `ota` bench's swing search read one point past its sweep there, which
+is mended, and the `supply` bench's operating point at the hot slow crossing stands in
+`signoff/pending`. The figures at each crossing are tabled in `doc/runs/README.rst`. It costs
 about 61 CPU-minutes, so it lives with the recorded sweeps instead of in `signoff/`, and CI does not run
 it; `make crossed` does.
+
+### Conversion sweep
+
+`make conversion-sweep` (`sweeps/conversion.toml`) runs one whole 1024-cycle conversion at each of four
+points that no other bench converts at, and the model at the same corner, temperature and code beside
+it. Its first record (`doc/runs/conversion-sweep.rst`) was made before the sampler and the OTA were
+drawn, with the core extracted. Residues and differences are in half counts.
+
+| point | COUNT | reading (C) | front end predicts (C) | residue | model COUNT | model less circuit |
+|---|---|---|---|---|---|---|
+| slow, 0 C | 914 | 0.22 | -0.08 | +1.01 | 913 | -1 |
+| fast, 0 C | 914 | 0.22 | +0.35 | -0.40 | 914 | 0 |
+| fast, 110 C | 1285 | 110.56 | 110.64 | -0.26 | 1286 | +1 |
+| tt, 60 C | 1113 | 60.01 | 60.07 | -0.20 | 1113 | 0 |
+
+The model's COUNT lies within one half count of the circuit's at every point. The residue at slow and
+0 C is 0.01 half count over its limit and stands in `signoff/pending`, and so do the comparator's
+thresholds in the circuit, which range from 5.8 to 42.5 mV of OUT - VMID over the four points. Each
+point costs about 75 CPU-minutes, and the four run side by side. The sweep has not yet been run with the
+sampler and the OTA drawn.
 
 ## The drawn core
 
@@ -432,10 +454,11 @@ circuit before the core was drawn.
 | `rtl/` | `ilotrim_digital.sv`, the digital top, over `ilotrim_ctrl.sv` (conversion control) and `trim_seq.sv` (trim sequencer) |
 | `benches/` | ngspice decks and command benches, one per sign-off row, and the d_cosim wrapper |
 | `scripts/` | measurement code, the readout fit and the layout picture; `readout_constants.py` is generated |
-| `layout/` | `core.tcl` and `ota.tcl`, the Magic scripts that draw the bipolar core and the integrator OTA |
+| `layout/` | `core.tcl`, `sampler.tcl` and `ota.tcl`, the Magic scripts that draw the bipolar core, the sampler and the integrator OTA |
 | `model/` | the real-number model of the front end, sampler, integrator and comparator, and its testbench |
 | `flow/` | the OpenROAD flow of `ilotrim_digital`: configuration, SDC, corner timing and report parsing |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | configurations of recorded runs outside CI: the crossed corners and the conversion sweep |
 | `tests/` | pytest tests, logic benches in `tests/rtl/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes and recorded runs |
 
