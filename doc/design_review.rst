@@ -303,7 +303,10 @@ that no bench used, and the trim was tried against a saturation-current spread t
      - major
      - Whole-circuit conversions at slow 0 C, fast 0 and 110 C and tt 60 C, each against its own front
        end and the model's COUNT, once the sampler and OTA are drawn.
-     - later work: the conversion sweep with the three drawn blocks extracted
+     - ``make conversion-sweep`` (``doc/runs/conversion-sweep.rst``), run before the sampler and the OTA
+       were drawn: the model's COUNT within one half count of the circuit's at all four points, the
+       residue within one half count except +1.01 at slow and 0 C (pending); the sweep with the three
+       drawn blocks extracted is still to run
    * - 31
      - The OTA bench parked OUT at VDD/2 with an ideal VCM and NBIAS and C_int straight to the summing
        node, and the bias and start-up benches loaded NBIAS with 0.5 pF and one gate.
