@@ -552,3 +552,21 @@ C_R and TR, so the deck read C_V as 114.49 fF where the bank bench reads 111.57 
 which is the model's three extra ones in trim V. Fix: the deck parks every bottom plate that it does not
 measure on a quiet source and every other top plate on VCM, as the loop always does. It then reads C_V
 111.572 fF, C_R/C_V 1.000 and alpha_32 14.3982, the bank bench's figures.
+
+Whole conversion counted the first half twice
+---------------------------------------------
+
+The first run of the conversion sweep failed at all four points on the check of COUNT against the pins
+(914 on the pins against 1368 from the sequencer at slow, 0 C). The bench added the ones of both
+``half_end`` lines, as the halves do, but in a whole conversion the sequencer's count runs on through the
+chopped half, so the second line already holds the total. Fix: COUNT is twice the second line's ones
+plus both residue bits. The figures of that run were read again from its own logs
+(``doc/runs/conversion-sweep.rst``).
+
+OTA swing search read past its sweep
+------------------------------------
+
+At ff, 0 C and 1.98 V the ``ota`` bench printed its figures and then an index warning, which signoff
+counts as a failed run. The swing search walked outward with ``while k lt 14 and swing_gain[k + 1] ...``,
+and ngspice evaluates both sides of an ``and``, so it read one point past the sweep once the gain stayed
+high to its end. Fix: each walk tests its index before it reads the next point.
