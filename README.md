@@ -95,26 +95,27 @@ and start-up benches load NBIAS with the OTA itself.
 `benches/model.py` (bench `model`, `make model` at tt) simulates the blocks at the corner, writes the
 model's parameters to its run folder, runs the trim of `ilotrim_digital` at 27 C with rises of 35, 40
 and 45 C, and sweeps fine and fast conversions from 0 to 110 C at the codes that the trims wrote
-(`doc/notes.rst`, real-number model). The core is the extracted layout; the other blocks are schematics.
+(`doc/notes.rst`, real-number model). The core, the sampler and the OTA are extracted layouts; the other
+blocks are schematics.
 Runs: `signoff sim signoff/ilotrim.toml model --corner tt` (and `slow`, `fast`), and `loop` at the same
 three corners for model_diff.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| trimmed error, fine mode, worst of the three rises (C) | 0.51 | 0.73 | 0.66 | 1.5 (0.75 stretch) |
+| trimmed error, fine mode, worst of the three rises (C) | 0.53 | 0.77 | 0.61 | 1.5 (0.75 stretch) |
 | trim codes for rises of 35 / 40 / 45 C | 30 / 31 / 33 | 29 / 30 / 32 | 31 / 32 / 33 | |
-| dT of those trims (half counts, window 7540 to 10200) | 7759 / 8869 / 9979 | 7756 / 8864 / 9974 | 7766 / 8876 / 9988 | |
+| dT of those trims (half counts, window 7540 to 10200) | 7757 / 8866 / 9976 | 7754 / 8862 / 9972 | 7763 / 8872 / 9983 | |
 | trim on a die drifting with a 1 s constant | failed | failed | failed | must fail |
 | comparator threshold (mV) | +0.20 | -0.20 | +0.20 | recorded |
 | trims whose code or TRIM_FAIL differ from `scripts/trim_reference.py` | 0 | 0 | 0 | 0 |
-| untrimmed error at the typical code 31 (C) | 0.12 | 0.45 | 0.66 | recorded |
-| trimmed error, fast mode, 40 C trim (C) | 0.63 | 0.89 | 0.87 | recorded |
-| error after a 40 C trim at an ambient of 25 / 29 C, fine mode (C) | 0.40 / 0.22 | 0.14 / 0.45 | 0.66 / 0.06 | recorded |
-| fine step (C) | 0.064 | 0.068 | 0.066 | 0.15 |
-| fast step (C) | 0.39 | 0.45 | 0.66 | 1.0 |
-| span of COUNT/(2N) - mu over 0 to 110 C, fine mode (counts of N) | 1.04 | 0.87 | 1.00 | recorded |
+| untrimmed error at the typical code 31 (C) | 0.12 | 0.47 | 0.61 | recorded |
+| trimmed error, fast mode, 40 C trim (C) | 0.64 | 0.89 | 0.86 | recorded |
+| error after a 40 C trim at an ambient of 25 / 29 C, fine mode (C) | 0.40 / 0.24 | 0.16 / 0.47 | 0.61 / 0.09 | recorded |
+| fine step (C) | 0.062 | 0.056 | 0.068 | 0.15 |
+| fast step (C) | 0.40 | 0.47 | 0.66 | 1.0 |
+| span of COUNT/(2N) - mu over 0 to 110 C, fine mode (counts of N) | 0.90 | 0.76 | 0.99 | recorded |
 | model against transistors, 128-cycle ones, worst of three modes | +1 | +1 | +1 | +-2 |
-| CPU of the bench (s) | 179 | 170 | 319 | 300 (plan) |
+| CPU of the bench (s) | 214 | 300 | 222 | 300 (plan) |
 
 The figures are from `make model-plots` (`doc/runs/model-corners.txt`), except the model's agreement
 with the transistors, which is the `loop` bench at each corner. Every trim of the three rises passes at
@@ -126,9 +127,11 @@ The fast column was retaken after two repairs of the block decks (`doc/notes.rst
 table's operating points at 10 C had fallen back to a 10 us transient inside the bias start-up, and
 the comparator deck had read +33.4 mV as the threshold from a 0.2 ns time step. Its error curves no
 longer bend between 0 and 30 C, and its fast step grew from 0.57 to 0.66 C, at the low end of the range.
-The 200 us fallback at 10 C takes the fast run over the plan's 300 CPU-seconds.
 The 35 and 45 C trims land one or two codes away from the 40 C one, which is the curvature of the
-bandgap between the two trim points, and they set the worst trimmed error. The span of COUNT/(2N) - mu
+bandgap between the two trim points, and they set the worst trimmed error. At slow the 45 C trim moved
+from code 31 to 32 with the drawn sampler, whose alpha_32 reads 14.3993 there against 14.402 on the
+schematic, and the worst trimmed error rose from 0.49 to 0.77 C, which misses the 0.75 C stretch row
+(it gates nothing). The span of COUNT/(2N) - mu
 (`count_bias.txt` in the run folder) is the bias that the readout removes with
 mu = (COUNT - 2)/(2N - 2), and the error rows use that readout. The CPU was taken on a machine shared
 with other runs.
