@@ -130,8 +130,8 @@ longer bend between 0 and 30 C, and its fast step grew from 0.57 to 0.66 C, at t
 The 35 and 45 C trims land one or two codes away from the 40 C one, which is the curvature of the
 bandgap between the two trim points, and they set the worst trimmed error. At slow the 45 C trim moved
 from code 31 to 32 with the drawn sampler, whose alpha_32 reads 14.3993 there against 14.402 on the
-schematic, and the worst trimmed error rose from 0.49 to 0.77 C, which misses the 0.75 C stretch row
-(it gates nothing). The span of COUNT/(2N) - mu
+schematic, and the worst trimmed error rose from 0.49 C (the same bench on the sampler's schematic at commit
+53c3246) to 0.77 C, which misses the 0.75 C stretch row (it gates nothing). The span of COUNT/(2N) - mu
 (`count_bias.txt` in the run folder) is the bias that the readout removes with
 mu = (COUNT - 2)/(2N - 2), and the error rows use that readout. The CPU was taken on a machine shared
 with other runs.
