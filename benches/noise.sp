@@ -8,15 +8,14 @@ noise of the sampled front end and of the integrator in its transfer phase, from
 * their bottom plates on quiet sources at the emitter levels. The noise on that node then carries the
 * OTA, VCM and the switches through the closed loop's own bandwidth.
 xotanoise VDD 0 VCM SUMN OUTN NBIAS ota
-xsamplernoise VDD 0 PLATEV PLATEA PLATEV VREF 0 VCM VMID SUMN OUTN
-+ 0 VDD VEAN VEAP 0 VDD 0 VDD VDD 0 VDD 0 0 VDD
+xsamplernoise VDD 0 PLATEV PLATEA PLATEV VREF 0 VCM VMID SUMN OUTS
++ 0 VDD VDD 0 0 VDD 0 VDD VDD 0 VDD 0 0 VDD
 + 0 VDD VDD 0 0 VDD VDD 0 VDD 0 0 VDD 0 VDD VDD 0
 + BIT0 BITB0 BIT1 BITB1 BIT2 BITB2 BIT3 BITB3 BIT4 BITB4 BIT5 BITB5 sampler
 xcomparatornoise VDD 0 OUTN VMID 0 QN QBN comparator  $ comparator input in reset, as OUT's load
 vplatev PLATEV 0 dc 0.65 ac 0
 vplatea PLATEA 0 dc 0.69 ac 0
-vvean VEAN 0 {vsupply}
-vveap VEAP 0 0
+vcharge OUTN OUTS 0  $ the charge that reaches C_int
 vbit0 BIT0 0 {vsupply*(code - 2*floor(code/2))}
 vbitb0 BITB0 0 {vsupply*(1 - (code - 2*floor(code/2)))}
 vbit1 BIT1 0 {vsupply*(floor(code/2) - 2*floor(code/4))}
@@ -49,7 +48,6 @@ rnoiseref NOISEREF 0 1k
 
 * KLU breaks .noise and the servo inductor does not start up under it, so this bench uses the sparse solver.
 .option sparse
-.csparam supply_level={vsupply}
 
 .control
 * ngspice's fallback transient op lasts 10 us unless set, which stops inside the bias start-up (25 to 60 us).
@@ -63,19 +61,14 @@ echo "dvbe_v = $&dvbe"
 echo "transfer_park_v = $&park"
 
 * C_V
-* At 1 kHz the loop holds the summing node still. C_V is the plate current with its emitter switch closed
-* less that with it open, so that the switches' junctions on the plate source do not count.
+* At 1 kHz the loop holds the summing node still, so the charge that C_V moves reaches C_int and leaves
+* through the integrator's output switch. The plate source's own current would also count the bottom
+* plate's wiring to ground.
 alter vnoiseref acmag = 0
 alter vplatev acmag = 1
 ac lin 1 1k 1k
-let closed = abs(i(vplatev))
-alter vvean dc = 0
-alter vveap dc = $&supply_level
-ac lin 1 1k 1k
-let c_v = (ac1.closed - abs(i(vplatev)))/(2*pi*1e3)
+let c_v = abs(i(vcharge))/(2*pi*1e3)
 echo "c_v_f = $&c_v"
-alter vvean dc = $&supply_level
-alter vveap dc = 0
 alter vplatev acmag = 0
 alter vnoiseref acmag = 1
 

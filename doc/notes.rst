@@ -570,3 +570,13 @@ At ff, 0 C and 1.98 V the ``ota`` bench printed its figures and then an index wa
 counts as a failed run. The swing search walked outward with ``while k lt 14 and swing_gain[k + 1] ...``,
 and ngspice evaluates both sides of an ``and``, so it read one point past the sweep once the gain stayed
 high to its end. Fix: each walk tests its index before it reads the next point.
+
+Noise bench's C_V with the drawn sampler
+----------------------------------------
+
+The noise bench first took C_V as the plate source's current with the emitter switch closed less that
+with it open. On the drawn sampler that read 164 fF at tt against the model's 111.6 fF, because the
+plate source also charges the bottom plate's extracted wiring to ground, which moves no charge into the
+integrator. Fix: C_V is the current that leaves through the integrator's output switch, which carries
+the charge that reaches C_int, so it reads 117 fF (C_int's output plate wiring adds a few percent). The
+sampling term rose from 0.62 to 0.74 mV a cycle at tt, and the estimate from 0.0256 to 0.0257 C rms.
