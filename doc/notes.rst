@@ -439,7 +439,8 @@ remain. Fix: the bench runs the OTA in its phase-2 loop with a second sampler's 
 summing node and takes that node's noise, which then carries the OTA, VCM and the switches through the
 loop's own bandwidth. Only C_V + C_A carry it into the integrator, and the sampling term is phase 1's
 kT/C alone, because phase 2's switch noise is in the node's noise. The estimate is now 0.027, 0.025
-and 0.030 C rms at tt, slow and fast.
+and 0.030 C rms at tt, slow and fast on the sampler's and OTA's schematics, and 0.026, 0.024 and 0.029 C
+rms with both drawn and extracted.
 
 No headroom in the unit stacks at the slow corner
 -------------------------------------------------

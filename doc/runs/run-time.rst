@@ -198,6 +198,31 @@ plates and without any breakpoints through the regeneration, whose decisions wer
 Where the targets stand
 -----------------------
 
+The clean-clone CI run of commit 4259b23 (quiet 8-core machine, empty HOME), the first with the sampler
+and the OTA drawn and extracted in every configuration and with the core's new stacks, exited 0 in 52.0
+minutes and used 250.5 CPU-minutes (14880.3 s user, 152.3 s system, ``/usr/bin/time -v`` of ``bash
+.ci/run``). The tt conversion took 43.2 minutes, its halves 2571 and 2526 CPU-seconds, and read COUNT
+1003 with no decision more than 1 mV off one threshold (16.9 mV); its second half started from the state
+that ``benches/second_half.txt`` gives and was not run again. Its own CPU is 84.9 minutes, so the CPU
+total is 2.95 times the conversion's, inside the target of 3, while the conversion misses its 30 minutes
+by 13.2. On 2 cores the CPU total alone needs about 125 minutes, over CI's 120.
+
+Each half cost about 20 % more than in the run of 8124a7f below (2571 against 2099 CPU-seconds), which
+is the price of the extracted sampler, whose 180 unit capacitors and wiring add nodes to every time
+point, and of the extracted OTA. The new configurations are small beside that:
+
+========================================  =====================================  ==============
+configuration or bench                    what it runs                           CPU
+========================================  =====================================  ==============
+``signoff/sampler.toml``                  DRC, LVS, extraction, ``bank`` at      about 3 minutes
+                                          three corners, two layout faults       on a shared core
+``signoff/ota.toml``                      DRC, LVS, extraction, ``ota`` at       96 s on one core
+                                          slow, 0 and 110 C, one layout fault    of a shared machine
+``noise``, three corners                  the integrator in its phase-2 loop     16 to 22 s a corner
+``make conversion-sweep`` (outside CI)    four whole conversions                 about 75 minutes
+                                                                                 each
+========================================  =====================================  ==============
+
 The clean-clone CI run of commit 8124a7f (quiet 8-core machine, empty HOME) exited 0 in 42.4 minutes and
 used 209.4 CPU-minutes (12421.7 s user, 143.0 s system, ``/usr/bin/time -v`` of ``bash .ci/run``). The
 tt conversion started 110 s into the main configuration and took 35.6 minutes, its halves 2099 and 2120

@@ -43,24 +43,24 @@ the mismatch column is the fixed-seed mismatch run at tt.
 
 | figure | tt | slow | fast | mismatch run (tt) | limit | source, run |
 |---|---|---|---|---|---|---|
-| conversion error, one 1024-cycle conversion at 27 C (C) | 0.14 (COUNT 1003 at code 31, reads 27.14) | | | see below | 1.5 | extracted, CI |
-| front end's own prediction of that conversion | reads 27.00, residue +0.44 half count (COUNT less 2 N ratio +1.47) | | | see below | | extracted, CI |
+| conversion error, one 1024-cycle conversion at 27 C (C) | 0.14 (COUNT 1003 at code 31, reads 27.14) | | | see below | 1.5 | extracted core, sampler and OTA, CI |
+| front end's own prediction of that conversion | reads 27.16, residue -0.10 half count (COUNT less 2 N ratio +0.92) | | | see below | | extracted core, sampler and OTA, CI |
 | alpha_chord / typical trim code | 14.387 / 31 | 14.371 / 30 | 14.403 / 32 | | code in 32 +- 8 | extracted, `make core-corners` |
 | emitter switch leakage (nA) | 0.0012 | 0.00058 | 0.032 | | 0.6 at fast | extracted, `make core-corners` |
 | headroom over 0 to 110 C, unit / cascode / switch (V) | 0.172 / 0.400 / 0.310 | 0.156 / 0.254 / 0.218 | 0.192 / 0.527 / 0.399 | | 0.1 at ss and 1.62 V | extracted, `make core-corners` |
-| front-end shift over 1.62 to 1.98 V (C) | 0.0075 | 0.0083 | 0.025 | | 0.3 | extracted, CI |
-| bitstream, 128 cycles, worst of three modes (counts) | 0.48 | 0.34 | 0.44 | worst 6.4, sigma 2.6 | 3 | extracted, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
+| front-end shift over 1.62 to 1.98 V (C) | 0.0010 | 0.0009 | 0 | | 0.3 | extracted, CI |
+| bitstream, 128 cycles, worst of three modes (counts) | 0.58 | 0.81 | 0.57 | worst 6.4, sigma 2.6 | 3 | extracted core, sampler and OTA, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
 | VBE packet settling, end of phase 2 (mV) | | -0.011 | | | 0.1 | extracted core and sampler, gear, `make settling-slow` |
 | OTA DC gain with integrator load, OUT at VMID (dB) | 78.65 | 78.01 at 0 C, 77.53 at 110 C | 79.01 | | 72 at slow | extracted OTA, `signoff sim signoff/ilotrim.toml ota --corner C` |
 | OTA phase margin with integrator load, OUT at VMID (deg) | 74.8 | 72.1 at 0 C, 76.0 at 110 C | 72.1 | | 55 | extracted OTA, `signoff sim signoff/ilotrim.toml ota --corner C` |
-| bias loop phase margin, NBIAS loaded by the OTA (deg) | 67.3 | 67.3 | 70.0 | | 45 | CI |
-| start-up settling, NBIAS loaded by the OTA (us) | 19.5 | 58.1 | 10.9 | | 100 | CI |
+| bias loop phase margin, NBIAS loaded by the OTA (deg) | 67.2 | 66.6 | 69.9 | | 45 | CI |
+| start-up settling, NBIAS loaded by the OTA (us) | 20.4 | 59.9 | 11.0 | | 100 | CI |
 | comparator decisions unlike the reference, first 60 us of the tt conversion | 0 of 52 | | | | 0 | extracted, `make decisions` (`doc/runs/decisions.rst`) |
-| conversion decisions more than 1 mV off one threshold | 0 of 1024 (threshold 16.8 mV of OUT - VMID) | | | | | extracted, CI |
-| supply current, heater excluded (uA) | 52.3 (45.65 analog over 24 cycles, 6.6 logic of ilotrim_digital) | | | | 80 at tt | extracted and OpenSTA, CI |
-| dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0027 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
+| conversion decisions more than 1 mV off one threshold | 0 of 1024 (threshold 16.9 mV of OUT - VMID) | | | | | extracted core, sampler and OTA, CI |
+| supply current, heater excluded (uA) | 52.5 (45.87 analog over 24 cycles, 6.6 logic of ilotrim_digital) | | | | 80 at tt | extracted and OpenSTA, CI |
+| dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0023 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
 | C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.013 / +0.19 | -0.005 / +0.17 | -0.023 / +0.22 | | +-0.05 / +-0.5 | extracted sampler, `make bank-corners` |
-| fine-mode noise, estimate from .noise of the integrator in its phase-2 loop (C rms) | 0.027 | 0.025 | 0.030 | | 0.05 (stretch) | extracted core, `signoff sim ... noise` |
+| fine-mode noise, estimate from .noise of the integrator in its phase-2 loop (C rms) | 0.026 | 0.024 | 0.029 | | 0.05 (stretch) | extracted core, sampler and OTA, `signoff sim ... noise` at 6e3c5ae |
 | heater on against off, 128 trim cycles (counts) | 0 (trim V), 1 (trim T) | | | | 1 | extracted, `make heater-review` |
 | routed logic, setup / hold slack with 5 % derate (ns) | | 3.373 / 0.441 | 7.692 / 0.102 | | 0 | OpenSTA on the routed `ilotrim_digital`, CI |
 | routed logic, violations left by the detailed router | 0 | | | | 0 | `make flow` |
@@ -298,22 +298,25 @@ corners side by side. The operating points of the block benches start from nodes
 set by altering the gate sources instead of reloading the circuit, which took the bias, dem, supply and
 noise benches from 1835 to 206 CPU-seconds with the same figures.
 
-The last clean-clone run of `bash .ci/run` is that of commit 8124a7f, with an empty HOME on an otherwise
-quiet machine of 8 cores. The OTA's layout and the headroom change of the core and the bias block
-(`doc/notes.rst`) came after it, so that run simulated the OTA's schematic and the old stacks. It exited 0 in 42.4 minutes and
-used 209.4 CPU-minutes (12421.7 s user, 143.0 s system). The tt conversion took 35.6 minutes, its two
-halves 2099 and 2120 CPU-seconds side by side, so its own CPU is 70.3 minutes and the CPU total is 2.98
-times that. The ratio meets its target of 3, and the conversion misses its 30 minutes by 5.6. On 2 cores
-the CPU total alone needs about 105 minutes, inside CI's 120 on a machine of this speed but not on one
-1.6 times slower. The breakpoints that resolve every regeneration cost 14 to 18 % of Newton iterations,
-and the cuts to the block benches (`doc/runs/run-time.rst`) took back less than that added. The row
-`run_time` in `signoff/pending` holds these figures and what was tried.
+The last clean-clone run of `bash .ci/run` is that of commit 4259b23, with an empty HOME on an otherwise
+quiet machine of 8 cores, the first with the sampler and the OTA drawn and extracted and with the new
+stacks of the core. It exited 0 in 52.0 minutes and used 250.5 CPU-minutes (14880.3 s user, 152.3 s
+system). The tt conversion took 43.2 minutes, its two halves 2571 and 2526 CPU-seconds side by side
+(the second half started from the right state), so its own CPU is 84.9 minutes and the CPU total is 2.95
+times that. The ratio meets its target of 3, and the conversion misses its 30 minutes by 13.2: the
+extracted sampler and OTA made each half about 20 % dearer than the 35 CPU-minutes of the run before
+(8124a7f, 42.4 minutes, 209.4 CPU-minutes, ratio 2.98). On 2 cores the CPU total alone needs about 125
+minutes, over CI's 120. The row `run_time` in `signoff/pending` holds these figures and what was tried.
+
 - `signoff/ilotrim.toml`: SIGNOFF OPEN. All 20 rows passed, and 3 of 4 planted faults were caught; the
-  sampler fault is listed in `signoff/pending` (the model bench stops with an error on the failed trims it
-  causes, which signoff counts as no catch). The same fault planted in `signoff/sampler.toml` is caught
-  there by `alpha_nominal` on the schematic.
-- `signoff/core.toml`: SIGNOFF PASS.
-- `signoff/sampler.toml` and `signoff/ota.toml`: SIGNOFF OPEN, with the rows that wait for the drawn blocks.
+  sampler fault is listed in `signoff/pending`, because the models configuration simulates the drawn
+  sampler and has no LVS check. The same fault planted in `signoff/sampler.toml` is caught there by LVS.
+- `signoff/core.toml`, `signoff/sampler.toml` and `signoff/ota.toml`: SIGNOFF PASS.
+
+The commits after 4259b23 change documents and the text of `signoff/pending`, and one bench: the noise
+bench now reads C_V from the charge that reaches C_int (`doc/notes.rst`), which moves the noise estimate
+by less than 0.0002 C rms (`signoff sim signoff/ilotrim.toml noise` at the three corners, commit
+6e3c5ae).
 
 ## Logic
 
