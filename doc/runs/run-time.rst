@@ -208,7 +208,7 @@ total is 2.95 times the conversion's, inside the target of 3, while the conversi
 by 13.2. On 2 cores the CPU total alone needs about 125 minutes, over CI's 120.
 
 Each half cost about 20 % more than in the run of 8124a7f below (2571 against 2099 CPU-seconds), which
-is the price of the extracted sampler, whose 180 unit capacitors and wiring add nodes to every time
+is the price of the extracted sampler, whose 203 capacitors (47 before) and wiring add nodes to every time
 point, and of the extracted OTA. The new configurations are small beside that:
 
 ========================================  =====================================  ==============
