@@ -197,7 +197,8 @@ model run). The readout removes it with mu = (COUNT - 2)/(2N - 2), and the error
 readout.
 
 On transistors, one 1024-cycle conversion of the whole circuit at tt and 27 C gives COUNT 1003 at code 31
-and reads 27.14 C (``conversion`` bench, extracted core, CI of commit 8124a7f, as in that of fc45ffb). The model and the
+and reads 27.14 C (``conversion`` bench, extracted core, sampler and OTA, CI of commit 4259b23, as in
+those of 8124a7f and fc45ffb with the sampler and OTA as schematics). The model and the
 transistors agree on the ones of a 128-cycle bitstream within one count at every corner and in every
 mode (``loop`` bench, limit two counts).
 
@@ -255,13 +256,13 @@ Supply current and noise
      - Limit
      - Source
    * - supply current, heater excluded (uA)
-     - 52.3 (45.65 analog, 6.6 logic)
+     - 52.5 (45.87 analog, 6.6 logic)
      - 
      - 
      - 80
-     - analog from a transient of the whole circuit with the extracted core over 24 converting cycles,
-       logic from OpenSTA on the synthesised ``ilotrim_digital``, ``idd`` bench in the CI run of commit
-       8124a7f
+     - analog from a transient of the whole circuit with the extracted core, sampler and OTA over 24
+       converting cycles, logic from OpenSTA on the synthesised ``ilotrim_digital``, ``idd`` bench in
+       the CI run of commit 4259b23
    * - fine-mode noise (C rms)
      - 0.026
      - 0.024
