@@ -60,7 +60,7 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | supply current, heater excluded (uA) | 52.5 (45.87 analog over 24 cycles, 6.6 logic of ilotrim_digital) | | | | 80 at tt | extracted and OpenSTA, CI |
 | dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0023 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
 | C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.013 / +0.19 | -0.005 / +0.17 | -0.023 / +0.22 | | +-0.05 / +-0.5 | extracted sampler, `make bank-corners` |
-| fine-mode noise, estimate from .noise of the integrator in its phase-2 loop (C rms) | 0.026 | 0.024 | 0.029 | | 0.05 (stretch) | extracted core, sampler and OTA, `signoff sim ... noise` at 6e3c5ae |
+| fine-mode noise, estimate from .noise of the integrator in its phase-2 loop (C rms) | 0.026 | 0.024 | 0.029 | | 0.05 (stretch) | extracted core, sampler and OTA, `signoff sim ... noise` at 6e3c5ae, as in its CI run |
 | heater on against off, 128 trim cycles (counts) | 0 (trim V), 1 (trim T) | | | | 1 | extracted, `make heater-review` |
 | routed logic, setup / hold slack with 5 % derate (ns) | | 3.373 / 0.441 | 7.692 / 0.102 | | 0 | OpenSTA on the routed `ilotrim_digital`, CI |
 | routed logic, violations left by the detailed router | 0 | | | | 0 | `make flow` |
@@ -298,25 +298,26 @@ corners side by side. The operating points of the block benches start from nodes
 set by altering the gate sources instead of reloading the circuit, which took the bias, dem, supply and
 noise benches from 1835 to 206 CPU-seconds with the same figures.
 
-The last clean-clone run of `bash .ci/run` is that of commit 4259b23, with an empty HOME on an otherwise
-quiet machine of 8 cores, the first with the sampler and the OTA drawn and extracted and with the new
-stacks of the core. It exited 0 in 52.0 minutes and used 250.5 CPU-minutes (14880.3 s user, 152.3 s
-system). The tt conversion took 43.2 minutes, its two halves 2571 and 2526 CPU-seconds side by side
-(the second half started from the right state), so its own CPU is 84.9 minutes and the CPU total is 2.95
-times that. The ratio meets its target of 3, and the conversion misses its 30 minutes by 13.2: the
-extracted sampler and OTA made each half about 20 % dearer than the 35 CPU-minutes of the run before
-(8124a7f, 42.4 minutes, 209.4 CPU-minutes, ratio 2.98). On 2 cores the CPU total alone needs about 125
-minutes, over CI's 120. The row `run_time` in `signoff/pending` holds these figures and what was tried.
+The last clean-clone run of `bash .ci/run` is that of commit 6e3c5ae, with an empty HOME on an otherwise
+quiet machine of 8 cores, with the sampler and the OTA drawn and extracted and the core's new stacks. It
+exited 0 in 49.5 minutes and used 242.2 CPU-minutes (14379.2 s user, 152.1 s system). The tt conversion
+took 40.3 minutes, its two halves 2345 and 2394 CPU-seconds side by side (the second half started from
+the right state), so its own CPU is 79.0 minutes and the CPU total is 3.07 times that. Both targets are
+missed: the ratio by 0.07, and the conversion's 30 minutes by 10.3. On 2 cores the CPU total alone needs
+about 121 minutes, just over CI's 120. The run of 4259b23 before it, with the same circuits and benches
+but for the noise bench's C_V, took 52.0 minutes and 250.5 CPU-minutes with a conversion of 43.2 minutes
+and 84.9 CPU-minutes (ratio 2.95), so CPU seconds moved by about 7 % between two runs of this machine.
+The extracted sampler and OTA made each conversion half about 15 to 20 % dearer than in the run of
+8124a7f (42.4 minutes, 209.4 CPU-minutes, ratio 2.98). The row `run_time` in `signoff/pending` holds
+these figures and what was tried.
 
 - `signoff/ilotrim.toml`: SIGNOFF OPEN. All 20 rows passed, and 3 of 4 planted faults were caught; the
   sampler fault is listed in `signoff/pending`, because the models configuration simulates the drawn
   sampler and has no LVS check. The same fault planted in `signoff/sampler.toml` is caught there by LVS.
 - `signoff/core.toml`, `signoff/sampler.toml` and `signoff/ota.toml`: SIGNOFF PASS.
+- The conversion read COUNT 1003 (27.14 C) with no decision more than 1 mV off one threshold.
 
-The commits after 4259b23 change documents and the text of `signoff/pending`, and one bench: the noise
-bench now reads C_V from the charge that reaches C_int (`doc/notes.rst`), which moves the noise estimate
-by less than 0.0002 C rms (`signoff sim signoff/ilotrim.toml noise` at the three corners, commit
-6e3c5ae).
+The commits after 6e3c5ae change only documents and the text of `signoff/pending`.
 
 ## Logic
 
