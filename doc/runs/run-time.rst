@@ -198,6 +198,12 @@ plates and without any breakpoints through the regeneration, whose decisions wer
 Where the targets stand
 -----------------------
 
+The last clean-clone CI run, of commit 6e3c5ae, exited 0 in 49.5 minutes and used 242.2 CPU-minutes
+(14379.2 s user, 152.1 s system). Its conversion took 40.3 minutes and 79.0 CPU-minutes (halves 2345 and
+2394 CPU-seconds), so the CPU total is 3.07 times the conversion's, 0.07 over the target, and 2 cores
+need about 121 minutes. It differs from the run of 4259b23 below only in the noise bench's C_V, so the
+two runs show how far CPU seconds move between runs on this machine (about 7 %).
+
 The clean-clone CI run of commit 4259b23 (quiet 8-core machine, empty HOME), the first with the sampler
 and the OTA drawn and extracted in every configuration and with the core's new stacks, exited 0 in 52.0
 minutes and used 250.5 CPU-minutes (14880.3 s user, 152.3 s system, ``/usr/bin/time -v`` of ``bash
