@@ -233,17 +233,13 @@ def whole_count(log):
     return count, pins(log, "whole", count)
 
 
-def whole(work):
+def whole_figures(work, log):
+    """Figures of a conversion run in one piece, and the model's COUNT at the same corner, temperature and code."""
     import model_sim
 
-    results = finish({"whole": start("whole", deck("whole", WHOLE_STOP_US, "whole.data",
-                                                   pins_at_us=HALF_US + COUNT_AT_US), work)}, work)
-    log, cpu = results["whole"]
     count, code = whole_count(log)
     report(work, count, code, os.path.join(work, "whole.data"), ("whole",))
-    print(f"cpu_whole_s = {cpu:.1f}")
 
-    # THE MODEL AT THE SAME CORNER, TEMPERATURE AND CODE
     # As in the loop bench, the front-end table spans the four points around the temperature that its
     # interpolation takes.
     temp = float(os.environ["SIGNOFF_TEMP"])
@@ -252,6 +248,14 @@ def whole(work):
     model_count, = model.counts([temp], False, code)
     print(f"model_count = {model_count}")
     print(f"model_diff_half_counts = {model_count - count}")
+
+
+def whole(work):
+    results = finish({"whole": start("whole", deck("whole", WHOLE_STOP_US, "whole.data",
+                                                   pins_at_us=HALF_US + COUNT_AT_US), work)}, work)
+    log, cpu = results["whole"]
+    whole_figures(work, log)
+    print(f"cpu_whole_s = {cpu:.1f}")
 
 
 def main():

@@ -17,12 +17,6 @@ os.environ.update(SIGNOFF_DIR=work, SIGNOFF_HEADER=os.path.join(work, "header.sp
 sys.path.insert(0, os.path.join(root, "benches"))
 
 import conversion  # noqa: E402
-import model_sim  # noqa: E402
 
 with open(os.path.join(work, "whole.log")) as handle:
-    count, code = conversion.whole_count(handle.read())
-conversion.report(work, count, code, os.path.join(work, "whole.data"), ("whole",))
-model, _ = model_sim.prepare(os.path.join(work, "model"), vdd, 1.2, [temp - 2.0, temp - 1.0, temp, temp + 1.0])
-model_count, = model.counts([temp], False, code)
-print(f"model_count = {model_count}")
-print(f"model_diff_half_counts = {model_count - count}")
+    conversion.whole_figures(work, handle.read())

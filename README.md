@@ -317,7 +317,9 @@ these figures and what was tried.
 - `signoff/core.toml`, `signoff/sampler.toml` and `signoff/ota.toml`: SIGNOFF PASS.
 - The conversion read COUNT 1003 (27.14 C) with no decision more than 1 mV off one threshold.
 
-The commits after 6e3c5ae change only documents and the text of `signoff/pending`.
+The commits after 6e3c5ae change documents and the text of `signoff/pending`, and move the whole
+conversion's figures and model comparison into one function of `benches/conversion.py` that the sweep's
+re-reading script (`tests/cases/sweep_post.py`) now calls; the halves that CI runs are untouched.
 
 ## Logic
 
