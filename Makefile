@@ -12,7 +12,7 @@ LAYOUT := build/layout/core.gds
 SAMPLER_LAYOUT := build/layout/sampler.gds
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout layout-png flow test readout readout-check demo demo-transistors model model-plots model-mismatch check ci-main ci-side readout-compare signoff mismatch-loop mismatch-conversion heater-review settling-slow decisions core-corners bank-corners crossed conversion-sweep clean
+.PHONY: all rtl layout layout-png flow test readout readout-check demo demo-transistors model model-plots model-mismatch check ci-main ci-side readout-compare signoff mismatch-loop mismatch-conversion heater-review settling-slow decisions core-corners bank-corners ota-states crossed conversion-sweep clean
 
 all: rtl
 
@@ -199,6 +199,11 @@ bank-corners:
 	  $(SIGNOFF) sim $(CONFIG) bank --corner $$corner; \
 	  grep -E '^[a-z0-9_]+ = ' build/signoff/ilotrim.sim.bank/spec/bank/$$corner/run.log; \
 	done 2>&1 | tee doc/runs/bank-corners.txt
+
+# The OTA loop in its three states at the main corners and at the crossings.
+ota-states: layout
+	$(SIGNOFF) sim $(CONFIG) ota --corner tt,slow,fast 2>&1 | tee doc/runs/ota-states.txt
+	$(SIGNOFF) sim sweeps/crossed.toml ota --corner slow_hot,fast_hot_low_supply,fast_cold_high_supply,passives_high,passives_low 2>&1 | tee -a doc/runs/ota-states.txt
 
 # Block benches at the crossings of the specification's ranges, on three cores.
 crossed: layout

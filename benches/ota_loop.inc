@@ -20,6 +20,7 @@ xcint SUM CI sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36  $ 1 pF
 xnout CI VDD OUT 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpout CI 0 OUT VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcs SUM SAMPLE sky130_fd_pr__cap_mim_m3_1 w=29.34 l=29.34  $ 1.72 pF, C_V and C_A(32) of the drawn sampler
+xcsr SUM SAMPLER sky130_fd_pr__cap_mim_m3_1 w=10.56 l=10.56  $ 0.22 pF, C_V and C_R in phase 2 of trim V
 csum SUM 0 100f
 xchold SUM 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36  $ 1 pF hold capacitor on the summing node
 ccomp OUT 0 20f  $ comparator input
@@ -29,6 +30,7 @@ cwire OUT 0 30f  $ route to the comparator
 * The step on the far plate of the sampling capacitor moves OUT by about 90 mV.
 vstep STEP 0 dc 0.5 pulse(0.5 0.55844 50n 2n 2n 500n 1.2u)
 rswitch STEP SAMPLE 2k  $ switch on-resistance
+rswitchr STEP SAMPLER 1e15  $ trim V capacitor off
 
 * DC SERVO
 * A huge inductor closes the loop at DC only. The controlled source parks OUT at VMID, where the
@@ -59,6 +61,10 @@ let out_low = 0
 let out_high = 0
 let swing_drop = 0
 let walking = 0
+let state = 0
+let state_gain = vector(3)
+let state_margin = vector(3)
+let state_unity = vector(3)
 
 * OPERATING POINT
 op
@@ -76,35 +82,65 @@ set park_mid = "$&park_mid"
 set park_hi = "$&park_hi"
 
 * LOOP GAIN
-alter vprobe acmag = 1
-alter iprobe acmag = 0
-ac dec 40 1 1g
-let vb1 = v(INNOTA)
-let ib1 = i(vprobe)
-let vo1 = v(OUT)
-alter vprobe acmag = 0
-alter iprobe acmag = 1
-ac dec 40 1 1g
-let vb2 = v(INNOTA)
-let loop = -(ac1.vb1*ac1.vb1 - ac1.vb1 - vb2*ac1.ib1)/(ac1.vb1*ac1.vb1 - vb2*ac1.ib1)
-let loop_db = db(loop)
-let loop_ph = cph(loop)*180/pi
-let gain_db = db(ac1.vo1/ac1.vb1)
-let gain_lf = 1e99
-let unity = 1e99
-let phase = 1e99
-meas ac gain_lf find gain_db at=1
-meas ac unity when loop_db=0 fall=1
-meas ac phase find loop_ph when loop_db=0 fall=1
-if gain_lf > 1e98 or unity > 1e98 or phase > 1e98
-  echo "error: a loop-gain measure failed"
-  let failed = failed + 1
+* The loop is opened in three states of the summing node: phase 2 of a conversion or of trim T, with C_V
+* or C_R beside C_A(32), phase 2 of trim V, with C_V and C_R, and between the phases, when no sampling
+* capacitor is on the node and the feedback factor is highest. A capacitor is taken off the node by
+* leaving its far plate on 1e15 ohm.
+let state = 0
+while state lt 3
+  if state = 1
+    alter rswitch = 1e15
+    alter rswitchr = 2k
+  end
+  if state = 2
+    alter rswitchr = 1e15
+  end
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  ac dec 40 1 1g
+  set first = $curplot
+  let vb1 = v(INNOTA)
+  let ib1 = i(vprobe)
+  let vo1 = v(OUT)
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 40 1 1g
+  let vb2 = v(INNOTA)
+  let loop = -({$first}.vb1*{$first}.vb1 - {$first}.vb1 - vb2*{$first}.ib1)/({$first}.vb1*{$first}.vb1 - vb2*{$first}.ib1)
+  let loop_db = db(loop)
+  let loop_ph = cph(loop)*180/pi
+  let gain_db = db({$first}.vo1/{$first}.vb1)
+  let gain_lf = 1e99
+  let unity = 1e99
+  let phase = 1e99
+  meas ac gain_lf find gain_db at=1
+  meas ac unity when loop_db=0 fall=1
+  meas ac phase find loop_ph when loop_db=0 fall=1
+  if gain_lf > 1e98 or unity > 1e98 or phase > 1e98
+    echo "error: a loop-gain measure failed"
+    let failed = failed + 1
+  end
+  let state_gain[state] = gain_lf
+  let state_margin[state] = 180 + phase
+  let state_unity[state] = unity/1e6
+  let state = state + 1
 end
-let pm = 180 + phase
-let unity_m = unity/1e6
+alter rswitch = 2k
+alter rswitchr = 1e15
+let gain_lf = state_gain[0]
+let pm = state_margin[0]
+let unity_m = state_unity[0]
 set dc_gain_db = "$&gain_lf"
 set phase_margin_deg = "$&pm"
 set unity_mhz = "$&unity_m"
+let pm = state_margin[1]
+let unity_m = state_unity[1]
+set trim_phase_margin_deg = "$&pm"
+set trim_unity_mhz = "$&unity_m"
+let pm = state_margin[2]
+let unity_m = state_unity[2]
+set hold_phase_margin_deg = "$&pm"
+set hold_unity_mhz = "$&unity_m"
 
 * SETTLING
 option reltol=1e-5
@@ -192,6 +228,10 @@ if failed = 0
   echo "dc_gain_db = $dc_gain_db"
   echo "phase_margin_deg = $phase_margin_deg"
   echo "unity_mhz = $unity_mhz"
+  echo "trim_phase_margin_deg = $trim_phase_margin_deg"
+  echo "trim_unity_mhz = $trim_unity_mhz"
+  echo "hold_phase_margin_deg = $hold_phase_margin_deg"
+  echo "hold_unity_mhz = $hold_unity_mhz"
   echo "idd_ua = $idd_ua"
   echo "out_v = $out_v"
   echo "vmid_v = $vmid_v"

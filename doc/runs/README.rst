@@ -32,6 +32,12 @@ layout and say so; the others are on the schematic.
      - ``make settling-slow``
      - the loop bench at slow with gear integration, extracted core and sampler: vbe_settling_mv is the
        single-unit emitter's error at the end of phase 2 of a VBE packet against its unloaded value
+   * - ``ota-states.txt``
+     - ``make ota-states``
+     - the OTA bench at tt, slow and fast and at the five crossings, extracted OTA with the bias block as
+       a schematic: the loop's phase margin and unity-gain frequency in phase 2 of a conversion
+       (``phase_margin_deg``), in phase 2 of trim V (``trim_phase_margin_deg``) and between the phases
+       (``hold_phase_margin_deg``)
    * - ``bank-mismatch.txt``
      - ``signoff sim signoff/ilotrim.toml bank --corner tt --samples 6``, by hand
      - the bank bench over six fixed-seed mismatch samples, run to test whether the sampler's own
