@@ -22,7 +22,8 @@ xpout CI 0 OUT VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 p
 xcs SUM SAMPLE sky130_fd_pr__cap_mim_m3_1 w=29.34 l=29.34  $ 1.72 pF, C_V and C_A(32) of the drawn sampler
 xcsr SUM SAMPLER sky130_fd_pr__cap_mim_m3_1 w=10.56 l=10.56  $ 0.22 pF, C_V and C_R in phase 2 of trim V
 csum SUM 0 100f
-xchold SUM 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36  $ 1 pF hold capacitor on the summing node
+xchold0 SUM 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36  $ 2 pF hold capacitor on the summing node, two squares
+xchold1 SUM 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 ccomp OUT 0 20f  $ comparator input
 cwire OUT 0 30f  $ route to the comparator
 

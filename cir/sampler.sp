@@ -266,9 +266,11 @@ xnrcm TR R_CM_N VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xnrint TR R_INT_N INTN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HOLD CAPACITOR
-* In phase 1 no sampling capacitor is on the summing node, and with C_int alone the OTA runs at a feedback
-* factor near one and rang for the whole phase. 1 pF holds the factor near 0.5 there and 0.27 in phase 2.
-xchold INTN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3607 l=22.3607
+* Between the phases no sampling capacitor is on the summing node. Two 1 pF squares hold the feedback factor
+* near 0.3 there and 0.2 in phase 2, so the OTA loop keeps more than 55 degrees of phase margin in every
+* state. With 1 pF the hold state had 45 degrees at slow and fast.
+xchold0 INTN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3607 l=22.3607
+xchold1 INTN VSS sky130_fd_pr__cap_mim_m3_1 w=22.3607 l=22.3607
 
 * INTEGRATOR CAPACITOR AND RESET
 * Reset puts the OTA in unity gain and the output plate of C_int at VMID, so the integrator restarts at VMID with the OTA offset stored.

@@ -293,12 +293,18 @@ foreach gate [array names jumper] {
 }
 
 # INTEGRATOR AND HOLD CAPACITORS
-# Both top plates go down to INTN on metal4, as do the bottom plates to VSS and CI.
+# The lower squares' top plates go down to INTN on metal4, as do their bottom plates to VSS and CI.
 set cap_y [expr {$y0 + 10.0}]
 set hold_x [expr {$top_x + 10.0}]
 set integrator_x [expr {$hold_x + 26.0}]
-mim xchold $hold_x $cap_y 22.36
+mim xchold0 $hold_x $cap_y 22.36
+mim xchold1 $hold_x [expr {$cap_y + 26.0}] 22.36
 mim xcint $integrator_x $cap_y 22.36
+
+# upper hold square strapped to the lower one
+foreach cx [list [expr {$hold_x + 5.0}] [expr {$hold_x + 23.72}]] {
+    rect metal4 $cx [expr {$cap_y + 22.0}] [expr {$cx + 0.48}] [expr {$cap_y + 27.0}]
+}
 foreach {cx net} [list [expr {$hold_x + 5.0}] INTN [expr {$integrator_x + 5.0}] INTN \
                        [expr {$integrator_x + 23.72}] CI] {
     set ty [track_y $net]

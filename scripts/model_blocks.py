@@ -202,7 +202,8 @@ def ota_deck():
 xbias VDD 0 PBIAS PCASC NBIAS VCM VMID bias
 xota VDD 0 VCM SUM OUT NBIAS ota
 xcint OUT SUM sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xchold SUM 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xchold0 SUM 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xchold1 SUM 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xcs SUM SAMPLE sky130_fd_pr__cap_mim_m3_1 w=27.75 l=27.75
 rsample SAMPLE VCM 2k
 ccomp OUT 0 50f
