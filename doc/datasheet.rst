@@ -295,7 +295,10 @@ The bipolar core and its six unit sources are drawn common-centroid with Magic (
 47.4 x 60.8 um), and so are the sampler's unit-capacitor array with its switches (``layout/sampler.tcl``,
 about 19,900 um2) and the integrator OTA (``layout/ota.tcl``, 66.3 x 52.5 um). The other analog blocks are
 schematics. C_V and C_R are 6 units of one 2.8 um MIM square, and C_A is 81 units plus a bridged
-6-bit bank, so that alpha(code) = (768 + code) alpha(32)/800 holds at every corner.
+6-bit bank, so that alpha(code) = (768 + code) alpha(32)/800 holds at every corner. Beside them C_int
+(1 pF) and a 2 pF hold capacitor sit on the summing node, which keeps the OTA loop at 62 degrees of
+phase margin or more with or without a sampling capacitor on the node (``make ota-states``, extracted
+OTA, tt, slow and fast at 0 and 110 C).
 ``ilotrim_digital`` goes through the OpenROAD flow on sky130hd: 2348 cells on a die of 194.1 um square, setup slack 3.37 ns and hold slack 0.10 ns at
 the worst of the slow and fast corners with a 5 % derate, and no routing violation (``flow`` bench, CI of
 commit fc45ffb).

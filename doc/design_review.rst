@@ -372,3 +372,8 @@ Review of the plan beyond the specification
      - major
      - Compare COUNT 800 (FINE ? 1 : 8) with the threshold times (768 + code), on convert-mode results only.
      - later work: the over-temperature alert
+   * - 39
+     - Between the phases the OTA loop had 45 to 53 degrees of margin, never measured.
+     - major
+     - Hold capacitor 2 pF, drawn as two squares.
+     - ``ota`` in three states, rows ``ota_hold_*`` and ``ota_trim_v_*``, ``make ota-states``

@@ -58,6 +58,7 @@ points. Fix: a fixed 1 pF hold capacitor from the summing node to VSS holds the 
 in phase 1 and 0.27 in phase 2. The same run then held OUT within 15 mV through phase 1, settled phase 2
 to within 0.3 mV by its end, and needed 125 time points a cycle instead of 210. The ``ota`` bench carries
 the hold capacitor in its load (phase margin 74.5 degrees, unity gain 6.1 MHz, settling 143 ns at tt).
+The hold capacitor is now 2 pF (Phase margin between the phases, below).
 
 Loop bench sampling instant
 ---------------------------
@@ -581,3 +582,25 @@ plate source also charges the bottom plate's extracted wiring to ground, which m
 integrator. Fix: C_V is the current that leaves through the integrator's output switch, which carries
 the charge that reaches C_int, so it reads 117 fF (C_int's output plate wiring adds a few percent). The
 sampling term rose from 0.62 to 0.74 mV a cycle at tt, and the estimate from 0.0256 to 0.0257 C rms.
+
+Phase margin between the phases
+-------------------------------
+
+The ``ota`` bench opened the integrator's loop only in phase 2 of a conversion, with C_V and C_A(32) on
+the summing node. Between the phases no sampling capacitor is on the node, and that is the state in which
+the comparator decides. With the 1 pF hold capacitor the feedback factor there was near 0.5, and the loop
+crossed over at 9.5 to 14.6 MHz, close to the OTA's second pole, with 45.5 and 52.6 degrees of margin at
+slow, 0 and 110 C, 51.1 at tt and 45.2 at fast, against the 55 degrees of the stability rows. Phase 2 of
+trim V, with only C_V and C_R on the node, had 50.9 to 57.7 degrees. Cause: the hold capacitor was sized
+to stop phase 1 from ringing, and the margin of that state was never measured. The first run of
+``make ota-states``, at the commit that added the two states to the bench, recorded these figures.
+
+An output capacitor on the OTA was tried first, in the bench at slow and 0 C. With 0.5 pF the hold
+margin stayed at 45.3 degrees and with 1 pF it reached 52.0 at a crossover of 3.6 MHz, because the load
+forms a pole with the integrator's in-loop switch (15 to 44 kohm). Twice that switch's width gave 51.6
+degrees. Fix: a second 1 pF square on the summing node, drawn above the first, lowers the feedback
+factor to about 0.3 between the phases and 0.2 in phase 2. With the extracted OTA the loop then has 62.2
+to 67.3 degrees between the phases, 64.4 to 69.3 in phase 2 of trim V and 75.2 to 78.4 in phase 2 of a
+conversion over tt, slow and fast at 0 and 110 C, and at least 61.9 and 64.1 degrees at the five
+crossings (``make ota-states``). The bench's 100 mV phase-2 step settles to 0.05 % in 221 to 290 ns,
+against 196 to 271 ns before.

@@ -52,7 +52,8 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | bitstream, 128 cycles, worst of three modes (counts) | 0.58 | 0.81 | 0.57 | worst 6.4, sigma 2.6 | 3 | extracted core, sampler and OTA, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
 | VBE packet settling, end of phase 2 (mV) | | -0.011 | | | 0.1 | extracted core and sampler, gear, `make settling-slow` |
 | OTA DC gain with integrator load, OUT at VMID (dB) | 78.65 | 78.01 at 0 C, 77.53 at 110 C | 79.01 | | 72 at slow | extracted OTA, `signoff sim signoff/ilotrim.toml ota --corner C` |
-| OTA phase margin with integrator load, OUT at VMID (deg) | 74.8 | 72.1 at 0 C, 76.0 at 110 C | 72.1 | | 55 | extracted OTA, `signoff sim signoff/ilotrim.toml ota --corner C` |
+| OTA phase margin with integrator load, OUT at VMID, phase 2 of a conversion (deg) | 77.5 | 75.6 at 0 C, 78.4 at 110 C | 75.2 | | 55 | extracted OTA, `make ota-states` |
+| the same between the phases / in phase 2 of trim V (deg) | 65.9 / 67.9 | 62.8 / 65.1 at 0 C, 67.3 / 69.3 at 110 C | 62.2 / 64.4 | | 55 | extracted OTA, `make ota-states` |
 | bias loop phase margin, NBIAS loaded by the OTA (deg) | 67.2 | 66.6 | 69.9 | | 45 | CI |
 | start-up settling, NBIAS loaded by the OTA (us) | 20.4 | 59.9 | 11.0 | | 100 | CI |
 | comparator decisions unlike the reference, first 60 us of the tt conversion | 0 of 52 | | | | 0 | extracted, `make decisions` (`doc/runs/decisions.rst`) |
@@ -115,7 +116,7 @@ three corners for model_diff.
 | fast step (C) | 0.40 | 0.47 | 0.66 | 1.0 |
 | span of COUNT/(2N) - mu over 0 to 110 C, fine mode (counts of N) | 0.90 | 0.76 | 0.99 | recorded |
 | model against transistors, 128-cycle ones, worst of three modes | +1 | +1 | +1 | +-2 |
-| CPU of the bench (s) | 214 | 300 | 222 | 300 (plan) |
+| CPU of the bench (s) | 300 | 452 | 307 | 300 (plan) |
 
 The figures are from `make model-plots` (`doc/runs/model-corners.txt`), except the model's agreement
 with the transistors, which is the `loop` bench at each corner. Every trim of the three rises passes at
@@ -134,7 +135,8 @@ schematic, and the worst trimmed error rose from 0.49 C (the same bench on the s
 53c3246) to 0.77 C, which misses the 0.75 C stretch row (it gates nothing). The span of COUNT/(2N) - mu
 (`count_bias.txt` in the run folder) is the bias that the readout removes with
 mu = (COUNT - 2)/(2N - 2), and the error rows use that readout. The CPU was taken on a machine shared
-with other runs.
+with a whole CI run on six cores. Its run with the 1 pF hold capacitor took 214, 300 and 222 s on a
+machine shared with fewer runs, and every other figure of the table was the same to within 0.0001.
 
 ![Model error after the trim](doc/model_error.png)
 
@@ -176,12 +178,15 @@ removes (`cir/bias.sp`, `doc/notes.rst`).
 110 C and 1.62 V, ff at 110 C and 1.62 V, ff at 0 C and 1.98 V, tt with high and with low passives)
 and the start-up after a 1 ms supply ramp at the slow corner. It also holds the core's headroom rows
 at the slow corner and the hot slow crossing: vds - vdsat of every unit and cascode, and vdsat - vds of
-every conducting DEM switch, at least 0.1 V from 0 to 110 C (least 0.153 V). The last run, after the
+every conducting DEM switch, at least 0.1 V from 0 to 110 C (least 0.153 V), and the OTA loop in its
+three states at every crossing. The last run, after the
 headroom change, met every row that gave a value. Two gave none at one crossing each, the `ota` bench at
 ff, 0 C and 1.98 V and the `supply` bench at the hot slow crossing, and both failed the same way on the
 commit before that change. The `ota` bench's swing search read one point past its sweep there, which
 is mended, and the `supply` bench's operating point at the hot slow crossing stands in
-`signoff/pending`. The figures at each crossing are tabled in `doc/runs/README.rst`. It costs
+`signoff/pending`. The figures at each crossing are tabled in `doc/runs/README.rst`. That run came before
+the rows of the OTA loop between the phases and in trim V, which `make ota-states` met at every crossing
+with the 2 pF hold capacitor, at worst 61.9 and 64.1 degrees at the hot slow crossing. `make crossed` costs
 about 61 CPU-minutes, so it lives with the recorded sweeps instead of in `signoff/`, and CI does not run
 it; `make crossed` does.
 
@@ -235,7 +240,8 @@ in a common-centroid array of 14 columns by 17 rows inside a ring of dummy units
 fixed part, the bridge, the bank and the shunt point-symmetric about the centre. Rows are paired about
 a shared top-plate bar on metal4 with a VSS shield between pairs, and the 44 switches sit in one row
 below the array. The plate nets (PV, TV, PA, TA, PR, TR, the bridge node X and the bank's K0 to K5) and
-every port are labelled in the top cell.
+every port are labelled in the top cell. Right of the array sit C_int and the 2 pF hold capacitor on the
+summing node, each built from 1 pF squares.
 
 `signoff run signoff/sampler.toml` ended SIGNOFF PASS: no DRC violation, an LVS match, and
 `alpha_nominal` met on the extracted sampler at every corner. The `bank` bench measures each capacitor
@@ -277,10 +283,20 @@ has its own tap ring. The cell is 66.3 x 52.5 um. `signoff run signoff/ota.toml`
 no violation in KLayout's deck or Magic's full rules, 52 devices and 6 ports matched, 372.9 fF of wiring
 extracted (capacitance only), and both rows met on the extracted OTA alone.
 
-| figure at slow | 0 C | 110 C | limit | schematic with estimated wire loads |
-|---|---|---|---|---|
-| DC gain (dB) | 78.01 | 77.53 | 72 | 78.55, 78.79 |
-| phase margin (deg) | 72.14 | 75.98 | 55 | 71.5, 75.4 |
+| figure at slow | 0 C | 110 C | limit |
+|---|---|---|---|
+| DC gain (dB) | 78.01 | 77.53 | 72 |
+| phase margin, phase 2 of a conversion (deg) | 75.62 | 78.43 | 55 |
+| phase margin, phase 2 of trim V (deg) | 65.15 | 69.28 | 55 |
+| phase margin between the phases (deg) | 62.85 | 67.35 | 55 |
+
+The OTA bench opens the integrator's loop in the three states of the summing node: phase 2 of a
+conversion or of trim T (C_V or C_R with C_A(32), 1.72 pF), phase 2 of trim V (C_V and C_R, 0.22 pF),
+and between the phases, when no sampling capacitor is on the node and the comparator decides. Every state
+keeps the 2 pF hold capacitor and C_int on the node, and `signoff/ilotrim.toml` and `signoff/ota.toml` hold each
+state to 55 degrees. Over tt, slow and fast at 0 and 110 C the margins are 75.2 to 78.4, 64.4 to 69.3
+and 62.2 to 67.3 degrees, and at the five crossings 75.0, 64.1 and 61.9 degrees at worst, all at slow_hot
+(`make ota-states`, `doc/runs/ota-states.txt`).
 
 The planted layout fault (`tests/faults/ota_pair_gate_swapped.patch`) takes the gate of one fold1
 finger to INN, and LVS catches it. The estimated wire loads are gone from `cir/ota.sp`, and
