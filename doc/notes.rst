@@ -603,4 +603,9 @@ factor to about 0.3 between the phases and 0.2 in phase 2. With the extracted OT
 to 67.3 degrees between the phases, 64.4 to 69.3 in phase 2 of trim V and 75.2 to 78.4 in phase 2 of a
 conversion over tt, slow and fast at 0 and 110 C, and at least 61.9 and 64.1 degrees at the five
 crossings (``make ota-states``). The bench's 100 mV phase-2 step settles to 0.05 % in 221 to 290 ns,
-against 196 to 271 ns before.
+against 196 to 271 ns before, and the VBE packet ends phase 2 0.013 mV from its final value at slow
+against 0.011 mV (``make settling-slow``). The model's figures at the three corners did not move
+(``make model-plots``). In ``make check`` on a clone of commit c3cf61c the ``loop`` bench's ones moved
+by one at most, with the model one count away in every mode at every corner, the tt conversion read
+COUNT 1003 with a residue of -0.11 half count, and the noise estimate fell to 0.025, 0.023 and 0.029 C
+rms, because the loop's bandwidth in phase 2 is narrower.

@@ -30,7 +30,7 @@ layout and say so; the others are on the schematic.
        plate parked. The tool's summary line stops after 25 codes, and the deck's own lines follow it
    * - ``settling-slow.txt``
      - ``make settling-slow``
-     - the loop bench at slow with gear integration, extracted core and sampler: vbe_settling_mv is the
+     - the loop bench at slow with gear integration, extracted core, sampler and OTA: vbe_settling_mv is the
        single-unit emitter's error at the end of phase 2 of a VBE packet against its unloaded value
    * - ``ota-states.txt``
      - ``make ota-states``

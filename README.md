@@ -50,7 +50,7 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | headroom over 0 to 110 C, unit / cascode / switch (V) | 0.172 / 0.400 / 0.310 | 0.156 / 0.254 / 0.218 | 0.192 / 0.527 / 0.399 | | 0.1 at ss and 1.62 V | extracted, `make core-corners` |
 | front-end shift over 1.62 to 1.98 V (C) | 0.0010 | 0.0009 | 0 | | 0.3 | extracted, CI |
 | bitstream, 128 cycles, worst of three modes (counts) | 0.58 | 0.81 | 0.57 | worst 6.4, sigma 2.6 | 3 | extracted core, sampler and OTA, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
-| VBE packet settling, end of phase 2 (mV) | | -0.011 | | | 0.1 | extracted core and sampler, gear, `make settling-slow` |
+| VBE packet settling, end of phase 2 (mV) | | -0.013 | | | 0.1 | extracted core, sampler and OTA, gear, `make settling-slow` |
 | OTA DC gain with integrator load, OUT at VMID (dB) | 78.65 | 78.01 at 0 C, 77.53 at 110 C | 79.01 | | 72 at slow | extracted OTA, `signoff sim signoff/ilotrim.toml ota --corner C` |
 | OTA phase margin with integrator load, OUT at VMID, phase 2 of a conversion (deg) | 77.5 | 75.6 at 0 C, 78.4 at 110 C | 75.2 | | 55 | extracted OTA, `make ota-states` |
 | the same between the phases / in phase 2 of trim V (deg) | 65.9 / 67.9 | 62.8 / 65.1 at 0 C, 67.3 / 69.3 at 110 C | 62.2 / 64.4 | | 55 | extracted OTA, `make ota-states` |
@@ -255,7 +255,7 @@ coupling into a top plate would read as capacitance in a plain AC ratio.
 | fast | 14.3967 | -0.023 % | 0.992 | +0.22 | +0.28 |
 
 The figures come from `make bank-corners` (`doc/runs/bank-corners.txt`). The bank is monotonic at every
-corner, and its step stays within 0.6 % of its tt value. The VBE packet ends phase 2 0.011 mV from its
+corner, and its step stays within 0.6 % of its tt value. The VBE packet ends phase 2 0.013 mV from its
 final value at the slow corner (`make settling-slow`, gear). The planted layout fault
 (`tests/faults/sampler_bridge_unwired.patch`) stops the bottom-plate fingers of the six bridge units on
 the TA side short of the bridge node, and LVS catches it.
