@@ -265,12 +265,12 @@ Supply current and noise
        converting cycles, logic from OpenSTA on the synthesised ``ilotrim_digital``, ``idd`` bench in
        the CI run of commit 4259b23
    * - fine-mode noise (C rms)
-     - 0.026
-     - 0.024
+     - 0.025
+     - 0.023
      - 0.029
      - 0.05 (stretch)
      - estimate from ``.noise``, not from a transient, ``noise`` bench
-       (``signoff sim signoff/ilotrim.toml noise`` at the three corners, commit 6e3c5ae, extracted core,
+       (CI of commit b47b2a4, extracted core,
        sampler and OTA)
 
 The noise is an estimate, because ngspice has no periodic noise analysis. Each cycle the integrator
@@ -286,7 +286,7 @@ takes the charge of C_V and C_A, and three parts of it are noise:
   share of its noise cancels from cycle to cycle.
 
 The three add in power per cycle and average over the 8192 cycles of a fine conversion. The summing
-node's term is the largest, 4.1 mV of 4.7 mV per cycle at tt in units of C_V.
+node's term is the largest, 4.0 mV of 4.6 mV per cycle at tt in units of C_V.
 
 Implementation
 --------------

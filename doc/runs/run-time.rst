@@ -198,11 +198,18 @@ plates and without any breakpoints through the regeneration, whose decisions wer
 Where the targets stand
 -----------------------
 
-The last clean-clone CI run, of commit 6e3c5ae, exited 0 in 49.5 minutes and used 242.2 CPU-minutes
-(14379.2 s user, 152.1 s system). Its conversion took 40.3 minutes and 79.0 CPU-minutes (halves 2345 and
-2394 CPU-seconds), so the CPU total is 3.07 times the conversion's, 0.07 over the target, and 2 cores
-need about 121 minutes. It differs from the run of 4259b23 below only in the noise bench's C_V, so the
-two runs show how far CPU seconds move between runs on this machine (about 7 %).
+The last clean-clone CI run, of commit b47b2a4 with the 2 pF hold capacitor, exited 0 in 49.2 minutes
+and used 245.8 CPU-minutes (14603.0 s user, 143.1 s system). Its conversion took 40.9 minutes and 80.9
+CPU-minutes (halves 2411 and 2440 CPU-seconds), so the CPU total is 3.04 times the conversion's, 0.04
+over the target, and 2 cores need about 123 minutes. Its ``ota`` bench opens the loop in three states
+instead of one, which took a run at slow from 32.7 to 38 to 42 CPU-seconds (one core, beside four other
+simulations), about 50 CPU-seconds over the seven runs of CI.
+
+The clean-clone CI run of commit 6e3c5ae, with the 1 pF hold capacitor, exited 0 in 49.5 minutes and used
+242.2 CPU-minutes (14379.2 s user, 152.1 s system). Its conversion took 40.3 minutes and 79.0
+CPU-minutes (halves 2345 and 2394 CPU-seconds), so the CPU total is 3.07 times the conversion's, and 2
+cores need about 121 minutes. It differs from the run of 4259b23 below only in the noise bench's C_V, so
+the two runs show how far CPU seconds move between runs on this machine (about 7 %).
 
 The clean-clone CI run of commit 4259b23 (quiet 8-core machine, empty HOME), the first with the sampler
 and the OTA drawn and extracted in every configuration and with the core's new stacks, exited 0 in 52.0

@@ -44,12 +44,12 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | figure | tt | slow | fast | mismatch run (tt) | limit | source, run |
 |---|---|---|---|---|---|---|
 | conversion error, one 1024-cycle conversion at 27 C (C) | 0.14 (COUNT 1003 at code 31, reads 27.14) | | | see below | 1.5 | extracted core, sampler and OTA, CI |
-| front end's own prediction of that conversion | reads 27.16, residue -0.10 half count (COUNT less 2 N ratio +0.92) | | | see below | | extracted core, sampler and OTA, CI |
+| front end's own prediction of that conversion | reads 27.17, residue -0.11 half count (COUNT less 2 N ratio +0.91) | | | see below | | extracted core, sampler and OTA, CI |
 | alpha_chord / typical trim code | 14.387 / 31 | 14.371 / 30 | 14.403 / 32 | | code in 32 +- 8 | extracted, `make core-corners` |
 | emitter switch leakage (nA) | 0.0012 | 0.00058 | 0.032 | | 0.6 at fast | extracted, `make core-corners` |
 | headroom over 0 to 110 C, unit / cascode / switch (V) | 0.172 / 0.400 / 0.310 | 0.156 / 0.254 / 0.218 | 0.192 / 0.527 / 0.399 | | 0.1 at ss and 1.62 V | extracted, `make core-corners` |
 | front-end shift over 1.62 to 1.98 V (C) | 0.0010 | 0.0009 | 0 | | 0.3 | extracted, CI |
-| bitstream, 128 cycles, worst of three modes (counts) | 0.58 | 0.81 | 0.57 | worst 6.4, sigma 2.6 | 3 | extracted core, sampler and OTA, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
+| bitstream, 128 cycles, worst of three modes (counts) | 0.58 | 0.82 | 0.58 | worst 6.4, sigma 2.6 | 3 | extracted core, sampler and OTA, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
 | VBE packet settling, end of phase 2 (mV) | | -0.013 | | | 0.1 | extracted core, sampler and OTA, gear, `make settling-slow` |
 | OTA DC gain with integrator load, OUT at VMID (dB) | 78.65 | 78.01 at 0 C, 77.53 at 110 C | 79.01 | | 72 at slow | extracted OTA, `signoff sim signoff/ilotrim.toml ota --corner C` |
 | OTA phase margin with integrator load, OUT at VMID, phase 2 of a conversion (deg) | 77.5 | 75.6 at 0 C, 78.4 at 110 C | 75.2 | | 55 | extracted OTA, `make ota-states` |
@@ -57,11 +57,11 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | bias loop phase margin, NBIAS loaded by the OTA (deg) | 67.2 | 66.6 | 69.9 | | 45 | CI |
 | start-up settling, NBIAS loaded by the OTA (us) | 20.4 | 59.9 | 11.0 | | 100 | CI |
 | comparator decisions unlike the reference, first 60 us of the tt conversion | 0 of 52 | | | | 0 | extracted, `make decisions` (`doc/runs/decisions.rst`) |
-| conversion decisions more than 1 mV off one threshold | 0 of 1024 (threshold 16.9 mV of OUT - VMID) | | | | | extracted core, sampler and OTA, CI |
+| conversion decisions more than 1 mV off one threshold | 0 of 1024 (threshold 16.4 mV of OUT - VMID) | | | | | extracted core, sampler and OTA, CI |
 | supply current, heater excluded (uA) | 52.5 (45.87 analog over 24 cycles, 6.6 logic of ilotrim_digital) | | | | 80 at tt | extracted and OpenSTA, CI |
 | dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0023 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
 | C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.013 / +0.19 | -0.005 / +0.17 | -0.023 / +0.22 | | +-0.05 / +-0.5 | extracted sampler, `make bank-corners` |
-| fine-mode noise, estimate from .noise of the integrator in its phase-2 loop (C rms) | 0.026 | 0.024 | 0.029 | | 0.05 (stretch) | extracted core, sampler and OTA, `signoff sim ... noise` at 6e3c5ae, as in its CI run |
+| fine-mode noise, estimate from .noise of the integrator in its phase-2 loop (C rms) | 0.025 | 0.023 | 0.029 | | 0.05 (stretch) | extracted core, sampler and OTA, CI |
 | heater on against off, 128 trim cycles (counts) | 0 (trim V), 1 (trim T) | | | | 1 | extracted, `make heater-review` |
 | routed logic, setup / hold slack with 5 % derate (ns) | | 3.373 / 0.441 | 7.692 / 0.102 | | 0 | OpenSTA on the routed `ilotrim_digital`, CI |
 | routed logic, violations left by the detailed router | 0 | | | | 0 | `make flow` |
@@ -85,9 +85,8 @@ and a first burst that followed the strobe still let one step of up to 1.15 ns c
 bits of a whole conversion's chopped half wrongly. With the burst from the clock none of the 52 differs,
 for 14 to 18 % more Newton iterations in `loop` than the first burst (`doc/runs/decisions.rst`), and the
 conversion bench prints how many of its decisions lie more than 1 mV on the wrong side of one threshold
-(`decisions_off_threshold`). `loop` then counted 63, 67, 65 ones at tt, 57, 73, 59 at slow and 80, 49,
-83 at fast (convert, trim V, trim T), with the model one count away at each corner. With the extracted OTA
-the tt run counted the same 63, 67, 65 (`doc/runs/decisions.rst`). The OTA is measured with OUT servoed to the bias block's own VMID (within 0.1 mV in every run),
+(`decisions_off_threshold`). In CI `loop` counts 62, 67, 64 ones at tt, 57, 73, 58 at slow and 80, 49,
+82 at fast (convert, trim V, trim T), with the model one count away at each corner. The OTA is measured with OUT servoed to the bias block's own VMID (within 0.1 mV in every run),
 with the bias block's VCM and NBIAS and with C_int behind the integrator's in-loop switch, and the bias
 and start-up benches load NBIAS with the OTA itself.
 
@@ -281,7 +280,7 @@ the bottom up:
 Each row ends in a dummy tied to its rail. The NMOS rows sit in a substrate ring on VSS, and each well
 has its own tap ring. The cell is 66.3 x 52.5 um. `signoff run signoff/ota.toml` ended SIGNOFF PASS:
 no violation in KLayout's deck or Magic's full rules, 52 devices and 6 ports matched, 372.9 fF of wiring
-extracted (capacitance only), and both rows met on the extracted OTA alone.
+extracted (capacitance only), and all four rows met on the extracted OTA alone.
 
 | figure at slow | 0 C | 110 C | limit |
 |---|---|---|---|
@@ -314,28 +313,26 @@ corners side by side. The operating points of the block benches start from nodes
 set by altering the gate sources instead of reloading the circuit, which took the bias, dem, supply and
 noise benches from 1835 to 206 CPU-seconds with the same figures.
 
-The last clean-clone run of `bash .ci/run` is that of commit 6e3c5ae, with an empty HOME on an otherwise
-quiet machine of 8 cores, with the sampler and the OTA drawn and extracted and the core's new stacks. It
-exited 0 in 49.5 minutes and used 242.2 CPU-minutes (14379.2 s user, 152.1 s system). The tt conversion
-took 40.3 minutes, its two halves 2345 and 2394 CPU-seconds side by side (the second half started from
-the right state), so its own CPU is 79.0 minutes and the CPU total is 3.07 times that. Both targets are
-missed: the ratio by 0.07, and the conversion's 30 minutes by 10.3. On 2 cores the CPU total alone needs
-about 121 minutes, just over CI's 120. The run of 4259b23 before it, with the same circuits and benches
-but for the noise bench's C_V, took 52.0 minutes and 250.5 CPU-minutes with a conversion of 43.2 minutes
-and 84.9 CPU-minutes (ratio 2.95), so CPU seconds moved by about 7 % between two runs of this machine.
-The extracted sampler and OTA made each conversion half about 15 to 20 % dearer than in the run of
-8124a7f (42.4 minutes, 209.4 CPU-minutes, ratio 2.98). The row `run_time` in `signoff/pending` holds
-these figures and what was tried.
+The last clean-clone run of `bash .ci/run` is that of commit b47b2a4, with an empty HOME on an otherwise
+quiet machine of 8 cores, with the sampler (2 pF hold capacitor) and the OTA drawn and extracted. It
+exited 0 in 49.2 minutes and used 245.8 CPU-minutes (14603.0 s user, 143.1 s system). The tt conversion
+took 40.9 minutes, its two halves 2411 and 2440 CPU-seconds side by side (the second half started from
+the right state), so its own CPU is 80.9 minutes and the CPU total is 3.04 times that. Both targets are
+missed: the ratio by 0.04, and the conversion's 30 minutes by 10.9. On 2 cores the CPU total alone needs
+about 123 minutes, over CI's 120. The run of 6e3c5ae before it, with the 1 pF hold capacitor, took 49.5
+minutes and 242.2 CPU-minutes with a conversion of 40.3 minutes and 79.0 CPU-minutes (ratio 3.07), and
+the one of 4259b23 52.0 minutes and 250.5 CPU-minutes (ratio 2.95), so CPU seconds move by several
+percent between runs of this machine. The extracted sampler and OTA made each conversion half about 15
+to 20 % dearer than in the run of 8124a7f (42.4 minutes, 209.4 CPU-minutes, ratio 2.98). The row
+`run_time` in `signoff/pending` holds these figures and what was tried.
 
-- `signoff/ilotrim.toml`: SIGNOFF OPEN. All 20 rows passed, and 3 of 4 planted faults were caught; the
+- `signoff/ilotrim.toml`: SIGNOFF OPEN. All 24 rows passed, and 3 of 4 planted faults were caught; the
   sampler fault is listed in `signoff/pending`, because the models configuration simulates the drawn
   sampler and has no LVS check. The same fault planted in `signoff/sampler.toml` is caught there by LVS.
 - `signoff/core.toml`, `signoff/sampler.toml` and `signoff/ota.toml`: SIGNOFF PASS.
 - The conversion read COUNT 1003 (27.14 C) with no decision more than 1 mV off one threshold.
 
-The commits after 6e3c5ae change documents and the text of `signoff/pending`, and move the whole
-conversion's figures and model comparison into one function of `benches/conversion.py` that the sweep's
-re-reading script (`tests/cases/sweep_post.py`) now calls; the halves that CI runs are untouched.
+The commits after b47b2a4 change documents, records and the text of `signoff/pending` only.
 
 ## Logic
 
