@@ -12,11 +12,12 @@ layout and say so; the others are on the schematic.
      - Command
      - What it shows
    * - ``conversion-sweep.rst``
-     - ``make conversion-sweep``, post-processing read again as written there
+     - ``make conversion-sweep``, the first record's post-processing read again as written there
      - whole 1024-cycle conversions at slow 0 C, fast 0 and 110 C and tt 60 C, each against its own
-       front end's prediction and the model's COUNT, extracted core with the sampler and OTA as
-       schematics: the model within one half count at every point, the residue within one half count
-       except +1.01 at slow and 0 C
+       front end's prediction and the model's COUNT. The last record, with the drawn core, sampler and
+       OTA extracted and the 2 pF hold capacitor, fails both rows (residue +4.66 and model 6 half counts
+       off at slow, 0 C). The first, with the sampler and OTA as schematics, held the model within one
+       half count everywhere
    * - ``core-corners.txt``
      - ``make core-corners``
      - alpha_chord and the typical code at tt, slow and fast, the emitter leakage (leak_na, 0.032 nA

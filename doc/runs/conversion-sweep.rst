@@ -3,10 +3,115 @@ Conversion sweep
 
 ``make conversion-sweep`` runs one whole 1024-cycle conversion of the whole circuit at each of four
 points that no other bench converts at, at the typical trim code, and beside each the model's COUNT at
-the same corner, temperature and code, with its block simulations at that corner. The first record below
-was made at commit 0f7bf20, before the sampler and the OTA were drawn, so it simulates the extracted core
+the same corner, temperature and code, with its block simulations at that corner. The last record, with
+every drawn block extracted, comes first. The first record was made at commit 0f7bf20, before the sampler
+and the OTA were drawn, so it simulates the extracted core
 with the sampler, the OTA and the other blocks as schematics. The four runs shared two cores for most of
 their time (``taskset -c 6,7``, then cores 2 to 7).
+
+
+Record with the drawn sampler and OTA
+-------------------------------------
+
+Made with ``make conversion-sweep`` at commit b47b2a4: the core, the sampler with its 2 pF hold
+capacitor and the OTA drawn and extracted, the other blocks as schematics, the four points side by side on
+four cores of an otherwise quiet 8-core machine. Residues and differences are in half counts, the
+threshold in mV of OUT - VMID.
+
+==========  =====  =======  =========  =======  ===========  =====  ==========  =========  ==============
+point       COUNT  reading  predicted  residue  COUNT - 2Nr  model  model less  threshold  off by > 1 mV
+==========  =====  =======  =========  =======  ===========  =====  ==========  =========  ==============
+slow, 0 C   919    1.74     0.33       +4.66    +5.77        913    -6          47.9       2 (up to 16.7)
+fast, 0 C   914    0.23     0.32       -0.30    +0.81        914    0           4.9        9 (up to 53.5)
+fast, 110   1284   110.27   110.69     -1.44    -0.69        1286   +2          8.6        0
+tt, 60 C    1112   59.71    60.13      -1.40    -0.49        1113   +1          16.7       13 (up to 63.1)
+==========  =====  =======  =========  =======  ===========  =====  ==========  =========  ==============
+
+- Both rows fail. The model's COUNT lies within one half count of the circuit's at fast, 0 C and tt, 60 C,
+  and 6 and 2 half counts away at slow, 0 C and fast, 110 C. The residue lies within one half count only
+  at fast, 0 C.
+- At slow, 0 C the circuit reads 1.74 C, 1.4 C above what its own sampled front end predicts, while the
+  first record read 0.22 C there.
+- Two things changed between the records: the sampler and the OTA are drawn and extracted, and the hold
+  capacitor went from 1 to 2 pF. Which of them moves these points is not known yet. The same slow, 0 C
+  conversion with the drawn blocks and the 1 pF hold capacitor (commit 71985bc) had not finished when
+  this record was written.
+- The tt conversion of CI at 27 C (commit b47b2a4, the same circuit) reads COUNT 1003 with a residue of
+  -0.11 half count and no decision off its threshold.
+- Each run took 80 to 88 CPU-minutes (4818 to 5292 CPU-seconds).
+
+What signoff printed
+~~~~~~~~~~~~~~~~~~~~
+
+::
+
+    signoff 1.6c: conversion (models, sky130); logs in build/signoff/conversion
+    N/A   logic        no Liberty is given, and [[spec]] rows judge the model: ilotrim is an analog macro, judged by its specification rows and not by timing tables
+    N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: ilotrim is an analog macro, judged by its specification rows and not by timing tables
+    N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: ilotrim is an analog macro, judged by its specification rows and not by timing tables
+    N/A   reference    no Liberty is given, and [[spec]] rows judge the model: ilotrim is an analog macro, judged by its specification rows and not by timing tables
+    N/A   rebuilt      no [[rebuilt]] view is listed
+    PASS  lock         1 of 1 items passed, 0 s
+            note: this configuration includes no locked *.limits.toml, so its limits are its own
+    FAIL  spec         0 of 2 items passed, 5391 s
+            fail model_against_circuit: -6 half counts (at least -1, at most 1) at slow_0; 4 values from -6 to 2, 2 outside
+            fail residue: 4.6643 half counts (at least -1, at most 1) at slow_0; 4 values from -1.4385 to 4.6643, 3 outside [open: the sweep's whole conversion at slow and 0 C leaves +1.01 half counts of residue against its own front end's prediction (limit +-1), with COUNT 914 against the model's 913; the other three points lie within -0.40 to -0.20 (doc/runs/conversion-sweep.rst, run before the sampler and the OTA were drawn, first recorded attempt)]
+            note: bias, comparator, phases, drivers, heater: simulated from the SPICE netlist, with no layout extracted
+            note: the project's own commands, whose figures are taken as printed: conversion
+    N/A   goals        no [[goal]] has a bound
+    N/A   faults       no [[fault]] is listed for this run
+    SIGNOFF FAIL conversion (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+    build/signoff/conversion/spec/conversion/fast_0
+    count = 914
+    code = 31
+    reading_c = 0.225541
+    predicted_reading_c = 0.316562
+    residue_half_counts = -0.299781
+    count_residue_half_counts = 0.808724
+    decision_threshold_mv = 4.881
+    decisions_off_threshold = 9
+    model_count = 914
+    model_diff_half_counts = 0
+    cpu_whole_s = 5292.2
+    build/signoff/conversion/spec/conversion/fast_110
+    count = 1284
+    code = 31
+    reading_c = 110.27
+    predicted_reading_c = 110.688
+    residue_half_counts = -1.4385
+    count_residue_half_counts = -0.691677
+    decision_threshold_mv = 8.640
+    decisions_off_threshold = 0
+    model_count = 1286
+    model_diff_half_counts = 2
+    cpu_whole_s = 5172.4
+    build/signoff/conversion/spec/conversion/slow_0
+    count = 919
+    code = 31
+    reading_c = 1.74475
+    predicted_reading_c = 0.328951
+    residue_half_counts = 4.6643
+    count_residue_half_counts = 5.76792
+    decision_threshold_mv = 47.909
+    decisions_off_threshold = 2
+    model_count = 913
+    model_diff_half_counts = -6
+    cpu_whole_s = 4818.1
+    build/signoff/conversion/spec/conversion/tt_60
+    count = 1112
+    code = 31
+    reading_c = 59.7135
+    predicted_reading_c = 60.1293
+    residue_half_counts = -1.40166
+    count_residue_half_counts = -0.486702
+    decision_threshold_mv = 16.716
+    decisions_off_threshold = 13
+    model_count = 1113
+    model_diff_half_counts = 1
+    cpu_whole_s = 4946.4
+
+First record, sampler and OTA as schematics
+-------------------------------------------
 
 The run's own post-processing failed at every point, because it added the two halves' ones while the
 sequencer's count runs on through the chopped half (COUNT 914 on the pins against 1368 from the
@@ -40,10 +145,9 @@ that the run's own sampled VBE and dVBE predict, times 2 N.
 - Each run took about 75 CPU-minutes (1.22 to 1.35 million Newton iterations, 238,000 to 261,000
   accepted points).
 
-The sweep with the sampler and the OTA drawn and extracted has not been run yet.
 
 What signoff printed
---------------------
+~~~~~~~~~~~~~~~~~~~~
 
 ::
 
@@ -64,7 +168,7 @@ What signoff printed
     SIGNOFF FAIL conversion (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 
 What sweep_post.py printed
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ::
 

@@ -193,21 +193,24 @@ it; `make crossed` does.
 
 `make conversion-sweep` (`sweeps/conversion.toml`) runs one whole 1024-cycle conversion at each of four
 points that no other bench converts at, and the model at the same corner, temperature and code beside
-it. Its first record (`doc/runs/conversion-sweep.rst`) was made before the sampler and the OTA were
-drawn, with the core extracted. Residues and differences are in half counts.
+it. Its last record (`doc/runs/conversion-sweep.rst`, commit b47b2a4) simulates the core, the sampler with
+its 2 pF hold capacitor and the OTA drawn and extracted. Residues and differences are in half counts, and
+the first record, with the sampler and the OTA as schematics and the 1 pF hold capacitor, is in brackets.
 
 | point | COUNT | reading (C) | front end predicts (C) | residue | model COUNT | model less circuit |
 |---|---|---|---|---|---|---|
-| slow, 0 C | 914 | 0.22 | -0.08 | +1.01 | 913 | -1 |
-| fast, 0 C | 914 | 0.22 | +0.35 | -0.40 | 914 | 0 |
-| fast, 110 C | 1285 | 110.56 | 110.64 | -0.26 | 1286 | +1 |
-| tt, 60 C | 1113 | 60.01 | 60.07 | -0.20 | 1113 | 0 |
+| slow, 0 C | 919 (914) | 1.74 | 0.33 | +4.66 (+1.01) | 913 | -6 (-1) |
+| fast, 0 C | 914 (914) | 0.23 | 0.32 | -0.30 (-0.40) | 914 | 0 (0) |
+| fast, 110 C | 1284 (1285) | 110.27 | 110.69 | -1.44 (-0.26) | 1286 | +2 (+1) |
+| tt, 60 C | 1112 (1113) | 59.71 | 60.13 | -1.40 (-0.20) | 1113 | +1 (0) |
 
-The model's COUNT lies within one half count of the circuit's at every point. The residue at slow and
-0 C is 0.01 half count over its limit and stands in `signoff/pending`, and so do the comparator's
-thresholds in the circuit, which range from 5.8 to 42.5 mV of OUT - VMID over the four points. Each
-point costs about 75 CPU-minutes, and the four run side by side. The sweep has not yet been run with the
-sampler and the OTA drawn.
+Both of the sweep's rows fail. The residue misses its half count at three points and the model misses
+the circuit by 6 half counts at slow, 0 C and by 2 at fast, 110 C, where the first record held the model
+within one half count everywhere. Between the records the sampler and the OTA were drawn and the hold
+capacitor went from 1 to 2 pF, and which of the two moved these points is not known yet. Both rows and
+the comparator's thresholds in the circuit (4.9 to 47.9 mV of OUT - VMID, with up to 13 decisions more
+than 1 mV on their wrong side) stand in `signoff/pending`. Each point costs 80 to 88 CPU-minutes, and
+the four run side by side.
 
 ## The drawn core
 
