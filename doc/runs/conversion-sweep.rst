@@ -36,8 +36,9 @@ tt, 60 C    1112   59.71    60.13      -1.40    -0.49        1113   +1          
   capacitor went from 1 to 2 pF. Which of them moves these points is not known yet. The same slow, 0 C
   conversion with the drawn blocks and the 1 pF hold capacitor (commit 71985bc) had not finished when
   this record was written.
-- The tt conversion of CI at 27 C (commit b47b2a4, the same circuit) reads COUNT 1003 with a residue of
-  -0.11 half count and no decision off its threshold.
+- The tt conversion of CI at 27 C, also with the drawn blocks, reads COUNT 1003 with a residue of -0.11
+  half count with the 2 pF hold capacitor (commit b47b2a4) and -0.10 with 1 pF (commit 6e3c5ae), with no
+  decision off its threshold in either, so at that point the hold capacitor moves nothing.
 - Each run took 80 to 88 CPU-minutes (4818 to 5292 CPU-seconds).
 
 What signoff printed
