@@ -610,5 +610,6 @@ by one at most, with the model one count away in every mode at every corner, the
 COUNT 1003 with a residue of -0.11 half count, and the noise estimate fell to 0.025, 0.023 and 0.029 C
 rms, because the loop's bandwidth in phase 2 is narrower. The conversion sweep, run for the first time
 with the drawn sampler and OTA and with the 2 pF hold capacitor, fails both of its rows, at worst by
-+4.66 half counts of residue and a model 6 half counts off at slow and 0 C. How much of that the hold
-capacitor causes and how much the drawn blocks is not known yet.
++4.66 half counts of residue and a model 6 half counts off at slow and 0 C. The same slow conversion
+with the drawn blocks and the 1 pF hold capacitor reads the same COUNT 919 (residue +4.63), so the drawn
+sampler and OTA move that point and the hold capacitor does not.

@@ -33,9 +33,11 @@ tt, 60 C    1112   59.71    60.13      -1.40    -0.49        1113   +1          
 - At slow, 0 C the circuit reads 1.74 C, 1.4 C above what its own sampled front end predicts, while the
   first record read 0.22 C there.
 - Two things changed between the records: the sampler and the OTA are drawn and extracted, and the hold
-  capacitor went from 1 to 2 pF. Which of them moves these points is not known yet. The same slow, 0 C
-  conversion with the drawn blocks and the 1 pF hold capacitor (commit 71985bc) had not finished when
-  this record was written.
+  capacitor went from 1 to 2 pF. The conversion bench of ``signoff/ilotrim.toml`` at the slow corner
+  (the same point) on commit 71985bc, with the drawn blocks and 1 pF, its halves side by side and the
+  second started from this record's mid-point state, read COUNT 919 with a residue of +4.63 half counts
+  and threshold 47.9 mV (``signoff sim signoff/ilotrim.toml conversion --corner slow``, by hand). The
+  hold capacitor therefore does not move slow, 0 C; the drawn sampler and OTA do.
 - The tt conversion of CI at 27 C, also with the drawn blocks, reads COUNT 1003 with a residue of -0.11
   half count with the 2 pF hold capacitor (commit b47b2a4) and -0.10 with 1 pF (commit 6e3c5ae), with no
   decision off its threshold in either, so at that point the hold capacitor moves nothing.

@@ -207,9 +207,10 @@ the first record, with the sampler and the OTA as schematics and the 1 pF hold c
 Both of the sweep's rows fail. The residue misses its half count at three points and the model misses
 the circuit by 6 half counts at slow, 0 C and by 2 at fast, 110 C, where the first record held the model
 within one half count everywhere. Between the records the sampler and the OTA were drawn and the hold
-capacitor went from 1 to 2 pF, and which of the two moved these points is not known yet. At tt and
-27 C, with the drawn blocks, CI's conversion left -0.10 half count of residue with 1 pF and -0.11 with
-2 pF. Both rows and
+capacitor went from 1 to 2 pF. The hold capacitor is not what moved them: with the drawn blocks and
+1 pF the slow, 0 C conversion also reads COUNT 919 (residue +4.63), and at tt and 27 C CI's conversion
+left -0.10 half count of residue with 1 pF and -0.11 with 2 pF. The drawn sampler and OTA are, and the
+cause within them is not traced yet. Both rows and
 the comparator's thresholds in the circuit (4.9 to 47.9 mV of OUT - VMID, with up to 13 decisions more
 than 1 mV on their wrong side) stand in `signoff/pending`. Each point costs 80 to 88 CPU-minutes, and
 the four run side by side.
