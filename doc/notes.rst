@@ -611,5 +611,6 @@ COUNT 1003 with a residue of -0.11 half count, and the noise estimate fell to 0.
 rms, because the loop's bandwidth in phase 2 is narrower. The conversion sweep, run for the first time
 with the drawn sampler and OTA and with the 2 pF hold capacitor, fails both of its rows, at worst by
 +4.66 half counts of residue and a model 6 half counts off at slow and 0 C. The same slow conversion
-with the drawn blocks and the 1 pF hold capacitor reads the same COUNT 919 (residue +4.63), so the drawn
+with the drawn blocks and the 1 pF hold capacitor (``signoff sim signoff/ilotrim.toml conversion --corner
+slow`` on commit 71985bc, by hand) reads the same COUNT 919 (residue +4.63), so the drawn
 sampler and OTA move that point and the hold capacitor does not.

@@ -202,8 +202,8 @@ The last clean-clone CI run, of commit b47b2a4 with the 2 pF hold capacitor, exi
 and used 245.8 CPU-minutes (14603.0 s user, 143.1 s system). Its conversion took 40.9 minutes and 80.9
 CPU-minutes (halves 2411 and 2440 CPU-seconds), so the CPU total is 3.04 times the conversion's, 0.04
 over the target, and 2 cores need about 123 minutes. Its ``ota`` bench opens the loop in three states
-instead of one, which took a run at slow from 32.7 to 38 to 42 CPU-seconds (one core, beside four other
-simulations), about 50 CPU-seconds over the seven runs of CI.
+instead of one. A run at slow took 38 to 42 CPU-seconds against 32.7 with one state (one core, beside
+four other simulations), about 50 CPU-seconds more over the seven runs of CI.
 
 The clean-clone CI run of commit 6e3c5ae, with the 1 pF hold capacitor, exited 0 in 49.5 minutes and used
 242.2 CPU-minutes (14379.2 s user, 152.1 s system). Its conversion took 40.3 minutes and 79.0
