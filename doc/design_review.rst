@@ -377,3 +377,9 @@ Review of the plan beyond the specification
      - major
      - Hold capacitor 2 pF, drawn as two squares.
      - ``ota`` in three states, rows ``ota_hold_*`` and ``ota_trim_v_*``, ``make ota-states``
+   * - 40
+     - The quantization steps in the datasheet and README read as the converter's resolution, but hold
+       only at the comparator bench's threshold.
+     - minor
+     - One sentence beside each step table says so and points to the running loop's threshold.
+     - documents only, no run

@@ -117,6 +117,9 @@ three corners for model_diff.
 | model against transistors, 128-cycle ones, worst of three modes | +1 | +1 | +1 | +-2 |
 | CPU of the bench (s) | 300 | 452 | 307 | 300 (plan) |
 
+The steps are the model's with the threshold of the comparator bench; the step changes with the
+threshold, and the threshold in the running loop differs from it (signoff/pending).
+
 The figures are from `make model-plots` (`doc/runs/model-corners.txt`), except the model's agreement
 with the transistors, which is the `loop` bench at each corner. Every trim of the three rises passes at
 every corner. A failed trim at one of them, or a passing trim on the drifting die, stops the bench
