@@ -105,8 +105,8 @@ model: layout
 # Error plots of the datasheet from the model bench at the three corners.
 model-plots: layout
 	for corner in tt slow fast; do \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner || exit 1; \
-	  cp build/signoff/ilotrim.sim.model/spec/model/$$corner/errors.txt build/model-errors-$$corner.txt; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner; \
+	  cp build/signoff/ilotrim.sim.model/spec/model/$$corner/errors.txt build/model-errors-$$corner.txt || exit 1; \
 	  grep -hE '^ *(trimmed_error_c|untrimmed_error_c|fast_trimmed_error_c|fine_step_c|fast_step_c|code_mismatch|ambient_[0-9]+_(code|error_c)|trim_(code|dt|fail)_[0-9]+|trim_fail_drifting|count_bias_span_counts|cpu_s) =' \
 	    build/signoff/ilotrim.sim.model/spec/model/$$corner/command.log | sed "s/^ */$$corner /"; \
 	done 2>&1 | tee doc/runs/model-corners.txt

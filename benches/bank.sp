@@ -5,14 +5,16 @@ vdd VDD 0 {vdd}
 vcm VCM 0 0.5
 vmid VMID 0 {vdd/2}
 vout OUT 0 {vdd/2}
-vref VREF 0 {vref}
+vref VREF 0 dc {vref} ac 0
 veb EB 0 0.6
 vbase BASE 0 0
 
 * DRIVEN AND HELD PLATES
-* EA drives the bottom plate under test through its emitter switch, and the source on INTN holds the top
-* plate under test through its integrator switch. Every other plate is parked on a quiet source, as it is
-* in the loop, because a floating bottom plate would follow EA through its open switch.
+* EA (or VREF, for C_R) drives the bottom plate under test through its switch, and the source on INTN
+* holds the top plates on the summing node through their integrator switches. The bank's own figures park
+* every other plate on a quiet source. The mode figures at the end set every plate as ilotrim_ctrl drives
+* it in phase 2 of that mode: the unused capacitor's top plate on VCM and its bottom plate floating, since
+* all of its input selects are low.
 vea EA 0 dc 0.6 ac 1
 vint INTN 0 dc 0.5
 
@@ -30,6 +32,12 @@ vaebn A_EB_N 0 0
 vaebp A_EB_P 0 {vdd}
 vaint A_INT_N 0 0
 vacm A_CM_N 0 0
+vrrefn R_REF_N 0 0
+vrrefp R_REF_P 0 {vdd}
+vrrefnn R_REFN_N 0 {vdd}
+vrrefnp R_REFN_P 0 0
+vrcm R_CM_N 0 {vdd}
+vrint R_INT_N 0 0
 vt0n T0_N 0 0
 vt0p T0_P 0 {vdd}
 vt1n T1_N 0 0
@@ -46,7 +54,7 @@ vt5p T5_P 0 {vdd}
 * SAMPLER, RESET RELEASED
 xdut VDD 0 EA EB BASE VREF 0 VCM VMID INTN OUT
 + V_BASE_N V_BASE_P V_EA_N V_EA_P 0 VDD A_EA_N A_EA_P A_EB_N A_EB_P
-+ 0 VDD VDD 0 V_CM_N VDD V_INT_N VDD A_CM_N VDD A_INT_N VDD VDD 0 0 VDD
++ R_REF_N R_REF_P R_REFN_N R_REFN_P V_CM_N VDD V_INT_N VDD A_CM_N VDD A_INT_N VDD R_CM_N 0 R_INT_N VDD
 + 0 VDD 0 VDD T0_N T0_P T1_N T1_P T2_N T2_P T3_N T3_P T4_N T4_P T5_N T5_P sampler
 
 .csparam supply_level={vdd}
@@ -60,6 +68,7 @@ set noaskquit
 let failed = 0
 let drive_hz = 100e3
 let alpha = vector(64)
+let mode_c = vector(6)
 let c_v = 0
 let charge = 0
 let code = 0
@@ -120,6 +129,133 @@ while code lt 64
   let code[0] = code + 1
 end
 
+* EACH MODE'S OWN PLATE STATES
+* The charge of a packet in each mode, with the plates as ilotrim_ctrl sets them in phase 2: the used top
+* plates on INTN, the unused capacitor's top plate on VCM and its bottom plate with every switch open. The
+* other used capacitor's bottom plate stays where phase 1 left it, here on a quiet source. Each figure is
+* charge with the drive switch closed less that with the plate parked, at code 32.
+foreach bit 0 1 2 3 4
+  alter vt{$bit}n dc = 0
+  alter vt{$bit}p dc = $&high
+end
+alter vt5n dc = $&high
+alter vt5p dc = 0
+* Conversion: C_V and C_A on INTN, TR on VCM, PR floating.
+alter vvint dc = $&high
+alter vvcm dc = 0
+alter vaint dc = $&high
+alter vacm dc = 0
+alter vrint dc = 0
+alter vrcm dc = $&high
+alter vrrefnn dc = 0
+alter vrrefnp dc = $&high
+alter vrrefn dc = 0
+alter vrrefp dc = $&high
+* C_V of a conversion, PA on EB
+alter vaean dc = 0
+alter vaeap dc = $&high
+alter vaebn dc = $&high
+alter vaebp dc = 0
+alter vvbasen dc = 0
+alter vvbasep dc = $&high
+alter vvean dc = $&high
+alter vveap dc = 0
+ac lin 1 $&drive_hz $&drive_hz
+let charge[0] = imag(i(vint))/(2*pi*drive_hz)
+alter vvean dc = 0
+alter vveap dc = $&high
+alter vvbasen dc = $&high
+alter vvbasep dc = 0
+ac lin 1 $&drive_hz $&drive_hz
+let mode_c[0] = charge - imag(i(vint))/(2*pi*drive_hz)
+* C_A(32) of a conversion, PV on BASE
+alter vaebn dc = 0
+alter vaebp dc = $&high
+alter vaean dc = $&high
+alter vaeap dc = 0
+ac lin 1 $&drive_hz $&drive_hz
+let charge[0] = imag(i(vint))/(2*pi*drive_hz)
+alter vaean dc = 0
+alter vaeap dc = $&high
+alter vaebn dc = $&high
+alter vaebp dc = 0
+ac lin 1 $&drive_hz $&drive_hz
+let mode_c[1] = charge - imag(i(vint))/(2*pi*drive_hz)
+* Trim V: C_V and C_R on INTN, TA on VCM, PA floating.
+alter vaint dc = 0
+alter vacm dc = $&high
+alter vrint dc = $&high
+alter vrcm dc = 0
+alter vaebn dc = 0
+alter vaebp dc = $&high
+* C_V of trim V, PR on VREFN
+alter vrrefnn dc = $&high
+alter vrrefnp dc = 0
+alter vvbasen dc = 0
+alter vvbasep dc = $&high
+alter vvean dc = $&high
+alter vveap dc = 0
+ac lin 1 $&drive_hz $&drive_hz
+let charge[0] = imag(i(vint))/(2*pi*drive_hz)
+alter vvean dc = 0
+alter vveap dc = $&high
+alter vvbasen dc = $&high
+alter vvbasep dc = 0
+ac lin 1 $&drive_hz $&drive_hz
+let mode_c[2] = charge - imag(i(vint))/(2*pi*drive_hz)
+* C_R of trim V, PV on BASE, driven from VREF
+alter vea acmag = 0
+alter vref acmag = 1
+alter vrrefnn dc = 0
+alter vrrefnp dc = $&high
+alter vrrefn dc = $&high
+alter vrrefp dc = 0
+ac lin 1 $&drive_hz $&drive_hz
+let charge[0] = imag(i(vint))/(2*pi*drive_hz)
+alter vrrefn dc = 0
+alter vrrefp dc = $&high
+alter vrrefnn dc = $&high
+alter vrrefnp dc = 0
+ac lin 1 $&drive_hz $&drive_hz
+let mode_c[3] = charge - imag(i(vint))/(2*pi*drive_hz)
+* Trim T: C_A and C_R on INTN, TV on VCM, PV floating.
+alter vvint dc = 0
+alter vvcm dc = $&high
+alter vaint dc = $&high
+alter vacm dc = 0
+alter vvbasen dc = 0
+alter vvbasep dc = $&high
+* C_R of trim T, PA on EB
+alter vaebn dc = $&high
+alter vaebp dc = 0
+alter vrrefnn dc = 0
+alter vrrefnp dc = $&high
+alter vrrefn dc = $&high
+alter vrrefp dc = 0
+ac lin 1 $&drive_hz $&drive_hz
+let charge[0] = imag(i(vint))/(2*pi*drive_hz)
+alter vrrefn dc = 0
+alter vrrefp dc = $&high
+alter vrrefnn dc = $&high
+alter vrrefnp dc = 0
+ac lin 1 $&drive_hz $&drive_hz
+let mode_c[4] = charge - imag(i(vint))/(2*pi*drive_hz)
+* C_A(32) of trim T, PR on VREFN
+alter vref acmag = 0
+alter vea acmag = 1
+alter vaebn dc = 0
+alter vaebp dc = $&high
+alter vaean dc = $&high
+alter vaeap dc = 0
+ac lin 1 $&drive_hz $&drive_hz
+let charge[0] = imag(i(vint))/(2*pi*drive_hz)
+alter vaean dc = 0
+alter vaeap dc = $&high
+alter vaebn dc = $&high
+alter vaebp dc = 0
+ac lin 1 $&drive_hz $&drive_hz
+let mode_c[5] = charge - imag(i(vint))/(2*pi*drive_hz)
+
 * LINEARITY
 * Steps are counted in the ideal step of this corner, 1/800 of its own alpha(32).
 let alpha_32[0] = alpha[32]
@@ -139,7 +275,7 @@ while code lt 64
   end
   let code[0] = code + 1
 end
-if c_v le 0 or alpha_32 le 0
+if c_v le 0 or alpha_32 le 0 or vecmin(mode_c) le 0
   echo "error: a capacitance came out non-positive"
   let failed[0] = 1
 end
@@ -155,6 +291,28 @@ if failed = 0
   echo "alpha_0 = $&alpha_0"
   echo "step_mean = $&step_mean"
   echo "dnl_worst_step = $&dnl_worst"
+  * The trim solves for C_A(32)/C_V as (C_A/C_R of trim T) times (C_R/C_V of trim V); a conversion runs
+  * on C_A/C_V in its own plate states.
+  let c_v_convert_ff = mode_c[0]*1e15
+  let c_a32_convert_ff = mode_c[1]*1e15
+  let c_v_trim_v_ff = mode_c[2]*1e15
+  let c_r_trim_v_ff = mode_c[3]*1e15
+  let c_r_trim_t_ff = mode_c[4]*1e15
+  let c_a32_trim_t_ff = mode_c[5]*1e15
+  let alpha_32_convert = mode_c[1]/mode_c[0]
+  let alpha_32_trim = (mode_c[5]/mode_c[4])*(mode_c[3]/mode_c[2])
+  let convert_error_pct = (alpha_32_convert/14.4 - 1)*100
+  let trim_shift_pct = (alpha_32_convert/alpha_32_trim - 1)*100
+  echo "c_v_convert_ff = $&c_v_convert_ff"
+  echo "c_v_trim_v_ff = $&c_v_trim_v_ff"
+  echo "c_r_trim_v_ff = $&c_r_trim_v_ff"
+  echo "c_r_trim_t_ff = $&c_r_trim_t_ff"
+  echo "c_a32_convert_ff = $&c_a32_convert_ff"
+  echo "c_a32_trim_t_ff = $&c_a32_trim_t_ff"
+  echo "alpha_32_convert = $&alpha_32_convert"
+  echo "alpha_32_trim = $&alpha_32_trim"
+  echo "alpha_32_convert_error_pct = $&convert_error_pct"
+  echo "alpha_trim_shift_pct = $&trim_shift_pct"
   echo "inl_worst_step = $&inl_worst"
   let code[0] = 0
   while code lt 64

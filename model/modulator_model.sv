@@ -24,6 +24,9 @@ module modulator_model (
   real c_r;                           // C_R / C_V
   real c_int;                         // C_int / C_V
   real c_hold;                        // summing node to ground, C_V units
+  // Each capacitor in each mode's own plate states, over its value with every other plate parked: the
+  // plates of the capacitor that a mode leaves unused couple to those in use.
+  real f_v_convert, f_a_convert, f_v_trim_v, f_r_trim_v, f_a_trim_t, f_r_trim_t;
   real ota_gain;                      // V/V
   real ota_offset;                    // INTN - VCM at balance, V
   real v_th;                          // comparator threshold, OUT - VMID, V
@@ -93,13 +96,21 @@ module modulator_model (
     c_r        = read_value(fd, "c_r");
     c_int      = read_value(fd, "c_int");
     c_hold     = read_value(fd, "c_hold");
+    f_v_convert = read_value(fd, "factor_v_convert");
+    f_a_convert = read_value(fd, "factor_a_convert");
+    f_v_trim_v  = read_value(fd, "factor_v_trim_v");
+    f_r_trim_v  = read_value(fd, "factor_r_trim_v");
+    f_a_trim_t  = read_value(fd, "factor_a_trim_t");
+    f_r_trim_t  = read_value(fd, "factor_r_trim_t");
     ota_gain   = read_value(fd, "ota_gain");
     ota_offset = read_value(fd, "ota_offset");
     v_th       = read_value(fd, "v_th");
     vref       = read_value(fd, "vref");
     void'(read_value(fd, "end"));
     $fclose(fd);
-    if (c_int <= 0.0 || ota_gain <= 1.0 || alpha[32] <= 0.0 || c_r <= 0.0 || vref <= 0.0)
+    if (c_int <= 0.0 || ota_gain <= 1.0 || alpha[32] <= 0.0 || c_r <= 0.0 || vref <= 0.0
+        || f_v_convert <= 0.0 || f_a_convert <= 0.0 || f_v_trim_v <= 0.0 || f_r_trim_v <= 0.0
+        || f_a_trim_t <= 0.0 || f_r_trim_t <= 0.0)
       $fatal(1, "model: a block parameter is out of range");
   endtask
 
@@ -149,7 +160,7 @@ module modulator_model (
   // CHARGE BALANCE OF ONE CYCLE
   // Phase 2 starts at the falling clock edge. Every capacitor that the mode uses has its top plate
   // switched, so the offset charge is the same in every cycle and chopping removes it.
-  real c_a, c_sum, charge, q_os, g;
+  real c_v, c_a, c_rr, c_sum, charge, q_os, g;
   int  state;
 
   always @(negedge clk) begin
@@ -166,11 +177,14 @@ module modulator_model (
     if (integrator_reset) begin
       u = 0.0;
     end else begin
-      c_a    = alpha[trim_code];
-      c_sum  = (use_v ? 1.0 : 0.0) + (use_a ? c_a : 0.0) + (use_r ? c_r : 0.0);
-      charge = (use_v ? v_plate(v1_base, v1_ea, v1_eb) - v_plate(v2_base, v2_ea, v2_eb) : 0.0)
+      // the mode from the capacitors in use: C_V and C_A convert, C_V and C_R trim V, C_A and C_R trim T
+      c_v    = use_r ? f_v_trim_v : f_v_convert;
+      c_a    = alpha[trim_code] * (use_r ? f_a_trim_t : f_a_convert);
+      c_rr   = c_r * (use_v ? f_r_trim_v : f_r_trim_t);
+      c_sum  = (use_v ? c_v : 0.0) + (use_a ? c_a : 0.0) + (use_r ? c_rr : 0.0);
+      charge = (use_v ? c_v * (v_plate(v1_base, v1_ea, v1_eb) - v_plate(v2_base, v2_ea, v2_eb)) : 0.0)
              + (use_a ? c_a * (a_plate(a1_ea, a1_eb) - a_plate(a2_ea, a2_eb)) : 0.0)
-             + (use_r ? c_r * (r_plate(r1_ref, r1_refn) - r_plate(r2_ref, r2_refn)) : 0.0);
+             + (use_r ? c_rr * (r_plate(r1_ref, r1_refn) - r_plate(r2_ref, r2_refn)) : 0.0);
       q_os   = c_sum * ota_offset;
       g      = 1.0 / (1.0 + (c_int + c_hold + c_sum) / (ota_gain * c_int));
       u      = u + g * (charge + q_os) / c_int;

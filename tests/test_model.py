@@ -25,6 +25,7 @@ def ideal_parameters(offset=0.0, gain=1e4):
             frontend[(temp, state)] = (low, high, 0.0) if state < 6 else (high, low, 0.0)
     sampler = {f"alpha_{code}": measure.capacitor_alpha(code) for code in range(64)}
     sampler.update({"c_r": 1.0, "c_int": 10.0, "c_hold": 10.0})
+    sampler.update({f"factor_{name}": 1.0 for name, _ in model_blocks.MODE_FACTORS})
     return model_blocks.parameter_text(frontend, sampler, {"gain": gain, "offset": offset}, 0.0, VREF)
 
 
