@@ -614,3 +614,20 @@ with the drawn sampler and OTA and with the 2 pF hold capacitor, fails both of i
 with the drawn blocks and the 1 pF hold capacitor (``signoff sim signoff/ilotrim.toml conversion --corner
 slow`` on commit 71985bc, by hand) reads the same COUNT 919 (residue +4.63), so the drawn
 sampler and OTA move that point and the hold capacitor does not.
+
+The trim and the conversion see different capacitor ratios
+-----------------------------------------------------------
+The model's trimmed error (0.53, 0.77 and 0.61 C at tt, slow and fast) came from one C_V, one C_R and
+one alpha(code), measured with every other plate parked on a quiet source. The loop does not park them:
+``ilotrim_ctrl`` drives every select of the capacitor that a mode leaves unused low, so its bottom plate
+floats and its top plate stays on VCM. In the drawn sampler each used top plate couples to the other
+capacitor's bottom plate, and only the top plates in use reach INTN, so C_V reads 111.73 fF in a
+conversion and 112.94 fF in trim V, and C_R 112.74 fF in trim V and 111.79 fF in trim T, at tt
+(``signoff sim signoff/sampler.toml bank``, extracted sampler). The trim therefore solves for an alpha
+0.22, 0.19 and 0.27 % below that of the conversion at tt, slow and fast, and a conversion's alpha(32)
+is 14.378, 14.384 and 14.370, 0.11 to 0.21 % below the 14.4 that the readout constants assume. With each
+capacitor in each mode's own plate states the model trims two to three codes higher and its worst
+fine-mode error after trim is 1.59, 1.49 and 1.44 C (``signoff sim signoff/ilotrim.toml model --corner
+tt,slow,fast``), over the 1.5 C limit at tt. Cause: the bench and the model's deck parked plates that
+the loop leaves floating. The bench and the model now measure each mode's own plate states; the circuit
+is not yet mended, and the rows stand in ``signoff/pending``.

@@ -102,8 +102,8 @@ three corners for model_diff.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| trimmed error, fine mode, worst of the three rises (C) | 0.53 | 0.77 | 0.61 | 1.5 (0.75 stretch) |
-| trim codes for rises of 35 / 40 / 45 C | 30 / 31 / 33 | 29 / 30 / 32 | 31 / 32 / 33 | |
+| trimmed error, fine mode, worst of the three rises (C) | 1.59 | 1.49 | 1.44 | 1.5 (0.75 stretch) |
+| trim codes for rises of 35 / 40 / 45 C | 33 / 34 / 36 | 32 / 33 / 34 | 35 / 36 / 37 | |
 | dT of those trims (half counts, window 7540 to 10200) | 7757 / 8866 / 9976 | 7754 / 8862 / 9972 | 7763 / 8872 / 9983 | |
 | trim on a die drifting with a 1 s constant | failed | failed | failed | must fail |
 | comparator threshold (mV) | +0.20 | -0.20 | +0.20 | recorded |
