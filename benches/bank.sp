@@ -11,10 +11,9 @@ vbase BASE 0 0
 
 * DRIVEN AND HELD PLATES
 * EA (or VREF, for C_R) drives the bottom plate under test through its switch, and the source on INTN
-* holds the top plates on the summing node through their integrator switches. The bank's own figures park
-* every other plate on a quiet source. The mode figures at the end set every plate as ilotrim_ctrl drives
-* it in phase 2 of that mode: the unused capacitor's top plate on VCM and its bottom plate floating, since
-* all of its input selects are low.
+* holds the top plates on the summing node through their integrator switches. Every plate is set as
+* ilotrim_ctrl drives it in phase 2: in a conversion all three top plates on INTN, C_R's bottom plate
+* parked on VREFN and the other moving capacitor's bottom plate held where phase 1 left it.
 vea EA 0 dc 0.6 ac 1
 vint INTN 0 dc 0.5
 
@@ -68,7 +67,7 @@ set noaskquit
 let failed = 0
 let drive_hz = 100e3
 let alpha = vector(64)
-let mode_c = vector(6)
+let mode_c = vector(4)
 let c_v = 0
 let charge = 0
 let code = 0
@@ -84,10 +83,12 @@ let high = supply_level
 * same charge either way. 100 kHz keeps the switches' resistance out of the figure, and it is still fast
 * against the leakage of the bridge node.
 
-* C_V, PA PARKED ON EB AND TA ON VCM
+* C_V IN A CONVERSION: TA AND TR ON INTN, PA HELD ON EB, PR PARKED ON VREFN
+alter vrcm dc = 0
+alter vrint dc = $&high
 alter vaebn dc = $&high
 alter vaebp dc = 0
-alter vacm dc = $&high
+alter vaint dc = $&high
 alter vvint dc = $&high
 alter vvean dc = $&high
 alter vveap dc = 0
@@ -100,11 +101,7 @@ alter vvbasep dc = 0
 ac lin 1 $&drive_hz $&drive_hz
 let c_v[0] = charge - imag(i(vint))/(2*pi*drive_hz)
 
-* C_A AT EVERY CODE, PV PARKED ON BASE AND TV ON VCM
-alter vvint dc = 0
-alter vvcm dc = $&high
-alter vacm dc = 0
-alter vaint dc = $&high
+* C_A AT EVERY CODE IN A CONVERSION: PV HELD ON BASE
 let code[0] = 0
 while code lt 64
   foreach bit 0 1 2 3 4 5
@@ -129,33 +126,23 @@ while code lt 64
   let code[0] = code + 1
 end
 
-* EACH MODE'S OWN PLATE STATES
-* The charge of a packet in each mode, with the plates as ilotrim_ctrl sets them in phase 2: the used top
-* plates on INTN, the unused capacitor's top plate on VCM and its bottom plate with every switch open. The
-* other used capacitor's bottom plate stays where phase 1 left it, here on a quiet source. Each figure is
-* charge with the drive switch closed less that with the plate parked, at code 32.
+* EACH TRIM'S OWN PLATE STATES
+* The charge of a packet in trim V and trim T, with the plates as ilotrim_ctrl sets them in phase 2. Trim V
+* leaves C_A out: TA on VCM and PA with every switch open, since EA and EB step with the DEM state. Trim T
+* keeps TV on INTN with PV parked on BASE. Each figure is charge with the drive switch closed less that
+* with the plate held, at code 32.
 foreach bit 0 1 2 3 4
   alter vt{$bit}n dc = 0
   alter vt{$bit}p dc = $&high
 end
 alter vt5n dc = $&high
 alter vt5p dc = 0
-* Conversion: C_V and C_A on INTN, TR on VCM, PR floating.
-alter vvint dc = $&high
-alter vvcm dc = 0
-alter vaint dc = $&high
-alter vacm dc = 0
-alter vrint dc = 0
-alter vrcm dc = $&high
-alter vrrefnn dc = 0
-alter vrrefnp dc = $&high
-alter vrrefn dc = 0
-alter vrrefp dc = $&high
-* C_V of a conversion, PA on EB
-alter vaean dc = 0
-alter vaeap dc = $&high
-alter vaebn dc = $&high
-alter vaebp dc = 0
+* Trim V: C_V and C_R on INTN, TA on VCM, PA floating.
+alter vaint dc = 0
+alter vacm dc = $&high
+alter vaebn dc = 0
+alter vaebp dc = $&high
+* C_V of trim V, PR held on VREFN
 alter vvbasen dc = 0
 alter vvbasep dc = $&high
 alter vvean dc = $&high
@@ -168,42 +155,7 @@ alter vvbasen dc = $&high
 alter vvbasep dc = 0
 ac lin 1 $&drive_hz $&drive_hz
 let mode_c[0] = charge - imag(i(vint))/(2*pi*drive_hz)
-* C_A(32) of a conversion, PV on BASE
-alter vaebn dc = 0
-alter vaebp dc = $&high
-alter vaean dc = $&high
-alter vaeap dc = 0
-ac lin 1 $&drive_hz $&drive_hz
-let charge[0] = imag(i(vint))/(2*pi*drive_hz)
-alter vaean dc = 0
-alter vaeap dc = $&high
-alter vaebn dc = $&high
-alter vaebp dc = 0
-ac lin 1 $&drive_hz $&drive_hz
-let mode_c[1] = charge - imag(i(vint))/(2*pi*drive_hz)
-* Trim V: C_V and C_R on INTN, TA on VCM, PA floating.
-alter vaint dc = 0
-alter vacm dc = $&high
-alter vrint dc = $&high
-alter vrcm dc = 0
-alter vaebn dc = 0
-alter vaebp dc = $&high
-* C_V of trim V, PR on VREFN
-alter vrrefnn dc = $&high
-alter vrrefnp dc = 0
-alter vvbasen dc = 0
-alter vvbasep dc = $&high
-alter vvean dc = $&high
-alter vveap dc = 0
-ac lin 1 $&drive_hz $&drive_hz
-let charge[0] = imag(i(vint))/(2*pi*drive_hz)
-alter vvean dc = 0
-alter vveap dc = $&high
-alter vvbasen dc = $&high
-alter vvbasep dc = 0
-ac lin 1 $&drive_hz $&drive_hz
-let mode_c[2] = charge - imag(i(vint))/(2*pi*drive_hz)
-* C_R of trim V, PV on BASE, driven from VREF
+* C_R of trim V, PV held on BASE, driven from VREF
 alter vea acmag = 0
 alter vref acmag = 1
 alter vrrefnn dc = 0
@@ -217,15 +169,11 @@ alter vrrefp dc = $&high
 alter vrrefnn dc = $&high
 alter vrrefnp dc = 0
 ac lin 1 $&drive_hz $&drive_hz
-let mode_c[3] = charge - imag(i(vint))/(2*pi*drive_hz)
-* Trim T: C_A and C_R on INTN, TV on VCM, PV floating.
-alter vvint dc = 0
-alter vvcm dc = $&high
+let mode_c[1] = charge - imag(i(vint))/(2*pi*drive_hz)
+* Trim T: all three top plates on INTN, PV parked on BASE.
 alter vaint dc = $&high
 alter vacm dc = 0
-alter vvbasen dc = 0
-alter vvbasep dc = $&high
-* C_R of trim T, PA on EB
+* C_R of trim T, PA held on EB
 alter vaebn dc = $&high
 alter vaebp dc = 0
 alter vrrefnn dc = 0
@@ -239,8 +187,8 @@ alter vrrefp dc = $&high
 alter vrrefnn dc = $&high
 alter vrrefnp dc = 0
 ac lin 1 $&drive_hz $&drive_hz
-let mode_c[4] = charge - imag(i(vint))/(2*pi*drive_hz)
-* C_A(32) of trim T, PR on VREFN
+let mode_c[2] = charge - imag(i(vint))/(2*pi*drive_hz)
+* C_A(32) of trim T, PR held on VREFN
 alter vref acmag = 0
 alter vea acmag = 1
 alter vaebn dc = 0
@@ -254,7 +202,7 @@ alter vaeap dc = $&high
 alter vaebn dc = $&high
 alter vaebp dc = 0
 ac lin 1 $&drive_hz $&drive_hz
-let mode_c[5] = charge - imag(i(vint))/(2*pi*drive_hz)
+let mode_c[3] = charge - imag(i(vint))/(2*pi*drive_hz)
 
 * LINEARITY
 * Steps are counted in the ideal step of this corner, 1/800 of its own alpha(32).
@@ -292,26 +240,20 @@ if failed = 0
   echo "step_mean = $&step_mean"
   echo "dnl_worst_step = $&dnl_worst"
   * The trim solves for C_A(32)/C_V as (C_A/C_R of trim T) times (C_R/C_V of trim V); a conversion runs
-  * on C_A/C_V in its own plate states.
-  let c_v_convert_ff = mode_c[0]*1e15
-  let c_a32_convert_ff = mode_c[1]*1e15
-  let c_v_trim_v_ff = mode_c[2]*1e15
-  let c_r_trim_v_ff = mode_c[3]*1e15
-  let c_r_trim_t_ff = mode_c[4]*1e15
-  let c_a32_trim_t_ff = mode_c[5]*1e15
-  let alpha_32_convert = mode_c[1]/mode_c[0]
-  let alpha_32_trim = (mode_c[5]/mode_c[4])*(mode_c[3]/mode_c[2])
-  let convert_error_pct = (alpha_32_convert/14.4 - 1)*100
-  let trim_shift_pct = (alpha_32_convert/alpha_32_trim - 1)*100
-  echo "c_v_convert_ff = $&c_v_convert_ff"
+  * on C_A/C_V in its own plate states, those of the bank's figures above.
+  let c_v_trim_v_ff = mode_c[0]*1e15
+  let c_r_trim_v_ff = mode_c[1]*1e15
+  let c_r_trim_t_ff = mode_c[2]*1e15
+  let c_a32_convert_ff = alpha_32*c_v*1e15
+  let c_a32_trim_t_ff = mode_c[3]*1e15
+  let alpha_32_trim = (mode_c[3]/mode_c[2])*(mode_c[1]/mode_c[0])
+  let trim_shift_pct = (alpha_32/alpha_32_trim - 1)*100
   echo "c_v_trim_v_ff = $&c_v_trim_v_ff"
   echo "c_r_trim_v_ff = $&c_r_trim_v_ff"
   echo "c_r_trim_t_ff = $&c_r_trim_t_ff"
   echo "c_a32_convert_ff = $&c_a32_convert_ff"
   echo "c_a32_trim_t_ff = $&c_a32_trim_t_ff"
-  echo "alpha_32_convert = $&alpha_32_convert"
   echo "alpha_32_trim = $&alpha_32_trim"
-  echo "alpha_32_convert_error_pct = $&convert_error_pct"
   echo "alpha_trim_shift_pct = $&trim_shift_pct"
   echo "inl_worst_step = $&inl_worst"
   let code[0] = 0

@@ -4,17 +4,18 @@ noise of the sampled front end and of the integrator in its transfer phase, from
 .include benches/typical_code.inc
 
 * INTEGRATOR IN ITS TRANSFER PHASE
-* A second sampler holds C_V and C_A on the summing node of a second OTA, as at the end of phase 2, with
-* their bottom plates on quiet sources at the emitter levels. The noise on that node then carries the
-* OTA, VCM and the switches through the closed loop's own bandwidth.
+* A second sampler holds C_V, C_A and C_R on the summing node of a second OTA, as at the end of a
+* conversion's phase 2, with their bottom plates on quiet sources at the emitter levels and on VREFN. The
+* noise on that node then carries the OTA, VCM and the switches through the closed loop's own bandwidth.
 xotanoise VDD 0 VCM SUMN OUTN NBIAS ota
-xsamplernoise VDD 0 PLATEV PLATEA PLATEV VREF 0 VCM VMID SUMN OUTS
-+ 0 VDD VDD 0 0 VDD 0 VDD VDD 0 VDD 0 0 VDD
-+ 0 VDD VDD 0 0 VDD VDD 0 VDD 0 0 VDD 0 VDD VDD 0
+xsamplernoise VDD 0 PLATEV PLATEA PLATEV VREF PLATER VCM VMID SUMN OUTS
++ 0 VDD VDD 0 0 VDD 0 VDD VDD 0 0 VDD VDD 0
++ 0 VDD VDD 0 0 VDD VDD 0 0 VDD VDD 0 0 VDD VDD 0
 + BIT0 BITB0 BIT1 BITB1 BIT2 BITB2 BIT3 BITB3 BIT4 BITB4 BIT5 BITB5 sampler
 xcomparatornoise VDD 0 OUTN VMID 0 QN QBN comparator  $ comparator input in reset, as OUT's load
 vplatev PLATEV 0 dc 0.65 ac 0
 vplatea PLATEA 0 dc 0.69 ac 0
+vplater PLATER 0 dc 0 ac 0
 vcharge OUTN OUTS 0  $ the charge that reaches C_int
 vbit0 BIT0 0 {vsupply*(code - 2*floor(code/2))}
 vbitb0 BITB0 0 {vsupply*(1 - (code - 2*floor(code/2)))}
@@ -70,6 +71,11 @@ ac lin 1 1k 1k
 let c_v = abs(i(vcharge))/(2*pi*1e3)
 echo "c_v_f = $&c_v"
 alter vplatev acmag = 0
+alter vplater acmag = 1
+ac lin 1 1k 1k
+let c_r = abs(i(vcharge))/(2*pi*1e3)
+echo "c_r_f = $&c_r"
+alter vplater acmag = 0
 alter vnoiseref acmag = 1
 
 * NOISE

@@ -19,7 +19,7 @@ iprobe 0 INNOTA dc 0 ac 0
 xcint SUM CI sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36  $ 1 pF
 xnout CI VDD OUT 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpout CI 0 OUT VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcs SUM SAMPLE sky130_fd_pr__cap_mim_m3_1 w=29.34 l=29.34  $ 1.72 pF, C_V and C_A(32) of the drawn sampler
+xcs SUM SAMPLE sky130_fd_pr__cap_mim_m3_1 w=30.28 l=30.28  $ 1.83 pF, C_V, C_R and C_A(32) of the drawn sampler
 xcsr SUM SAMPLER sky130_fd_pr__cap_mim_m3_1 w=10.56 l=10.56  $ 0.22 pF, C_V and C_R in phase 2 of trim V
 csum SUM 0 100f
 xchold0 SUM 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36  $ 2 pF hold capacitor on the summing node, two squares
@@ -84,7 +84,7 @@ set park_hi = "$&park_hi"
 
 * LOOP GAIN
 * The loop is opened in three states of the summing node: phase 2 of a conversion or of trim T, with C_V
-* or C_R beside C_A(32), phase 2 of trim V, with C_V and C_R, and between the phases, when no sampling
+* and C_R beside C_A(32), phase 2 of trim V, with C_V and C_R, and between the phases, when no sampling
 * capacitor is on the node and the feedback factor is highest. A capacitor is taken off the node by
 * leaving its far plate on 1e15 ohm.
 let state = 0

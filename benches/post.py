@@ -157,25 +157,27 @@ def conversion(log, data_path=None):
 def noise(log):
     """Fine-mode noise from .noise of the front end and of the integrator in its transfer phase.
 
-    Per cycle the integrator gains the charge of C_V and C_A (C_s) with the sampling noise of phase 1 on their
-    top plates and the summing node's noise at the end of phase 2 on their top plates. The hold capacitor and
+    Per cycle the integrator gains the charge of C_V, C_A and C_R (C_s) with the sampling noise of phase 1 on
+    their top plates and the summing node's noise at the end of phase 2 on their top plates. C_R moves no
+    charge in a conversion, but its top plate is switched like the others. The hold capacitor and
     C_int stay on the summing node, so their share of that node's noise cancels from one cycle to the next and
     leaves only the first and last sample. The phase-2 noise is taken from the summing node of the
     integrator with its own loop, so it follows the closed loop's bandwidth.
     """
     import readout_constants
 
-    figures = measure.parse_figures(log, ["vbe_noise_v", "dvbe_noise_v", "transfer_noise_v", "c_v_f", "vbe_v",
-                                          "dvbe_v"])
+    figures = measure.parse_figures(log, ["vbe_noise_v", "dvbe_noise_v", "transfer_noise_v", "c_v_f", "c_r_f",
+                                          "vbe_v", "dvbe_v"])
     check_fallbacks(log, [], False)
     code = readout_constants.TYPICAL_CODE
     alpha = measure.capacitor_alpha(code)
     kelvin = corner_temp() + 273.15
 
     # charge noise of one cycle, in volts on C_V
-    sampling = 1.380649e-23 * kelvin * (1 + alpha) / figures["c_v_f"]
+    switched = 1 + alpha + figures["c_r_f"] / figures["c_v_f"]
+    sampling = 1.380649e-23 * kelvin * switched / figures["c_v_f"]
     front = figures["vbe_noise_v"] ** 2 + (alpha * figures["dvbe_noise_v"]) ** 2
-    transfer = (figures["transfer_noise_v"] * (1 + alpha)) ** 2
+    transfer = (figures["transfer_noise_v"] * switched) ** 2
     cycle = math.sqrt(sampling + front + transfer)
 
     full_scale = figures["vbe_v"] + alpha * figures["dvbe_v"]

@@ -383,3 +383,8 @@ Review of the plan beyond the specification
      - minor
      - One sentence beside each step table says so and points to the running loop's threshold.
      - documents only, no run
+   * - 41
+     - The trim and a conversion saw different C_V and C_R, because unused plates floated beside coupled ones.
+     - major
+     - C_V's and C_R's top plates switch in every mode, unused bottom plates parked, TR bar shielded.
+     - ``make bank-corners``, ``make model-plots``

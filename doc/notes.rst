@@ -616,18 +616,24 @@ slow`` on commit 71985bc, by hand) reads the same COUNT 919 (residue +4.63), so 
 sampler and OTA move that point and the hold capacitor does not.
 
 The trim and the conversion see different capacitor ratios
------------------------------------------------------------
-The model's trimmed error (0.53, 0.77 and 0.61 C at tt, slow and fast) came from one C_V, one C_R and
-one alpha(code), measured with every other plate parked on a quiet source. The loop does not park them:
-``ilotrim_ctrl`` drives every select of the capacitor that a mode leaves unused low, so its bottom plate
-floats and its top plate stays on VCM. In the drawn sampler each used top plate couples to the other
-capacitor's bottom plate, and only the top plates in use reach INTN, so C_V reads 111.73 fF in a
-conversion and 112.94 fF in trim V, and C_R 112.74 fF in trim V and 111.79 fF in trim T, at tt
-(``signoff sim signoff/sampler.toml bank``, extracted sampler). The trim therefore solves for an alpha
-0.22, 0.19 and 0.27 % below that of the conversion at tt, slow and fast, and a conversion's alpha(32)
-is 14.378, 14.384 and 14.370, 0.11 to 0.21 % below the 14.4 that the readout constants assume. With each
-capacitor in each mode's own plate states the model trims two to three codes higher and its worst
-fine-mode error after trim is 1.59, 1.49 and 1.44 C (``signoff sim signoff/ilotrim.toml model --corner
-tt,slow,fast``), over the 1.5 C limit at tt. Cause: the bench and the model's deck parked plates that
-the loop leaves floating. The bench and the model now measure each mode's own plate states; the circuit
-is not yet mended, and the rows stand in ``signoff/pending``.
+------------------------------------------------------------
+``ilotrim_ctrl`` used to drive every select of the capacitor that a mode leaves unused low, so its bottom
+plate floated and its top plate stayed on VCM. In the drawn sampler PV couples 1.4 fF into TR and PR
+1.2 fF into TV, and only the top plates in use reached INTN, so C_V read 111.73 fF in a conversion and
+112.94 fF in trim V, and C_R 112.74 fF in trim V and 111.79 fF in trim T, at tt (``bank`` bench,
+extracted sampler). The trim solved for an alpha 0.22, 0.19 and 0.27 % below a conversion's at tt,
+slow and fast, and with those ratios the model trimmed two to three codes high, to a worst fine-mode
+error of 1.59, 1.49 and 1.44 C, over the 1.5 C limit at tt. The bench and the model had parked the
+plates that the loop left floating, so neither showed it.
+
+Fix, in two parts. First the plate states: C_V's and C_R's top plates now switch in every mode, and the
+one that a mode does not move rests on a quiet level (C_V on BASE in trim T, C_R on VREFN in a
+conversion). C_A stays out of trim V, because EA and EB step with the DEM state. Every coupling then
+reaches INTN alike in each mode, and the shift fell to 0.001 %. It left PV's 1.36 fF into TR on C_V in
+every mode, a fixed part that does not follow the MIM corners: alpha read -1.23, -1.04 and -1.46 % off
+14.4. Second the array: the middle row now holds C_R between the two halves of C_V, so the TR bar
+passes only the right half, the bar sits lower, and a VSS strip on metal4 shields it there, which left
+0.09 fF. Raising the TV bar by 0.13 um took C_V's own wiring down by about as much, so that alpha reads
++0.001, +0.007 and -0.007 % off 14.4 and the shift is 0.0012 to 0.0016 % (``make bank-corners``). The model now takes the couplings of every bottom plate into the other top
+plates instead of one figure per capacitor, and trims to 30/31/33, 29/30/32 and 31/32/33, with a worst
+trimmed error of 0.50, 0.75 and 0.64 C (``make model-plots``).

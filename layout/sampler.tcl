@@ -33,10 +33,11 @@ proc mim {name x y w} {
 # rows) and b (top plate on X, in the bank's rows). Rows pair up around one bar of their top plates, and a
 # VSS shield runs between pairs, so no bar lies beside another capacitor's plates. Every capacitor is
 # point-symmetric about the centre except bit 0, one fixed unit and the bridge, whose halves sit at the
-# two ends of the rows with their centroid at the centre.
+# two ends of the rows with their centroid at the centre. The middle row holds C_R between the two halves
+# of C_V, so the TR bar passes only the right half, and a VSS strip shields it there.
 set rows {
     dFdFdFdFdFdddd BFFFFFFFFFFFFd dS5SS5S5SS5SS5 dDD5DDD5DD5DDb BFFFFFFFFFFFFd BFFFFFFFFFFFFd
-    d554554554554b d432341034234b dRVRVRVVRVRVRd d43243d143234b d455455455455b BFFFFFdFFFFFFd
+    d554554554554b d432341034234b dVVVRRRRRRVVVd d43243d143234b d455455455455b BFFFFFdFFFFFFd
     BFFFFFFFFFFFFd dDD5DD5dDD5DDb 5SS5SS5S5SS5Sd BFFFFFFFFFFFFd ddddFdFdFdFdFd
 }
 set columns 14
@@ -71,7 +72,14 @@ proc bar_above {r kind} {
     if {$r == $::middle} { return [expr {$kind eq "V"}] }
     return [expr {($r < $::middle) == ($r % 2 == 0)}]
 }
+# In the middle row the TR bar sits low, to make room for the shield above it. The TV bar sits 0.13 um
+# higher than the others, which puts C_V's wiring, the shielded remainder of TR included, at the same
+# fraction of C_V as C_A's wiring is of C_A, so alpha holds over the MIM corners.
 proc bar_y {i r kind} {
+    if {$r == $::middle} {
+        if {$kind eq "V"} { return [format %.3f [expr {$::row_y($i) + 3.68}]] }
+        return [format %.3f [expr {$::row_y($i) - 1.55}]]
+    }
     if {[bar_above $r $kind]} { return [format %.3f [expr {$::row_y($i) + 3.55}]] }
     return [format %.3f [expr {$::row_y($i) - 0.85}]]
 }
@@ -174,6 +182,14 @@ for {set i 0} {$i < $total_rows} {incr i} {
                 lappend top_rows(TA) [expr {$cy + 0.8}]
             }
         }
+    }
+
+    # TR shield under the right half of C_V, tied to the row's end dummy
+    if {$r == $middle} {
+        set sx0 [expr {[unit_x 10] + 2.4}]
+        set sx1 [expr {[unit_x 14] + 2.1}]
+        rect metal4 $sx0 [expr {$y - 0.7}] $sx1 [expr {$y - 0.3}]
+        rect metal4 [expr {[unit_x 14] + 1.1}] [expr {$y - 0.7}] $sx1 [expr {$y + 0.5}]
     }
 
     # tracks to the bottom spines

@@ -24,9 +24,9 @@ module modulator_model (
   real c_r;                           // C_R / C_V
   real c_int;                         // C_int / C_V
   real c_hold;                        // summing node to ground, C_V units
-  // Each capacitor in each mode's own plate states, over its value with every other plate parked: the
-  // plates of the capacitor that a mode leaves unused couple to those in use.
-  real f_v_convert, f_a_convert, f_v_trim_v, f_r_trim_v, f_a_trim_t, f_r_trim_t;
+  // Charge onto one capacitor's top plate from another's bottom plate, C_V units; C_V's and C_R's plates
+  // couple to each other in the array.
+  real coupling_v_to_a, coupling_v_to_r, coupling_a_to_v, coupling_a_to_r, coupling_r_to_v, coupling_r_to_a;
   real ota_gain;                      // V/V
   real ota_offset;                    // INTN - VCM at balance, V
   real v_th;                          // comparator threshold, OUT - VMID, V
@@ -96,21 +96,19 @@ module modulator_model (
     c_r        = read_value(fd, "c_r");
     c_int      = read_value(fd, "c_int");
     c_hold     = read_value(fd, "c_hold");
-    f_v_convert = read_value(fd, "factor_v_convert");
-    f_a_convert = read_value(fd, "factor_a_convert");
-    f_v_trim_v  = read_value(fd, "factor_v_trim_v");
-    f_r_trim_v  = read_value(fd, "factor_r_trim_v");
-    f_a_trim_t  = read_value(fd, "factor_a_trim_t");
-    f_r_trim_t  = read_value(fd, "factor_r_trim_t");
+    coupling_v_to_a = read_value(fd, "coupling_v_to_a");
+    coupling_v_to_r = read_value(fd, "coupling_v_to_r");
+    coupling_a_to_v = read_value(fd, "coupling_a_to_v");
+    coupling_a_to_r = read_value(fd, "coupling_a_to_r");
+    coupling_r_to_v = read_value(fd, "coupling_r_to_v");
+    coupling_r_to_a = read_value(fd, "coupling_r_to_a");
     ota_gain   = read_value(fd, "ota_gain");
     ota_offset = read_value(fd, "ota_offset");
     v_th       = read_value(fd, "v_th");
     vref       = read_value(fd, "vref");
     void'(read_value(fd, "end"));
     $fclose(fd);
-    if (c_int <= 0.0 || ota_gain <= 1.0 || alpha[32] <= 0.0 || c_r <= 0.0 || vref <= 0.0
-        || f_v_convert <= 0.0 || f_a_convert <= 0.0 || f_v_trim_v <= 0.0 || f_r_trim_v <= 0.0
-        || f_a_trim_t <= 0.0 || f_r_trim_t <= 0.0)
+    if (c_int <= 0.0 || ota_gain <= 1.0 || alpha[32] <= 0.0 || c_r <= 0.0 || vref <= 0.0)
       $fatal(1, "model: a block parameter is out of range");
   endtask
 
@@ -158,9 +156,11 @@ module modulator_model (
   endfunction
 
   // CHARGE BALANCE OF ONE CYCLE
-  // Phase 2 starts at the falling clock edge. Every capacitor that the mode uses has its top plate
-  // switched, so the offset charge is the same in every cycle and chopping removes it.
-  real c_v, c_a, c_rr, c_sum, charge, q_os, g;
+  // Phase 2 starts at the falling clock edge. Every top plate in use is switched in every cycle, so the
+  // offset charge is the same in every cycle and chopping removes it. Each bottom plate's step reaches INTN
+  // through its own top plate and through the other top plates in use. An open bottom plate reads 0 V in
+  // both phases and so adds nothing.
+  real on_v, on_a, on_r, step_v, step_a, step_r, c_a, c_sum, charge, q_os, g;
   int  state;
 
   always @(negedge clk) begin
@@ -177,14 +177,17 @@ module modulator_model (
     if (integrator_reset) begin
       u = 0.0;
     end else begin
-      // the mode from the capacitors in use: C_V and C_A convert, C_V and C_R trim V, C_A and C_R trim T
-      c_v    = use_r ? f_v_trim_v : f_v_convert;
-      c_a    = alpha[trim_code] * (use_r ? f_a_trim_t : f_a_convert);
-      c_rr   = c_r * (use_v ? f_r_trim_v : f_r_trim_t);
-      c_sum  = (use_v ? c_v : 0.0) + (use_a ? c_a : 0.0) + (use_r ? c_rr : 0.0);
-      charge = (use_v ? c_v * (v_plate(v1_base, v1_ea, v1_eb) - v_plate(v2_base, v2_ea, v2_eb)) : 0.0)
-             + (use_a ? c_a * (a_plate(a1_ea, a1_eb) - a_plate(a2_ea, a2_eb)) : 0.0)
-             + (use_r ? c_rr * (r_plate(r1_ref, r1_refn) - r_plate(r2_ref, r2_refn)) : 0.0);
+      on_v   = use_v ? 1.0 : 0.0;
+      on_a   = use_a ? 1.0 : 0.0;
+      on_r   = use_r ? 1.0 : 0.0;
+      step_v = v_plate(v1_base, v1_ea, v1_eb) - v_plate(v2_base, v2_ea, v2_eb);
+      step_a = a_plate(a1_ea, a1_eb) - a_plate(a2_ea, a2_eb);
+      step_r = r_plate(r1_ref, r1_refn) - r_plate(r2_ref, r2_refn);
+      c_a    = alpha[trim_code];
+      c_sum  = on_v + on_a * c_a + on_r * c_r;
+      charge = step_v * (on_v + on_a * coupling_v_to_a + on_r * coupling_v_to_r)
+             + step_a * (on_a * c_a + on_v * coupling_a_to_v + on_r * coupling_a_to_r)
+             + step_r * (on_r * c_r + on_v * coupling_r_to_v + on_a * coupling_r_to_a);
       q_os   = c_sum * ota_offset;
       g      = 1.0 / (1.0 + (c_int + c_hold + c_sum) / (ota_gain * c_int));
       u      = u + g * (charge + q_os) / c_int;

@@ -174,13 +174,18 @@ module ilotrim_ctrl (
   // PACKET SELECTS
   // Each capacitor has two ends X1 and X2. Phase 1 takes X1 (X2 when chopped); phase 2 takes X2 when the
   // packet moves the capacitor, else it stays where phase 1 left it.
-  logic use_v_mode, use_a_mode, use_r_mode;
+  // C_V's and C_R's plates couple to each other in the array, so both top plates switch in every mode and
+  // each capacitor passes the same charge per packet in the trims as in a conversion. The one that the mode
+  // does not move keeps its bottom plate on a quiet level in both phases: C_V on BASE in trim T, C_R on
+  // VREFN in a conversion. C_A stays out of trim V, top plate on VCM and bottom plate open, because EA and
+  // EB step with the DEM state and C_A is 1.6 pF.
+  logic use_a_mode, park_v, park_r;
   logic move_v, move_a, move_r;
 
   always_comb begin
-    use_v_mode = (active_mode == MODE_CONVERT) || (active_mode == MODE_TRIM_V);
-    use_a_mode = (active_mode == MODE_CONVERT) || (active_mode == MODE_TRIM_T);
-    use_r_mode = (active_mode != MODE_CONVERT);
+    use_a_mode = (active_mode != MODE_TRIM_V);
+    park_v     = (active_mode == MODE_TRIM_T);
+    park_r     = (active_mode == MODE_CONVERT);
     case (active_mode)
       MODE_TRIM_V: begin move_v = charge;           move_a = 1'b0;              move_r = charge & packet; end
       MODE_TRIM_T: begin move_v = 1'b0;             move_a = charge;            move_r = charge & packet; end
@@ -215,16 +220,16 @@ module ilotrim_ctrl (
   endfunction
 
   always_comb begin
-    {v1_base, v1_ea, v1_eb} = use_v_mode ? v_node(phase1_end2, v_x1_is_base, single_on_a) : 3'b000;
-    {v2_base, v2_ea, v2_eb} = use_v_mode ? v_node(v_phase2_end2, v_x1_is_base, single_on_a) : 3'b000;
+    {v1_base, v1_ea, v1_eb} = park_v ? 3'b100 : v_node(phase1_end2, v_x1_is_base, single_on_a);
+    {v2_base, v2_ea, v2_eb} = park_v ? 3'b100 : v_node(v_phase2_end2, v_x1_is_base, single_on_a);
     {a1_ea, a1_eb}          = use_a_mode ? a_node(phase1_end2, single_on_a) : 2'b00;
     {a2_ea, a2_eb}          = use_a_mode ? a_node(a_phase2_end2, single_on_a) : 2'b00;
     // C_R ends: X1 = VREFN, X2 = VREF
-    {r1_ref, r1_refn}       = use_r_mode ? (phase1_end2   ? 2'b10 : 2'b01) : 2'b00;
-    {r2_ref, r2_refn}       = use_r_mode ? (r_phase2_end2 ? 2'b10 : 2'b01) : 2'b00;
-    use_v = use_v_mode && busy;
+    {r1_ref, r1_refn}       = (!park_r && phase1_end2)   ? 2'b10 : 2'b01;
+    {r2_ref, r2_refn}       = (!park_r && r_phase2_end2) ? 2'b10 : 2'b01;
+    use_v = busy;
     use_a = use_a_mode && busy;
-    use_r = use_r_mode && busy;
+    use_r = busy;
   end
 
 endmodule

@@ -96,37 +96,43 @@ def gate_lines(closed):
     return "\n".join(lines)
 
 
-# EACH MODE'S OWN PLATE STATES
-# (factor, source, drive switch, parked switch, switches closed throughout), as ilotrim_ctrl sets the plates
-# in phase 2 of that mode: the used top plates on INTN, the unused capacitor's top plate on VCM and its
-# bottom plate with every switch open. The "parked" entries are the states of the deck's own C_V, C_A and
-# C_R, with every other plate on a quiet source; each factor is a mode's capacitance over its parked one.
-MODE_STATES = [
-    ("v_parked", "vea", "V_EA", "V_BASE", ["V_INT", "A_CM", "A_EB", "R_CM", "R_REFN", "T5"]),
-    ("a_parked", "vea", "A_EA", "A_EB", ["A_INT", "V_CM", "V_BASE", "R_CM", "R_REFN", "T5"]),
-    ("r_parked", "vref", "R_REF", "R_REFN", ["R_INT", "V_CM", "A_CM", "V_BASE", "A_EB", "T5"]),
-    ("v_convert", "vea", "V_EA", "V_BASE", ["V_INT", "A_INT", "R_CM", "A_EB", "T5"]),
-    ("a_convert", "vea", "A_EA", "A_EB", ["V_INT", "A_INT", "R_CM", "V_BASE", "T5"]),
-    ("v_trim_v", "vea", "V_EA", "V_BASE", ["V_INT", "R_INT", "A_CM", "R_REFN", "T5"]),
-    ("r_trim_v", "vref", "R_REF", "R_REFN", ["V_INT", "R_INT", "A_CM", "V_BASE", "T5"]),
-    ("a_trim_t", "vea", "A_EA", "A_EB", ["A_INT", "R_INT", "V_CM", "R_REFN", "T5"]),
-    ("r_trim_t", "vref", "R_REF", "R_REFN", ["A_INT", "R_INT", "V_CM", "A_EB", "T5"]),
-]
-MODE_FACTORS = [(name, name[0] + "_parked") for name, *_ in MODE_STATES if not name.endswith("_parked")]
+# PLATE COUPLINGS
+# Each capacitor's (drive source, drive switch, parking switch, top plate to INTN, top plate to VCM). The
+# parking switches hold the bottom plates on their quiet sources: PV on BASE, PA on EB, PR on VREFN.
+PLATES = {
+    "v": ("vea", "V_EA", "V_BASE", "V_INT", "V_CM"),
+    "a": ("vea", "A_EA", "A_EB", "A_INT", "A_CM"),
+    "r": ("vref", "R_REF", "R_REFN", "R_INT", "R_CM"),
+}
+COUPLINGS = [(bottom, top) for bottom in PLATES for top in PLATES if bottom != top]
+COUPLING_CODE = 32
 
 
-def mode_lines():
-    """Each capacitor of MODE_STATES as charge with its drive switch closed less that with it parked."""
+def coupling_name(bottom, top):
+    return f"coupling_{bottom}_to_{top}"
+
+
+def coupling_lines():
+    """Charge into INTN from each bottom plate through each other capacitor's top plate, in C_V units.
+
+    Bottom plate b is driven through its own switch with the other two parked, and only top plate t is on
+    INTN. The charge with b parked is taken off, which leaves out the drive source's own wiring to INTN.
+    """
+    bank = [f"T{bit}" for bit in range(6) if COUPLING_CODE >> bit & 1]
     lines = []
-    for index, (name, source, drive, parked, closed) in enumerate(MODE_STATES):
-        lines.append(f"* {name}")
+    for index, (bottom, top) in enumerate(COUPLINGS):
+        source, drive, parked, _, _ = PLATES[bottom]
+        parked_others = [PLATES[other][2] for other in PLATES if other != bottom]
+        tops = [PLATES[other][3 if other == top else 4] for other in PLATES]
+        closed = parked_others + tops + bank
+        lines.append(f"* {coupling_name(bottom, top)}")
         lines.append(f"alter {source} acmag = 1")
         lines.append(gate_lines(closed + [drive]))
         lines.append(f"ac lin 1 {DRIVE_HZ} {DRIVE_HZ}")
         lines.append("let charge[0] = imag(i(vint))/w")
         lines.append(gate_lines(closed + [parked]))
         lines.append(f"ac lin 1 {DRIVE_HZ} {DRIVE_HZ}")
-        lines.append(f"let mode_c[{index}] = charge - imag(i(vint))/w")
+        lines.append(f"let coupling[{index}] = (charge - imag(i(vint))/w)/c_v")
         lines.append(f"alter {source} acmag = 0")
     return "\n".join(lines)
 
@@ -134,10 +140,10 @@ def mode_lines():
 def sampler_deck():
     """C_V, C_A at every code, C_R, C_int and the rest of the summing node, each across its own plates at 1 MHz.
 
-    For C_V, C_A and C_R every bottom plate that is not measured is parked on a quiet source; a floating PR
-    or PA follows the driven plate through its wiring and reaches TV. The loop does not park them: each mode
-    leaves the unused capacitor's bottom plate floating and its top plate on VCM, so the deck also measures
-    each capacitor in each mode's own plate states (MODE_STATES) and gives the model their factors.
+    For C_V, C_A and C_R only the measured capacitor's top plate is on INTN, and every other bottom plate
+    is parked on a quiet source; a floating PR or PA follows the driven plate through its wiring and reaches
+    TV. In the loop C_V's and C_R's top plates are on INTN in every mode and C_A's in a conversion and trim
+    T, so the deck also measures how each bottom plate reaches the other two top plates (coupling_lines).
     """
     sources = "\n".join(f"v{gate.lower()}_n {gate}_N 0 0\nv{gate.lower()}_p {gate}_P 0 {{vdd}}" for gate in SAMPLER_GATES)
     ports = " ".join(f"{gate}_N {gate}_P" for gate in SAMPLER_GATES[:15]) + " " + \
@@ -146,10 +152,9 @@ def sampler_deck():
         f"  let on = floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)})\n"
         f"  let gate_n = on*high\n  let gate_p = (1 - on)*high\n"
         f"  alter vt{bit}_n dc = $&gate_n\n  alter vt{bit}_p dc = $&gate_p" for bit in range(6))
-    names = [name for name, *_ in MODE_STATES]
-    factor_lines = "\n".join(
-        f"  let factor = mode_c[{names.index(name)}]/mode_c[{names.index(parked)}]\n"
-        f"  echo \"sampler factor_{name} $&factor\"" for name, parked in MODE_FACTORS)
+    coupling_echoes = "\n".join(
+        f"  let value = coupling[{index}]\n  echo \"sampler {coupling_name(bottom, top)} $&value\""
+        for index, (bottom, top) in enumerate(COUPLINGS))
     return preamble("sampler capacitances for the model") + f"""vdd VDD 0 {{vdd}}
 vcm VCM 0 0.5
 vmid VMID 0 {{vdd/2}}
@@ -170,7 +175,7 @@ let c_v = 0
 let c_r = 0
 let c_int = 0
 let c_node = 0
-let mode_c = vector({len(MODE_STATES)})
+let coupling = vector({len(COUPLINGS)})
 let charge = 0
 let code = 0
 let high = supply_level
@@ -214,10 +219,10 @@ ac lin 1 {DRIVE_HZ} {DRIVE_HZ}
 let c_node[0] = -imag(i(vint))/w - c_int
 alter vint acmag = 0
 
-* EACH MODE'S OWN PLATE STATES
-{mode_lines()}
+* EACH BOTTOM PLATE ONTO THE OTHER TOP PLATES
+{coupling_lines()}
 
-if c_v le 0 or c_r le 0 or c_int le 0 or c_node le 0 or alpha[32] le 0 or vecmin(mode_c) le 0
+if c_v le 0 or c_r le 0 or c_int le 0 or c_node le 0 or alpha[32] le 0
   echo "error: a capacitance came out non-positive"
   let failed[0] = 1
 end
@@ -236,7 +241,7 @@ if failed = 0
     echo "sampler alpha_$&code $&value"
     let code[0] = code + 1
   end
-{factor_lines}
+{coupling_echoes}
 end
 .endc
 .end
@@ -513,7 +518,7 @@ def parameter_text(frontend, sampler, ota, threshold, vref):
         f"c_r {sampler['c_r']:.9f}",
         f"c_int {sampler['c_int']:.9f}",
         f"c_hold {sampler['c_hold']:.9f}",
-    ] + [f"factor_{name} {sampler[f'factor_{name}']:.9f}" for name, _ in MODE_FACTORS] + [
+    ] + [f"{name} {sampler[name]:.9f}" for name in (coupling_name(*pair) for pair in COUPLINGS)] + [
         f"ota_gain {ota['gain']:.6f}",
         f"ota_offset {ota['offset']:.9e}",
         f"v_th {threshold:.9e}",
@@ -540,7 +545,7 @@ def simulate(work, vdd, vref, temperatures=FRONTEND_TEMPS):
                                    "does not follow")
     sampler = parse_tagged(logs["sampler"], "sampler",
                            ["c_v_ff", "c_r", "c_int", "c_hold"] + [f"alpha_{c}" for c in range(CODES)]
-                           + [f"factor_{name}" for name, _ in MODE_FACTORS])
+                           + [coupling_name(*pair) for pair in COUPLINGS])
     ota = parse_tagged(logs["ota"], "ota", ["offset", "gain", "out"])
     ota["gain"] = abs(ota["gain"])
     if ota["gain"] < 10:
@@ -561,5 +566,6 @@ def simulate(work, vdd, vref, temperatures=FRONTEND_TEMPS):
         "comparator_sense": comparator["sense"],
         "frontend_fallbacks": len(fallbacks),
     }
+    figures.update({name: sampler[name] for name in (coupling_name(*pair) for pair in COUPLINGS)})
     figures.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
     return path, figures

@@ -16,8 +16,11 @@ DVBE = 0.04
 VREF = 1.2
 
 
-def ideal_parameters(offset=0.0, gain=1e4):
-    """A front end with the same VBE and delta-VBE at every temperature and in every state."""
+def ideal_parameters(offset=0.0, gain=1e4, couplings=None):
+    """A front end with the same VBE and delta-VBE at every temperature and in every state.
+
+    couplings maps (bottom, top) to its value in C_V units; the rest are 0.
+    """
     frontend = {}
     for temp in model_blocks.FRONTEND_TEMPS:
         for state in range(12):
@@ -25,7 +28,8 @@ def ideal_parameters(offset=0.0, gain=1e4):
             frontend[(temp, state)] = (low, high, 0.0) if state < 6 else (high, low, 0.0)
     sampler = {f"alpha_{code}": measure.capacitor_alpha(code) for code in range(64)}
     sampler.update({"c_r": 1.0, "c_int": 10.0, "c_hold": 10.0})
-    sampler.update({f"factor_{name}": 1.0 for name, _ in model_blocks.MODE_FACTORS})
+    sampler.update({model_blocks.coupling_name(*pair): (couplings or {}).get(pair, 0.0)
+                    for pair in model_blocks.COUPLINGS})
     return model_blocks.parameter_text(frontend, sampler, {"gain": gain, "offset": offset}, 0.0, VREF)
 
 
@@ -191,6 +195,31 @@ def test_model_trim_modes_give_their_ratios(binary, tmp_path):
     assert trim["die"] == pytest.approx(67.0, abs=0.01)
     assert len(trim["counts"]) == 6 and trim["counts"][1] == trim["counts"][4]
     assert (trim["code"], trim["fail"]) == (32, True)
+
+
+# Large enough to move a 128-cycle bitstream by several ones.
+COUPLINGS = {("v", "a"): 0.5, ("v", "r"): 0.3, ("a", "v"): 2.0, ("a", "r"): 1.0, ("r", "v"): 0.1,
+             ("r", "a"): 0.5}
+
+
+def test_couplings_follow_the_plates_of_each_mode(binary, tmp_path):
+    model = model_with(binary, tmp_path, ideal_parameters(couplings=COUPLINGS))
+    alpha = measure.capacitor_alpha(31)
+    # conversion: C_V and C_A step onto all three top plates, C_R stays on VREFN
+    c_v = 1.0 + COUPLINGS[("v", "a")] + COUPLINGS[("v", "r")]
+    c_a = alpha + COUPLINGS[("a", "v")] + COUPLINGS[("a", "r")]
+    mu = DVBE * c_a / (VBE * c_v + DVBE * c_a)
+    assert model.counts([27.0], True, 31)[0] == ideal_loop.count(mu, model_sim.FINE_CYCLES)
+    # trim V: C_A's top plate stays on VCM and its bottom plate open
+    ratio = VBE * (1.0 + COUPLINGS[("v", "r")]) / (VREF * (1.0 + COUPLINGS[("r", "v")]))
+    ones = model.ones(1, 27.0, 32)
+    assert abs(ones - 128 * ratio) <= 1.5 and abs(ones - 128 * VBE / VREF) > 5
+    # trim T: C_V sits on BASE, C_R steps onto all three top plates
+    alpha = measure.capacitor_alpha(32)
+    ratio = DVBE * (alpha + COUPLINGS[("a", "v")] + COUPLINGS[("a", "r")]) / (
+        VREF * (1.0 + COUPLINGS[("r", "v")] + COUPLINGS[("r", "a")]))
+    ones = model.ones(2, 27.0, 32)
+    assert abs(ones - 128 * ratio) <= 1.5 and abs(ones - 128 * alpha * DVBE / VREF) > 5
 
 
 def test_chopping_removes_an_offset(binary, tmp_path):

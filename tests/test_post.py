@@ -127,7 +127,7 @@ def test_dem_fails_on_a_fallback(corner):
 
 def test_noise_fails_on_a_fallback(corner):
     log = FALLBACK + "\n".join(f"{name} = 1e-6" for name in ["vbe_noise_v", "dvbe_noise_v", "transfer_noise_v"])
-    log += "\nc_v_f = 1e-13"
+    log += "\nc_v_f = 1e-13\nc_r_f = 1e-13"
     with pytest.raises(measure.MeasureError, match="fell back"):
         post.noise(log + "\nvbe_v = 0.65\ndvbe_v = 0.042")
 
@@ -203,7 +203,7 @@ def test_conversion_not_done_fails(corner):
 
 
 def test_noise_scales_with_transfer_noise(corner):
-    base = "vbe_noise_v = 1e-4\ndvbe_noise_v = 1e-4\nvbe_v = 0.63\ndvbe_v = 0.042\nc_v_f = 1e-13\n"
+    base = "vbe_noise_v = 1e-4\ndvbe_noise_v = 1e-4\nvbe_v = 0.63\ndvbe_v = 0.042\nc_v_f = 1e-13\nc_r_f = 1e-13\n"
     quiet = post.noise(base + "transfer_noise_v = 0\n")["fine_rms_c"]
     loud = post.noise(base + "transfer_noise_v = 1e-3\n")["fine_rms_c"]
     assert loud > 2 * quiet > 0
@@ -212,11 +212,13 @@ def test_noise_scales_with_transfer_noise(corner):
 def test_noise_terms_in_volts_on_c_v(corner):
     corner(27)
     alpha = measure.capacitor_alpha(readout_constants.TYPICAL_CODE)
-    log = "vbe_noise_v = 0\ndvbe_noise_v = 0\nvbe_v = 0.63\ndvbe_v = 0.042\nc_v_f = 1e-13\ntransfer_noise_v = 1e-4\n"
+    log = ("vbe_noise_v = 0\ndvbe_noise_v = 0\nvbe_v = 0.63\ndvbe_v = 0.042\nc_v_f = 1e-13\nc_r_f = 1.2e-13\n"
+           "transfer_noise_v = 1e-4\n")
     figures = post.noise(log)
     kt = 1.380649e-23 * 300.15
-    assert figures["sampling_noise_mv"] == pytest.approx(1e3 * math.sqrt(kt * (1 + alpha) / 1e-13))
-    assert figures["transfer_noise_mv"] == pytest.approx(0.1 * (1 + alpha))
+    switched = 1 + alpha + 1.2
+    assert figures["sampling_noise_mv"] == pytest.approx(1e3 * math.sqrt(kt * switched / 1e-13))
+    assert figures["transfer_noise_mv"] == pytest.approx(0.1 * switched)
 
 
 def test_noise_missing_figure_fails(corner):

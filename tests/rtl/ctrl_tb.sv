@@ -47,9 +47,20 @@ module ctrl_tb;
     return (units == 1) ? vbe : vbe + dvbe;
   endfunction
 
+  // A select pair or triple under a switched top plate must be one-hot: an open bottom plate is a miss.
   function automatic real node_v(input logic base, input logic ea, input logic eb);
-    if (base + ea + eb > 1) failures++;
+    if (base + ea + eb != 1) failures++;
     return base ? 0.0 : ea ? emitter_a() : eb ? emitter_b() : 0.0;
+  endfunction
+
+  function automatic real node_a(input logic ea, input logic eb);
+    if (ea + eb != 1) failures++;
+    return ea ? emitter_a() : emitter_b();
+  endfunction
+
+  function automatic real node_r(input logic ref_pin, input logic refn_pin);
+    if (ref_pin + refn_pin != 1) failures++;
+    return ref_pin ? vref : 0.0;
   endfunction
 
   function automatic int dem_index();
@@ -67,8 +78,8 @@ module ctrl_tb;
     charge = 0.0;
     if (v1_ea && v2_eb && a1_ea && a2_eb) failures++;
     if (use_v) charge += node_v(v1_base, v1_ea, v1_eb) - node_v(v2_base, v2_ea, v2_eb);
-    if (use_a) charge += alpha * ((a1_ea ? emitter_a() : emitter_b()) - (a2_ea ? emitter_a() : emitter_b()));
-    if (use_r) charge += (r1_ref ? vref : 0.0) - (r2_ref ? vref : 0.0);
+    if (use_a) charge += alpha * (node_a(a1_ea, a1_eb) - node_a(a2_ea, a2_eb));
+    if (use_r) charge += node_r(r1_ref, r1_refn) - node_r(r2_ref, r2_refn);
     // a charge that is the same in every cycle stands for the integrator's offset
     if (use_v || use_a || use_r) charge += offset;
     if (busy && !integrator_reset) begin
@@ -78,6 +89,33 @@ module ctrl_tb;
     if (integrator_reset) integrator = 0.0;
     else integrator += charge;
     comparator <= (integrator > 0.0);
+  end
+
+  // PLATE STATES OF THE MODE
+  // While busy, C_V's and C_R's top plates switch in every mode and C_A's in a conversion and trim T. The
+  // capacitor that the mode does not move holds its selects: C_V on BASE in trim T, C_R on VREFN in a
+  // conversion, C_A with every select low in trim V.
+  int plate_misses = 0;
+
+  always @(negedge clk) begin
+    logic right;
+    if (busy) begin
+      right = use_v === 1'b1 && use_r === 1'b1 && use_a === (mode != 2'd1);
+      case (mode)
+        2'd1:    right &= {a1_ea, a1_eb, a2_ea, a2_eb} === 4'b0000;
+        2'd2:    right &= {v1_base, v1_ea, v1_eb, v2_base, v2_ea, v2_eb} === 6'b100100;
+        default: right &= {r1_ref, r1_refn, r2_ref, r2_refn} === 4'b0101;
+      endcase
+    end else begin
+      right = {use_v, use_a, use_r} === 3'b000;
+    end
+    if (!right) begin
+      plate_misses++;
+      if (plate_misses <= 5)
+        $display("MISS plates in mode %0d, busy %b: use %b%b%b, v %b%b%b %b%b%b, a %b%b %b%b, r %b%b %b%b", mode,
+                 busy, use_v, use_a, use_r, v1_base, v1_ea, v1_eb, v2_base, v2_ea, v2_eb, a1_ea, a1_eb, a2_ea,
+                 a2_eb, r1_ref, r1_refn, r2_ref, r2_refn);
+    end
   end
 
   task automatic convert(input logic [1:0] conversion_mode, input logic fine_mode, input real expected,
@@ -142,6 +180,7 @@ module ctrl_tb;
       $dumpvars(0, dut);
       convert(2'd0, 1'b0, alpha * dvbe / (vbe + alpha * dvbe), "convert fast");
       $dumpoff;
+      failures += plate_misses;
       $display("failures = %0d", failures);
       $finish;
     end
@@ -174,6 +213,7 @@ module ctrl_tb;
     end
     convert(2'd2, 1'b0, alpha * dvbe / vref, "trim T");
 
+    failures += plate_misses;
     $display("failures = %0d", failures);
     $finish;
   end

@@ -42,13 +42,36 @@ module trim_tb;
   int heat_cycles;           // cycles with the heater on before the first heated conversion
   logic watch_sequence = 1'b0;
 
-  task automatic check_conversion();
-    logic expect_t;
-    expect_t = (conversions_seen == 1 || conversions_seen == 4);
-    if (expect_t ? !(use_a && use_r && !use_v) : !(use_v && use_r && !use_a)) begin
+  // PLATE STATES
+  // Every integrating cycle is held to the plate states of the mode that its conversion should run in.
+  // C_V's and C_R's top plates switch in every mode and C_A's only in trim T; trim T keeps C_V on BASE in
+  // both phases and trim V leaves every C_A select low. Trim V moves C_V and trim T moves C_A in every
+  // integrating cycle, so a conversion in place of either is caught.
+  logic [1:0] expected_mode;
+  logic       watch_plates = 1'b0;
+  int         plate_misses;
+
+  function automatic logic plates_right(input logic [1:0] plate_mode);
+    case (plate_mode)
+      2'd1: return {use_v, use_a, use_r} === 3'b101
+                   && {a1_ea, a1_eb, a2_ea, a2_eb} === 4'b0000
+                   && {v1_base, v1_ea, v1_eb} !== {v2_base, v2_ea, v2_eb};
+      2'd2: return {use_v, use_a, use_r} === 3'b111
+                   && {v1_base, v1_ea, v1_eb, v2_base, v2_ea, v2_eb} === 6'b100100
+                   && {a1_ea, a1_eb} !== {a2_ea, a2_eb};
+      default: return 1'b0;
+    endcase
+  endfunction
+
+  task automatic report_plates(input string name);
+    if (plate_misses != 0) begin
       failures++;
-      $display("MISS conversion %0d in the wrong mode", conversions_seen);
+      $display("MISS %s: %0d cycles with the wrong plate states", name, plate_misses);
     end
+  endtask
+
+  task automatic check_conversion();
+    expected_mode = (conversions_seen == 1 || conversions_seen == 4) ? 2'd2 : 2'd1;
     if (heat_en !== (conversions_seen >= 3)) begin
       failures++;
       $display("MISS conversion %0d with heat_en %b", conversions_seen, heat_en);
@@ -85,6 +108,7 @@ module trim_tb;
       half_index++;
       cycle_in_half = 0;
     end
+    if (watch_plates && !integrator_reset && !plates_right(expected_mode)) plate_misses++;
     if (watch_sequence && heat_en && done) heat_cycles++;
     reset_before = integrator_reset;
     if (!integrator_reset) begin
@@ -114,11 +138,15 @@ module trim_tb;
     load_script(v1a, t1, v1b, v2a, t2, v2b);
     conversions_seen = 0;
     heat_cycles = 0;
+    plate_misses = 0;
     watch_sequence = 1'b1;
+    watch_plates = 1'b1;
     pulse(trim_start);
     wait (trim_done);
     @(negedge clk);
     watch_sequence = 1'b0;
+    watch_plates = 1'b0;
+    report_plates(name);
     if (conversions_seen != 6 || script.size() != 0) begin
       failures++;
       $display("MISS %s: %0d conversions", name, conversions_seen);
@@ -140,14 +168,23 @@ module trim_tb;
     script = {target};
     half_index = 0;
     test_mode = conversion_mode;
+    expected_mode = conversion_mode;
+    plate_misses = 0;
+    watch_plates = 1'b1;
     pulse(start);
     wait (!done);
     wait (done);
     @(negedge clk);
+    watch_plates = 1'b0;
     test_mode = 2'd0;
     if (count !== 18'(target)) begin
       failures++;
       $display("MISS test-mode %0d conversion: COUNT %0d, scripted %0d", conversion_mode, count, target);
+    end
+    report_plates($sformatf("test-mode %0d conversion", conversion_mode));
+    if ({use_v, use_a, use_r} !== 3'b000) begin
+      failures++;
+      $display("MISS use flags %b%b%b after the test-mode %0d conversion", use_v, use_a, use_r, conversion_mode);
     end
   endtask
 
@@ -161,7 +198,7 @@ module trim_tb;
 
     // TEST-MODE CONVERSIONS
     test_conversion(2'd1, 81234);
-    if (!(use_v === 1'b0 && trim_code === 6'd32)) failures++;
+    if (trim_code !== 6'd32) failures++;
     test_conversion(2'd2, 71);
 
     // REQUESTS WHILE A TRIM RUNS

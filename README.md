@@ -49,10 +49,10 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | emitter switch leakage (nA) | 0.0012 | 0.00058 | 0.032 | | 0.6 at fast | extracted, `make core-corners` |
 | headroom over 0 to 110 C, unit / cascode / switch (V) | 0.172 / 0.400 / 0.310 | 0.156 / 0.254 / 0.218 | 0.192 / 0.527 / 0.399 | | 0.1 at ss and 1.62 V | extracted, `make core-corners` |
 | front-end shift over 1.62 to 1.98 V (C) | 0.0010 | 0.0009 | 0 | | 0.3 | extracted, CI |
-| bitstream, 128 cycles, worst of three modes (counts) | 0.58 | 0.82 | 0.58 | worst 6.4, sigma 2.6 | 3 | extracted core, sampler and OTA, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
+| bitstream, 128 cycles, worst of three modes (counts) | 0.60 | 1.76 (trim T) | 0.59 | worst 6.4, sigma 2.6 | 3 | extracted core, sampler and OTA, `signoff sim signoff/ilotrim.toml loop`; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
 | VBE packet settling, end of phase 2 (mV) | | -0.013 | | | 0.1 | extracted core, sampler and OTA, gear, `make settling-slow` |
 | OTA DC gain with integrator load, OUT at VMID (dB) | 78.65 | 78.01 at 0 C, 77.53 at 110 C | 79.01 | | 72 at slow | extracted OTA, `signoff sim signoff/ilotrim.toml ota --corner C` |
-| OTA phase margin with integrator load, OUT at VMID, phase 2 of a conversion (deg) | 77.5 | 75.6 at 0 C, 78.4 at 110 C | 75.2 | | 55 | extracted OTA, `make ota-states` |
+| OTA phase margin with integrator load, OUT at VMID, phase 2 of a conversion (deg) | 78.0 | 76.2 at 0 C, 78.9 at 110 C | 75.8 | | 55 | extracted OTA, `make ota-states` |
 | the same between the phases / in phase 2 of trim V (deg) | 65.9 / 67.9 | 62.8 / 65.1 at 0 C, 67.3 / 69.3 at 110 C | 62.2 / 64.4 | | 55 | extracted OTA, `make ota-states` |
 | bias loop phase margin, NBIAS loaded by the OTA (deg) | 67.2 | 66.6 | 69.9 | | 45 | CI |
 | start-up settling, NBIAS loaded by the OTA (us) | 20.4 | 59.9 | 11.0 | | 100 | CI |
@@ -60,7 +60,7 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | conversion decisions more than 1 mV off one threshold | 0 of 1024 (threshold 16.4 mV of OUT - VMID) | | | | | extracted core, sampler and OTA, CI |
 | supply current, heater excluded (uA) | 52.5 (45.87 analog over 24 cycles, 6.6 logic of ilotrim_digital) | | | | 80 at tt | extracted and OpenSTA, CI |
 | dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0023 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
-| C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | -0.013 / +0.19 | -0.005 / +0.17 | -0.023 / +0.22 | | +-0.05 / +-0.5 | extracted sampler, `make bank-corners` |
+| C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | +0.001 / -0.22 | +0.007 / -0.19 | -0.007 / -0.27 | | +-0.05 / +-0.5 | extracted sampler, `make bank-corners` |
 | fine-mode noise, estimate from .noise of the integrator in its phase-2 loop (C rms) | 0.025 | 0.023 | 0.029 | | 0.05 (stretch) | extracted core, sampler and OTA, CI |
 | heater on against off, 128 trim cycles (counts) | 0 (trim V), 1 (trim T) | | | | 1 | extracted, `make heater-review` |
 | routed logic, setup / hold slack with 5 % derate (ns) | | 3.373 / 0.441 | 7.692 / 0.102 | | 0 | OpenSTA on the routed `ilotrim_digital`, CI |
@@ -85,8 +85,11 @@ and a first burst that followed the strobe still let one step of up to 1.15 ns c
 bits of a whole conversion's chopped half wrongly. With the burst from the clock none of the 52 differs,
 for 14 to 18 % more Newton iterations in `loop` than the first burst (`doc/runs/decisions.rst`), and the
 conversion bench prints how many of its decisions lie more than 1 mV on the wrong side of one threshold
-(`decisions_off_threshold`). In CI `loop` counts 62, 67, 64 ones at tt, 57, 73, 58 at slow and 80, 49,
-82 at fast (convert, trim V, trim T), with the model one count away at each corner. The OTA is measured with OUT servoed to the bias block's own VMID (within 0.1 mV in every run),
+(`decisions_off_threshold`). `loop` counts 62, 67, 64 ones at tt, 57, 73, 57 at slow and 80, 49, 82 at
+fast (convert, trim V, trim T), with the model one count away at each corner except in trim T at slow,
+where it reads 59 and the circuit 1.76 counts under the front end's own prediction. C_V's top plate
+now switches in trim T as well, and the injection of its switches stays in an unchopped count, which
+the model does not carry. That is the likely cause; it was not traced. The OTA is measured with OUT servoed to the bias block's own VMID (within 0.1 mV in every run),
 with the bias block's VCM and NBIAS and with C_int behind the integrator's in-loop switch, and the bias
 and start-up benches load NBIAS with the OTA itself.
 
@@ -102,20 +105,20 @@ three corners for model_diff.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| trimmed error, fine mode, worst of the three rises (C) | 1.59 | 1.49 | 1.44 | 1.5 (0.75 stretch) |
-| trim codes for rises of 35 / 40 / 45 C | 33 / 34 / 36 | 32 / 33 / 34 | 35 / 36 / 37 | |
-| dT of those trims (half counts, window 7540 to 10200) | 7757 / 8866 / 9976 | 7754 / 8862 / 9972 | 7763 / 8872 / 9983 | |
+| trimmed error, fine mode, worst of the three rises (C) | 0.50 | 0.75 | 0.64 | 1.5 (0.75 stretch) |
+| trim codes for rises of 35 / 40 / 45 C | 30 / 31 / 33 | 29 / 30 / 32 | 31 / 32 / 33 | |
+| dT of those trims (half counts, window 7540 to 10200) | 7718 / 8822 / 9927 | 7721 / 8825 / 9929 | 7717 / 8821 / 9925 | |
 | trim on a die drifting with a 1 s constant | failed | failed | failed | must fail |
 | comparator threshold (mV) | +0.20 | -0.20 | +0.20 | recorded |
 | trims whose code or TRIM_FAIL differ from `scripts/trim_reference.py` | 0 | 0 | 0 | 0 |
-| untrimmed error at the typical code 31 (C) | 0.12 | 0.47 | 0.61 | recorded |
+| untrimmed error at the typical code 31 (C) | 0.12 | 0.45 | 0.64 | recorded |
 | trimmed error, fast mode, 40 C trim (C) | 0.64 | 0.89 | 0.86 | recorded |
-| error after a 40 C trim at an ambient of 25 / 29 C, fine mode (C) | 0.40 / 0.24 | 0.16 / 0.47 | 0.61 / 0.09 | recorded |
-| fine step (C) | 0.062 | 0.056 | 0.068 | 0.15 |
-| fast step (C) | 0.40 | 0.47 | 0.66 | 1.0 |
-| span of COUNT/(2N) - mu over 0 to 110 C, fine mode (counts of N) | 0.90 | 0.76 | 0.99 | recorded |
-| model against transistors, 128-cycle ones, worst of three modes | +1 | +1 | +1 | +-2 |
-| CPU of the bench (s) | 300 | 452 | 307 | 300 (plan) |
+| error after a 40 C trim at an ambient of 25 / 29 C, fine mode (C) | 0.42 / 0.22 | 0.17 / 0.45 | 0.64 / 0.07 | recorded |
+| fine step (C) | 0.056 | 0.055 | 0.068 | 0.15 |
+| fast step (C) | 0.42 | 0.53 | 0.65 | 1.0 |
+| span of COUNT/(2N) - mu over 0 to 110 C, fine mode (counts of N) | 0.69 | 0.82 | 0.96 | recorded |
+| model against transistors, 128-cycle ones, worst of three modes | +1 | +2 (trim T) | +1 | +-2 |
+| CPU of the bench (s) | 90 | 124 | 94 | 300 (plan) |
 
 The steps are the model's with the threshold of the comparator bench; the step changes with the
 threshold, and the threshold in the running loop differs from it (signoff/pending).
@@ -131,14 +134,14 @@ table's operating points at 10 C had fallen back to a 10 us transient inside the
 the comparator deck had read +33.4 mV as the threshold from a 0.2 ns time step. Its error curves no
 longer bend between 0 and 30 C, and its fast step grew from 0.57 to 0.66 C, at the low end of the range.
 The 35 and 45 C trims land one or two codes away from the 40 C one, which is the curvature of the
-bandgap between the two trim points, and they set the worst trimmed error. At slow the 45 C trim moved
-from code 31 to 32 with the drawn sampler, whose alpha_32 reads 14.3993 there against 14.402 on the
-schematic, and the worst trimmed error rose from 0.49 C (the same bench on the sampler's schematic at commit
-53c3246) to 0.77 C, which misses the 0.75 C stretch row (it gates nothing). The span of COUNT/(2N) - mu
+bandgap between the two trim points, and they set the worst trimmed error. At slow the worst trimmed
+error (0.749 C) sits just inside the 0.75 C stretch row, which gates nothing. The model takes each
+capacitor at every code with its own top plate alone on the summing node, and the couplings of every
+bottom plate into the other two top plates; the largest is PR into TV, 1.0 % of C_V, which moves no
+charge in a conversion. The span of COUNT/(2N) - mu
 (`count_bias.txt` in the run folder) is the bias that the readout removes with
-mu = (COUNT - 2)/(2N - 2), and the error rows use that readout. The CPU was taken on a machine shared
-with a whole CI run on six cores. Its run with the 1 pF hold capacitor took 214, 300 and 222 s on a
-machine shared with fewer runs, and every other figure of the table was the same to within 0.0001.
+mu = (COUNT - 2)/(2N - 2), and the error rows use that readout. The CPU was taken one corner at a time
+on a machine shared with the `loop` bench at three corners.
 
 ![Model error after the trim](doc/model_error.png)
 
@@ -247,20 +250,28 @@ on the bridge node, which passes about 0.108 of a unit per code. `layout/sampler
 in a common-centroid array of 14 columns by 17 rows inside a ring of dummy units, with C_V, C_R, C_A's
 fixed part, the bridge, the bank and the shunt point-symmetric about the centre. Rows are paired about
 a shared top-plate bar on metal4 with a VSS shield between pairs, and the 44 switches sit in one row
-below the array. The plate nets (PV, TV, PA, TA, PR, TR, the bridge node X and the bank's K0 to K5) and
+below the array. The middle row holds C_R between the two halves of C_V, with the TV bar above it and
+the TR bar below. The TR bar passes only C_V's right half, where a VSS strip on metal4 shields it, and
+the TV bar sits 0.13 um higher than the other bars, so that C_V's wiring, what is left of its coupling
+to TR included, is the same fraction of C_V as C_A's wiring is of C_A and alpha holds over the MIM
+corners. The plate nets (PV, TV, PA, TA, PR, TR, the bridge node X and the bank's K0 to K5) and
 every port are labelled in the top cell. Right of the array sit C_int and the 2 pF hold capacitor on the
 summing node, each built from 1 pF squares.
 
 `signoff run signoff/sampler.toml` ended SIGNOFF PASS: no DRC violation, an LVS match, and
-`alpha_nominal` met on the extracted sampler at every corner. The `bank` bench measures each capacitor
-as the charge moved with its bottom-plate switch closed less that with its plate parked, because static
-coupling into a top plate would read as capacitance in a plain AC ratio.
+`alpha_nominal` and `alpha_trim_to_conversion` met on the extracted sampler at every corner. The `bank`
+bench measures each capacitor as the charge moved with its bottom-plate switch closed less that with its
+plate held, because static coupling into a top plate would read as capacitance in a plain AC ratio.
+Every plate is set as `ilotrim_ctrl` drives it: in a conversion all three top plates on the summing node
+and C_R's bottom plate on VREFN, in trim V C_A's top plate on VCM and its bottom plate open, in trim T C_V's
+bottom plate on BASE. The alpha that trim V and trim T measure then lies within 0.002 % of a conversion's
+at every corner.
 
 | corner | alpha_32 | against 14.4 | mean step against 1/800 | worst DNL (steps) | worst INL (steps) |
 |---|---|---|---|---|---|
-| tt | 14.3982 | -0.013 % | 0.998 | +0.19 | +0.17 |
-| slow | 14.3993 | -0.005 % | 1.002 | +0.17 | +0.13 |
-| fast | 14.3967 | -0.023 % | 0.992 | +0.22 | +0.28 |
+| tt | 14.4001 | +0.001 % | 1.000 | -0.22 | +0.26 |
+| slow | 14.4010 | +0.007 % | 1.004 | -0.19 | +0.23 |
+| fast | 14.3991 | -0.007 % | 0.995 | -0.27 | +0.37 |
 
 The figures come from `make bank-corners` (`doc/runs/bank-corners.txt`). The bank is monotonic at every
 corner, and its step stays within 0.6 % of its tt value. The VBE packet ends phase 2 0.013 mV from its
@@ -294,16 +305,16 @@ extracted (capacitance only), and all four rows met on the extracted OTA alone.
 | figure at slow | 0 C | 110 C | limit |
 |---|---|---|---|
 | DC gain (dB) | 78.01 | 77.53 | 72 |
-| phase margin, phase 2 of a conversion (deg) | 75.62 | 78.43 | 55 |
+| phase margin, phase 2 of a conversion (deg) | 76.17 | 78.92 | 55 |
 | phase margin, phase 2 of trim V (deg) | 65.15 | 69.28 | 55 |
 | phase margin between the phases (deg) | 62.85 | 67.35 | 55 |
 
 The OTA bench opens the integrator's loop in the three states of the summing node: phase 2 of a
-conversion or of trim T (C_V or C_R with C_A(32), 1.72 pF), phase 2 of trim V (C_V and C_R, 0.22 pF),
+conversion or of trim T (C_V and C_R with C_A(32), 1.83 pF), phase 2 of trim V (C_V and C_R, 0.22 pF),
 and between the phases, when no sampling capacitor is on the node and the comparator decides. Every state
 keeps the 2 pF hold capacitor and C_int on the node, and `signoff/ilotrim.toml` and `signoff/ota.toml` hold each
-state to 55 degrees. Over tt, slow and fast at 0 and 110 C the margins are 75.2 to 78.4, 64.4 to 69.3
-and 62.2 to 67.3 degrees, and at the five crossings 75.0, 64.1 and 61.9 degrees at worst, all at slow_hot
+state to 55 degrees. Over tt, slow and fast at 0 and 110 C the margins are 75.8 to 78.9, 64.4 to 69.3
+and 62.2 to 67.3 degrees, and at the five crossings 75.6, 64.1 and 61.9 degrees at worst, all at slow_hot
 (`make ota-states`, `doc/runs/ota-states.txt`).
 
 The planted layout fault (`tests/faults/ota_pair_gate_swapped.patch`) takes the gate of one fold1
