@@ -206,7 +206,7 @@ model run). The readout removes it with mu = (COUNT - 2)/(2N - 2), and the error
 readout.
 
 On transistors, one 1024-cycle conversion of the whole circuit at tt and 27 C gives COUNT 1003 at code 31
-and reads 27.14 C (``conversion`` bench, extracted core, sampler and OTA, CI of commit 4259b23, as in
+and reads 27.14 C (``conversion`` bench, extracted core, sampler and OTA, CI of commit 3c1e7cc, as in
 those of 8124a7f and fc45ffb with the sampler and OTA as schematics). The model and the
 transistors agree on the ones of a 128-cycle bitstream within one count at every corner and in every
 mode but trim T at slow, where they differ by two (``loop`` bench, limit two counts).
@@ -265,36 +265,37 @@ Supply current and noise
      - Limit
      - Source
    * - supply current, heater excluded (uA)
-     - 52.5 (45.87 analog, 6.6 logic)
+     - 52.6 (46.00 analog, 6.6 logic)
      - 
      - 
      - 80
      - analog from a transient of the whole circuit with the extracted core, sampler and OTA over 24
        converting cycles, logic from OpenSTA on the synthesised ``ilotrim_digital``, ``idd`` bench in
-       the CI run of commit 4259b23
+       the CI run of commit 3c1e7cc
    * - fine-mode noise (C rms)
+     - 0.026
      - 0.025
-     - 0.023
-     - 0.029
+     - 0.030
      - 0.05 (stretch)
      - estimate from ``.noise``, not from a transient, ``noise`` bench
-       (CI of commit b47b2a4, extracted core,
+       (CI of commit 3c1e7cc, extracted core,
        sampler and OTA)
 
 The noise is an estimate, because ngspice has no periodic noise analysis. Each cycle the integrator
-takes the charge of C_V and C_A, and three parts of it are noise:
+takes the charge of C_V and C_A, with C_R's top plate switched beside them, and three parts of it are
+noise:
 
-* the kT/C noise sampled on C_V and C_A in phase 1, kT (C_V + C_A) in charge;
+* the kT/C noise sampled on C_V, C_A and C_R in phase 1, kT (C_V + C_A + C_R) in charge;
 * the front end's noise, from ``.noise`` of VBE and of dVBE at the emitters up to 1 GHz, with dVBE's
   scaled by alpha;
-* the summing node's noise at the end of phase 2 on C_V + C_A. It is taken from ``.noise`` of the
-  OTA in its phase-2 loop, with a sampler's C_V and C_A on the summing node, its in-loop switch and
+* the summing node's noise at the end of phase 2 on C_V + C_A + C_R. It is taken from ``.noise`` of
+  the OTA in its phase-2 loop, with a sampler's C_V, C_A and C_R on the summing node, its in-loop switch and
   C_int, the hold capacitor and the comparator's input, so it follows the closed loop's own bandwidth
   and holds the OTA, VCM and the switches. The hold capacitor and C_int stay on the node, and their
   share of its noise cancels from cycle to cycle.
 
 The three add in power per cycle and average over the 8192 cycles of a fine conversion. The summing
-node's term is the largest, 4.0 mV of 4.6 mV per cycle at tt in units of C_V.
+node's term is the largest, 4.2 mV of 4.8 mV per cycle at tt in units of C_V.
 
 Implementation
 --------------
@@ -307,9 +308,9 @@ schematics. C_V and C_R are 6 units of one 2.8 um MIM square, and C_A is 81 unit
 (1 pF) and a 2 pF hold capacitor sit on the summing node, which keeps the OTA loop at 62 degrees of
 phase margin or more with or without a sampling capacitor on the node (``make ota-states``, extracted
 OTA, tt, slow and fast at 0 and 110 C).
-``ilotrim_digital`` goes through the OpenROAD flow on sky130hd: 2348 cells on a die of 194.1 um square, setup slack 3.37 ns and hold slack 0.10 ns at
+``ilotrim_digital`` goes through the OpenROAD flow on sky130hd: 2385 cells on a die of 193.9 um square, setup slack 4.46 ns and hold slack 0.15 ns at
 the worst of the slow and fast corners with a 5 % derate, and no routing violation (``flow`` bench, CI of
-commit fc45ffb).
+commit 3c1e7cc).
 
 .. image:: core_layout.png
 

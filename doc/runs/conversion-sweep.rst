@@ -10,6 +10,101 @@ with the sampler, the OTA and the other blocks as schematics. The four runs shar
 their time (``taskset -c 6,7``, then cores 2 to 7).
 
 
+Record with the plate states of every mode
+------------------------------------------
+
+Made with ``make conversion-sweep`` on the circuit, logic and benches of commit 3c1e7cc, after C_V's and C_R's top plates began to switch
+in every mode (C_R's bottom plate on VREFN in a conversion) and the sampler's middle row was redrawn: the
+core, the sampler and the OTA drawn and extracted, the other blocks as schematics, the four points side by
+side on four cores of an 8-core machine that also ran a clean-clone CI for most of the time. This machine
+runs the benches about three times faster than the one of the record below. Residues and differences are
+in half counts, the threshold in mV of OUT - VMID; the record below is in brackets.
+
+==========  ===========  =======  =========  =============  ===========  =====  ==========  =========  ===============
+point       COUNT        reading  predicted  residue        COUNT - 2Nr  model  model less  threshold  off by > 1 mV
+==========  ===========  =======  =========  =============  ===========  =====  ==========  =========  ===============
+slow, 0 C   919 (919)    1.74     0.38       +4.51 (+4.66)  +5.61        913    -6 (-6)     47.5       0 (2)
+fast, 0 C   915 (914)    0.53     0.26       +0.89 (-0.30)  +2.00        914    -1 (0)      5.2        0 (9)
+fast, 110   1285 (1284)  110.56   110.67     -0.36 (-1.44)  +0.38        1286   +1 (+2)     8.9        6, up to 56.2 (0)
+tt, 60 C    1113 (1112)  60.01    60.18      -0.57 (-1.40)  +0.34        1113   0 (+1)      16.9       0 (13)
+==========  ===========  =======  =========  =============  ===========  =====  ==========  =========  ===============
+
+- Both rows still fail, each at slow, 0 C alone, where COUNT (919), the model's 913 and the residue
+  (+4.51) are as before. The other three points now hold the residue and the model within one half
+  count.
+- Each run took 25 to 29 CPU-minutes (1478 to 1724 CPU-seconds).
+
+What signoff printed
+~~~~~~~~~~~~~~~~~~~~
+
+::
+
+    signoff 1.6c: conversion (models, sky130); logs in build/signoff/conversion
+    N/A   rebuilt      no [[rebuilt]] view is listed
+    N/A   logic        no Liberty is given, and [[spec]] rows judge the model: ilotrim is an analog macro, judged by its specification rows and not by timing tables
+    N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: ilotrim is an analog macro, judged by its specification rows and not by timing tables
+    N/A   reference    no Liberty is given, and [[spec]] rows judge the model: ilotrim is an analog macro, judged by its specification rows and not by timing tables
+    N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: ilotrim is an analog macro, judged by its specification rows and not by timing tables
+    PASS  lock         1 of 1 items passed, 0 s
+            note: this configuration includes no locked *.limits.toml, so its limits are its own
+    OPEN  spec         0 of 2 items passed, 1990 s
+            fail model_against_circuit: -6 half counts (at least -1, at most 1) at slow_0; 4 values from -6 to 1, 1 outside [open: in the sweep's last record the model's COUNT is 6 half counts below the circuit's at slow and 0 C (913 against 919) and 2 above at fast and 110 C (1286 against 1284), against +-1; it is within one at fast, 0 C and tt, 60 C; the first record held all four points within one (doc/runs/conversion-sweep.rst; with 1 pF and the drawn blocks slow, 0 C also reads COUNT 919, so the drawn sampler and OTA moved it; no fix has been tried)]
+            fail residue: 4.5063 half counts (at least -1, at most 1) at slow_0; 4 values from -0.57361 to 4.5063, 1 outside [open: the sweep's last record (doc/runs/conversion-sweep.rst, commit b47b2a4, drawn core, sampler with the 2 pF hold capacitor and OTA extracted) leaves +4.66 half counts of residue at slow and 0 C, -1.44 at fast and 110 C and -1.40 at tt and 60 C against each run's own front-end prediction (limit +-1), and -0.30 at fast and 0 C; the first record, with the sampler and OTA as schematics and the 1 pF hold capacitor, left +1.01 at slow and 0 C and -0.40 to -0.20 elsewhere; the drawn blocks moved them, not the hold capacitor: signoff sim signoff/ilotrim.toml conversion --corner slow on commit 71985bc (drawn blocks, 1 pF) read the same COUNT 919 and a residue of +4.63, and the cause within the drawn sampler and OTA is not traced yet; no fix has been tried]
+            note: bias, comparator, phases, drivers, heater: simulated from the SPICE netlist, with no layout extracted
+            note: the project's own commands, whose figures are taken as printed: conversion
+    N/A   goals        no [[goal]] has a bound
+    N/A   faults       no [[fault]] is listed for this run
+    SIGNOFF OPEN conversion (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
+    build/signoff/conversion/spec/conversion/fast_0
+    count = 915
+    code = 31
+    reading_c = 0.529452
+    predicted_reading_c = 0.258808
+    residue_half_counts = 0.891414
+    count_residue_half_counts = 1.99894
+    decision_threshold_mv = 5.215
+    decisions_off_threshold = 0
+    model_count = 914
+    model_diff_half_counts = -1
+    cpu_whole_s = 1723.9
+    build/signoff/conversion/spec/conversion/fast_110
+    count = 1285
+    code = 31
+    reading_c = 110.561
+    predicted_reading_c = 110.667
+    residue_half_counts = -0.363712
+    count_residue_half_counts = 0.382134
+    decision_threshold_mv = 8.941
+    decisions_off_threshold = 6
+    model_count = 1286
+    model_diff_half_counts = 1
+    cpu_whole_s = 1541.4
+    build/signoff/conversion/spec/conversion/slow_0
+    count = 919
+    code = 31
+    reading_c = 1.74475
+    predicted_reading_c = 0.376923
+    residue_half_counts = 4.5063
+    count_residue_half_counts = 5.60992
+    decision_threshold_mv = 47.508
+    decisions_off_threshold = 0
+    model_count = 913
+    model_diff_half_counts = -6
+    cpu_whole_s = 1477.9
+    build/signoff/conversion/spec/conversion/tt_60
+    count = 1113
+    code = 31
+    reading_c = 60.0105
+    predicted_reading_c = 60.1806
+    residue_half_counts = -0.573614
+    count_residue_half_counts = 0.340365
+    decision_threshold_mv = 16.854
+    decisions_off_threshold = 0
+    model_count = 1113
+    model_diff_half_counts = 0
+    cpu_whole_s = 1652.9
+
+
 Record with the drawn sampler and OTA
 -------------------------------------
 

@@ -44,12 +44,12 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | figure | tt | slow | fast | mismatch run (tt) | limit | source, run |
 |---|---|---|---|---|---|---|
 | conversion error, one 1024-cycle conversion at 27 C (C) | 0.14 (COUNT 1003 at code 31, reads 27.14) | | | see below | 1.5 | extracted core, sampler and OTA, CI |
-| front end's own prediction of that conversion | reads 27.17, residue -0.11 half count (COUNT less 2 N ratio +0.91) | | | see below | | extracted core, sampler and OTA, CI |
+| front end's own prediction of that conversion | reads 27.23, residue -0.32 half count (COUNT less 2 N ratio +0.70) | | | see below | | extracted core, sampler and OTA, CI |
 | alpha_chord / typical trim code | 14.387 / 31 | 14.371 / 30 | 14.403 / 32 | | code in 32 +- 8 | extracted, `make core-corners` |
 | emitter switch leakage (nA) | 0.0012 | 0.00058 | 0.032 | | 0.6 at fast | extracted, `make core-corners` |
 | headroom over 0 to 110 C, unit / cascode / switch (V) | 0.172 / 0.400 / 0.310 | 0.156 / 0.254 / 0.218 | 0.192 / 0.527 / 0.399 | | 0.1 at ss and 1.62 V | extracted, `make core-corners` |
 | front-end shift over 1.62 to 1.98 V (C) | 0.0010 | 0.0009 | 0 | | 0.3 | extracted, CI |
-| bitstream, 128 cycles, worst of three modes (counts) | 0.60 | 1.76 (trim T) | 0.59 | worst 6.4, sigma 2.6 | 3 | extracted core, sampler and OTA, `signoff sim signoff/ilotrim.toml loop`; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
+| bitstream, 128 cycles, worst of three modes (counts) | 0.60 | 1.76 (trim T) | 0.59 | worst 6.4, sigma 2.6 | 3 | extracted core, sampler and OTA, CI; mismatch on the schematic core before the VCM change, `make mismatch-loop` |
 | VBE packet settling, end of phase 2 (mV) | | -0.013 | | | 0.1 | extracted core, sampler and OTA, gear, `make settling-slow` |
 | OTA DC gain with integrator load, OUT at VMID (dB) | 78.65 | 78.01 at 0 C, 77.53 at 110 C | 79.01 | | 72 at slow | extracted OTA, `signoff sim signoff/ilotrim.toml ota --corner C` |
 | OTA phase margin with integrator load, OUT at VMID, phase 2 of a conversion (deg) | 78.0 | 76.2 at 0 C, 78.9 at 110 C | 75.8 | | 55 | extracted OTA, `make ota-states` |
@@ -57,13 +57,13 @@ the mismatch column is the fixed-seed mismatch run at tt.
 | bias loop phase margin, NBIAS loaded by the OTA (deg) | 67.2 | 66.6 | 69.9 | | 45 | CI |
 | start-up settling, NBIAS loaded by the OTA (us) | 20.4 | 59.9 | 11.0 | | 100 | CI |
 | comparator decisions unlike the reference, first 60 us of the tt conversion | 0 of 52 | | | | 0 | extracted, `make decisions` (`doc/runs/decisions.rst`) |
-| conversion decisions more than 1 mV off one threshold | 0 of 1024 (threshold 16.4 mV of OUT - VMID) | | | | | extracted core, sampler and OTA, CI |
-| supply current, heater excluded (uA) | 52.5 (45.87 analog over 24 cycles, 6.6 logic of ilotrim_digital) | | | | 80 at tt | extracted and OpenSTA, CI |
+| conversion decisions more than 1 mV off one threshold | 0 of 1024 (threshold 16.7 mV of OUT - VMID) | | | | | extracted core, sampler and OTA, CI |
+| supply current, heater excluded (uA) | 52.6 (46.00 analog over 24 cycles, 6.6 logic of ilotrim_digital) | | | | 80 at tt | extracted and OpenSTA, CI |
 | dVBE ratio error over one DEM rotation (%) | | | | sigma 0.0023 (40 samples) | sigma 0.05 | extracted, CI (both configurations) |
 | C_A(32)/C_V against 14.4 (%) / worst DNL (steps) | +0.001 / -0.22 | +0.007 / -0.19 | -0.007 / -0.27 | | +-0.05 / +-0.5 | extracted sampler, `make bank-corners` |
-| fine-mode noise, estimate from .noise of the integrator in its phase-2 loop (C rms) | 0.025 | 0.023 | 0.029 | | 0.05 (stretch) | extracted core, sampler and OTA, CI |
+| fine-mode noise, estimate from .noise of the integrator in its phase-2 loop (C rms) | 0.026 | 0.025 | 0.030 | | 0.05 (stretch) | extracted core, sampler and OTA, CI |
 | heater on against off, 128 trim cycles (counts) | 0 (trim V), 1 (trim T) | | | | 1 | extracted, `make heater-review` |
-| routed logic, setup / hold slack with 5 % derate (ns) | | 3.373 / 0.441 | 7.692 / 0.102 | | 0 | OpenSTA on the routed `ilotrim_digital`, CI |
+| routed logic, setup / hold slack with 5 % derate (ns) | | 4.457 / 0.566 | 7.977 / 0.149 | | 0 | OpenSTA on the routed `ilotrim_digital`, CI |
 | routed logic, violations left by the detailed router | 0 | | | | 0 | `make flow` |
 
 The bitstream row holds without mismatch at every corner. With mismatch the 128 unchopped cycles carry the
@@ -199,27 +199,27 @@ it; `make crossed` does.
 
 `make conversion-sweep` (`sweeps/conversion.toml`) runs one whole 1024-cycle conversion at each of four
 points that no other bench converts at, and the model at the same corner, temperature and code beside
-it. Its last record (`doc/runs/conversion-sweep.rst`, commit b47b2a4) simulates the core, the sampler with
+it. Its last record (`doc/runs/conversion-sweep.rst`, commit 3c1e7cc) simulates the core, the sampler with
 its 2 pF hold capacitor and the OTA drawn and extracted. Residues and differences are in half counts, and
 the first record, with the sampler and the OTA as schematics and the 1 pF hold capacitor, is in brackets.
 
 | point | COUNT | reading (C) | front end predicts (C) | residue | model COUNT | model less circuit |
 |---|---|---|---|---|---|---|
-| slow, 0 C | 919 (914) | 1.74 | 0.33 | +4.66 (+1.01) | 913 | -6 (-1) |
-| fast, 0 C | 914 (914) | 0.23 | 0.32 | -0.30 (-0.40) | 914 | 0 (0) |
-| fast, 110 C | 1284 (1285) | 110.27 | 110.69 | -1.44 (-0.26) | 1286 | +2 (+1) |
-| tt, 60 C | 1112 (1113) | 59.71 | 60.13 | -1.40 (-0.20) | 1113 | +1 (0) |
+| slow, 0 C | 919 (914) | 1.74 | 0.38 | +4.51 (+1.01) | 913 | -6 (-1) |
+| fast, 0 C | 915 (914) | 0.53 | 0.26 | +0.89 (-0.40) | 914 | -1 (0) |
+| fast, 110 C | 1285 (1285) | 110.56 | 110.67 | -0.36 (-0.26) | 1286 | +1 (+1) |
+| tt, 60 C | 1113 (1113) | 60.01 | 60.18 | -0.57 (-0.20) | 1113 | 0 (0) |
 
-Both of the sweep's rows fail. The residue misses its half count at three points and the model misses
-the circuit by 6 half counts at slow, 0 C and by 2 at fast, 110 C, where the first record held the model
-within one half count everywhere. Between the records the sampler and the OTA were drawn and the hold
-capacitor went from 1 to 2 pF. The hold capacitor is not what moved them: with the drawn blocks and
-1 pF the slow, 0 C conversion also reads COUNT 919 (residue +4.63), and at tt and 27 C CI's conversion
-left -0.10 half count of residue with 1 pF and -0.11 with 2 pF. The drawn sampler and OTA are, and the
-cause within them is not traced yet. Both rows and
-the comparator's thresholds in the circuit (4.9 to 47.9 mV of OUT - VMID, with up to 13 decisions more
-than 1 mV on their wrong side) stand in `signoff/pending`. Each point costs 80 to 88 CPU-minutes, and
-the four run side by side.
+Both of the sweep's rows fail, each at slow, 0 C alone: the residue is +4.51 half counts there and the
+model misses the circuit by 6, where the first record held both within about one half count. Between
+the records the sampler and the OTA were drawn and the hold capacitor went from 1 to 2 pF. The hold
+capacitor is not what moved slow, 0 C: with the drawn blocks and 1 pF that conversion also reads COUNT
+919 (residue +4.63, commit 71985bc). The drawn sampler and OTA are, and the cause within them is not
+traced yet. The record before this one (commit b47b2a4, before C_V's and C_R's top plates switched in
+every mode) also missed at fast, 110 C and tt, 60 C by up to 1.44 half counts. Both rows and the
+comparator's thresholds in the circuit (5.2 to 47.5 mV of OUT - VMID, with 6 decisions more than 1 mV on
+their wrong side at fast, 110 C) stand in `signoff/pending`. Each point costs 25 to 29 CPU-minutes on
+the machine of that record, and the four run side by side.
 
 ## The drawn core
 
@@ -333,18 +333,16 @@ corners side by side. The operating points of the block benches start from nodes
 set by altering the gate sources instead of reloading the circuit, which took the bias, dem, supply and
 noise benches from 1835 to 206 CPU-seconds with the same figures.
 
-The last clean-clone run of `bash .ci/run` is that of commit b47b2a4, with an empty HOME on an otherwise
-quiet machine of 8 cores, with the sampler (2 pF hold capacitor) and the OTA drawn and extracted. It
-exited 0 in 49.2 minutes and used 245.8 CPU-minutes (14603.0 s user, 143.1 s system). The tt conversion
-took 40.9 minutes, its two halves 2411 and 2440 CPU-seconds side by side (the second half started from
-the right state), so its own CPU is 80.9 minutes and the CPU total is 3.04 times that. Both targets are
-missed: the ratio by 0.04, and the conversion's 30 minutes by 10.9. On 2 cores the CPU total alone needs
-about 123 minutes, over CI's 120. The run of 6e3c5ae before it, with the 1 pF hold capacitor, took 49.5
-minutes and 242.2 CPU-minutes with a conversion of 40.3 minutes and 79.0 CPU-minutes (ratio 3.07), and
-the one of 4259b23 52.0 minutes and 250.5 CPU-minutes (ratio 2.95), so CPU seconds move by several
-percent between runs of this machine. The extracted sampler and OTA made each conversion half about 15
-to 20 % dearer than in the run of 8124a7f (42.4 minutes, 209.4 CPU-minutes, ratio 2.98). The row
-`run_time` in `signoff/pending` holds these figures and what was tried.
+The last clean-clone run of `bash .ci/run` is that of commit 3c1e7cc, with an empty HOME on a machine of
+8 cores that was running the four whole conversions of `make conversion-sweep` beside it. It exited 0 in
+21.6 minutes and used 87.9 CPU-minutes (5182.7 s user, 91.2 s system). The tt conversion took 16.9
+minutes, its two halves 793 and 841 CPU-seconds side by side (the second half started from the right
+state), so its own CPU is 27.2 minutes and the CPU total is 3.23 times that. The conversion meets its 30
+minutes and the ratio misses 3. On 2 cores of this machine the CPU total alone needs about 44 minutes.
+This machine runs the same benches about three times faster than the one of the earlier records: the run
+of 7177db3 there took 48.3 minutes and 243.1 CPU-minutes, and that of b47b2a4 49.2 minutes and 245.8
+CPU-minutes with a conversion of 40.9 minutes and 80.9 CPU-minutes (ratio 3.04). The row `run_time` in
+`signoff/pending` holds these figures and what was tried.
 
 - `signoff/ilotrim.toml`: SIGNOFF OPEN. All 24 rows passed, and 3 of 4 planted faults were caught; the
   sampler fault is listed in `signoff/pending`, because the models configuration simulates the drawn
@@ -352,7 +350,7 @@ to 20 % dearer than in the run of 8124a7f (42.4 minutes, 209.4 CPU-minutes, rati
 - `signoff/core.toml`, `signoff/sampler.toml` and `signoff/ota.toml`: SIGNOFF PASS.
 - The conversion read COUNT 1003 (27.14 C) with no decision more than 1 mV off one threshold.
 
-The commits after b47b2a4 change documents, records and the text of `signoff/pending` only.
+The commits after 3c1e7cc change documents, records and the text of `signoff/pending` only.
 
 ## Logic
 
@@ -438,9 +436,10 @@ violations for the `flow` bench (`make flow`).
 - RST_N is asynchronous. Its release has 500 ns from the pin and no hold check.
 - The detailed router reuses the access points found before global routing.
 
-The CI run of commit fc45ffb gave 2348 cells on a die of 194.1 um square at 50 % core utilisation, with
-the slacks in the table above and no routing violation, in 7.1 minutes of wall time and 7.3 CPU-minutes
-on two threads, against the plan's 10. Earlier runs by hand took 7.7 to 9.4 CPU-minutes.
+The CI run of commit 3c1e7cc gave 2385 cells on a die of 193.9 um square at 50 % core utilisation, with
+the slacks in the table above and no routing violation, in 3.9 minutes of wall time and 4.0 CPU-minutes
+on two threads, against the plan's 10. The run of commit fc45ffb, on a slower machine, took 7.3
+CPU-minutes for 2348 cells.
 The detailed router uses about half of that, and global routing with its pin access a fifth.
 
 ## Using it
