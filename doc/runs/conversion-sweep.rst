@@ -16,8 +16,8 @@ Record with the plate states of every mode
 Made with ``make conversion-sweep`` on the circuit, logic and benches of commit 3c1e7cc, after C_V's and C_R's top plates began to switch
 in every mode (C_R's bottom plate on VREFN in a conversion) and the sampler's middle row was redrawn: the
 core, the sampler and the OTA drawn and extracted, the other blocks as schematics, the four points side by
-side on four cores of an 8-core machine that also ran a clean-clone CI for most of the time. This machine
-runs the benches about three times faster than the one of the record below. Residues and differences are
+side on four cores of an 8-core machine that also ran a clean-clone CI for most of the time. The runs
+took about a third of the CPU of the record below. Residues and differences are
 in half counts, the threshold in mV of OUT - VMID; the record below is in brackets.
 
 ==========  ===========  =======  =========  =============  ===========  =====  ==========  =========  ===============

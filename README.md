@@ -333,14 +333,15 @@ corners side by side. The operating points of the block benches start from nodes
 set by altering the gate sources instead of reloading the circuit, which took the bias, dem, supply and
 noise benches from 1835 to 206 CPU-seconds with the same figures.
 
-The last clean-clone run of `bash .ci/run` is that of commit 3c1e7cc, with an empty HOME on a machine of
-8 cores that was running the four whole conversions of `make conversion-sweep` beside it. It exited 0 in
-21.6 minutes and used 87.9 CPU-minutes (5182.7 s user, 91.2 s system). The tt conversion took 16.9
-minutes, its two halves 793 and 841 CPU-seconds side by side (the second half started from the right
-state), so its own CPU is 27.2 minutes and the CPU total is 3.23 times that. The conversion meets its 30
-minutes and the ratio misses 3. On 2 cores of this machine the CPU total alone needs about 44 minutes.
-This machine runs the same benches about three times faster than the one of the earlier records: the run
-of 7177db3 there took 48.3 minutes and 243.1 CPU-minutes, and that of b47b2a4 49.2 minutes and 245.8
+The last clean-clone run of `bash .ci/run` is that of commit bd45e72, with an empty HOME on an otherwise
+quiet machine of 8 cores. It exited 0 in 17.9 minutes and used 87.9 CPU-minutes (5181.8 s user, 93.2 s
+system). The tt conversion took 13.8 minutes, its two halves 821 and 786 CPU-seconds side by side (the
+second half started from the right state), so its own CPU is 26.8 minutes and the CPU total is 3.28
+times that. The conversion meets its 30 minutes and the ratio misses 3. On 2 cores of this machine the
+CPU total alone needs about 44 minutes. The run of 3c1e7cc before it, beside the four conversions of
+`make conversion-sweep`, took 21.6 minutes for the same CPU total (ratio 3.23), with the same figures.
+The earlier records took about three times the CPU for nearly the same benches: the run of 7177db3
+took 48.3 minutes and 243.1 CPU-minutes, and that of b47b2a4 49.2 minutes and 245.8
 CPU-minutes with a conversion of 40.9 minutes and 80.9 CPU-minutes (ratio 3.04). The row `run_time` in
 `signoff/pending` holds these figures and what was tried.
 
@@ -350,7 +351,7 @@ CPU-minutes with a conversion of 40.9 minutes and 80.9 CPU-minutes (ratio 3.04).
 - `signoff/core.toml`, `signoff/sampler.toml` and `signoff/ota.toml`: SIGNOFF PASS.
 - The conversion read COUNT 1003 (27.14 C) with no decision more than 1 mV off one threshold.
 
-The commits after 3c1e7cc change documents, records and the text of `signoff/pending` only.
+The commits after bd45e72 change documents, records and the text of `signoff/pending` only.
 
 ## Logic
 
@@ -438,7 +439,7 @@ violations for the `flow` bench (`make flow`).
 
 The CI run of commit 3c1e7cc gave 2385 cells on a die of 193.9 um square at 50 % core utilisation, with
 the slacks in the table above and no routing violation, in 3.9 minutes of wall time and 4.0 CPU-minutes
-on two threads, against the plan's 10. The run of commit fc45ffb, on a slower machine, took 7.3
+on two threads, against the plan's 10. The CI run of commit fc45ffb took 7.3
 CPU-minutes for 2348 cells.
 The detailed router uses about half of that, and global routing with its pin access a fifth.
 
