@@ -184,12 +184,13 @@ for {set i 0} {$i < $total_rows} {incr i} {
         }
     }
 
-    # TR shield under the right half of C_V, tied to the row's end dummy
+    # TR shield under the right half of C_V, from the last C_R stub to the row's end dummy
     if {$r == $middle} {
-        set sx0 [expr {[unit_x 10] + 2.4}]
-        set sx1 [expr {[unit_x 14] + 2.1}]
-        rect metal4 $sx0 [expr {$y - 0.7}] $sx1 [expr {$y - 0.3}]
-        rect metal4 [expr {[unit_x 14] + 1.1}] [expr {$y - 0.7}] $sx1 [expr {$y + 0.5}]
+        set last_r [string last R $code]
+        set sx0 [expr {[unit_x $last_r] + [lindex [part $last_r stub] 1] + 0.3}]
+        lassign [part $columns stub] sb0 sb1
+        rect metal4 $sx0 [expr {$y - 0.7}] [expr {[unit_x $columns] + $sb1}] [expr {$y - 0.3}]
+        rect metal4 [expr {[unit_x $columns] + $sb0}] [expr {$y - 0.7}] [expr {[unit_x $columns] + $sb1}] [expr {$y + 0.5}]
     }
 
     # tracks to the bottom spines
