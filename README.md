@@ -124,7 +124,9 @@ The steps are the model's with the threshold of the comparator bench; the step c
 threshold, and the threshold in the running loop differs from it (signoff/pending).
 
 The figures are from `make model-plots` (`doc/runs/model-corners.txt`), except the model's agreement
-with the transistors, which is the `loop` bench at each corner. Every trim of the three rises passes at
+with the transistors, which is the `loop` bench at each corner. At slow 5 points of the front-end table
+fall back to a transient operating point (`frontend_fallbacks` in the record), and the bench keeps such a
+point only if it lies within 0.05 % of PTAT through its DEM state's other points (`doc/notes.rst`). Every trim of the three rises passes at
 every corner. A failed trim at one of them, or a passing trim on the drifting die, stops the bench
 with no trimmed figure, because a failed trim leaves code 32, which can meet the trimmed-error rows by
 itself at tt. The first trim window (7760 to 9980 half counts) failed the 35 C trim at tt and slow and
@@ -333,13 +335,14 @@ corners side by side. The operating points of the block benches start from nodes
 set by altering the gate sources instead of reloading the circuit, which took the bias, dem, supply and
 noise benches from 1835 to 206 CPU-seconds with the same figures.
 
-The last clean-clone run of `bash .ci/run` is that of commit bd45e72, with an empty HOME on an otherwise
-quiet machine of 8 cores. It exited 0 in 17.9 minutes and used 87.9 CPU-minutes (5181.8 s user, 93.2 s
-system). The tt conversion took 13.8 minutes, its two halves 821 and 786 CPU-seconds side by side (the
-second half started from the right state), so its own CPU is 26.8 minutes and the CPU total is 3.28
+The last clean-clone run of `bash .ci/run` is that of commit 998daef, with an empty HOME on an otherwise
+quiet machine of 8 cores. It exited 0 in 16.1 minutes and used 79.7 CPU-minutes (4698.4 s user, 84.6 s
+system). The tt conversion took 12.4 minutes, its two halves 717 and 737 CPU-seconds side by side (the
+second half started from the right state), so its own CPU is 24.2 minutes and the CPU total is 3.29
 times that. The conversion meets its 30 minutes and the ratio misses 3. On 2 cores of this machine the
-CPU total alone needs about 44 minutes. The run of 3c1e7cc before it, beside the four conversions of
-`make conversion-sweep`, took 21.6 minutes for the same CPU total (ratio 3.23), with the same figures.
+CPU total alone needs about 40 minutes. The quiet run of bd45e72 before it took 17.9 minutes and 87.9
+CPU-minutes (ratio 3.28), and that of 3c1e7cc, beside the four conversions of `make conversion-sweep`,
+21.6 minutes and 87.9 CPU-minutes (ratio 3.23), each with the same figures.
 The earlier records took about three times the CPU for nearly the same benches: the run of 7177db3
 took 48.3 minutes and 243.1 CPU-minutes, and that of b47b2a4 49.2 minutes and 245.8
 CPU-minutes with a conversion of 40.9 minutes and 80.9 CPU-minutes (ratio 3.04). The row `run_time` in
@@ -351,7 +354,7 @@ CPU-minutes with a conversion of 40.9 minutes and 80.9 CPU-minutes (ratio 3.04).
 - `signoff/core.toml`, `signoff/sampler.toml` and `signoff/ota.toml`: SIGNOFF PASS.
 - The conversion read COUNT 1003 (27.14 C) with no decision more than 1 mV off one threshold.
 
-The commits after bd45e72 change documents, records and the text of `signoff/pending` only.
+The commits after 998daef change documents, records and the text of `signoff/pending` only.
 
 ## Logic
 
