@@ -209,12 +209,20 @@ ota-states: layout
 crossed: layout
 	$(SIGNOFF) run sweeps/crossed.toml -j 3 2>&1 | tee doc/runs/crossed.txt
 
-# Whole conversions at four points that no other bench converts at, beside the model at each.
+# Whole conversions at four points that no other bench converts at, beside the model at each, at the sweep's
+# truncation tolerance and, side by side with it, at half of it (eight ngspice runs at once).
+SWEEP_FIGURES := count|code|reading_c|predicted_reading_c|residue_half_counts|count_residue_half_counts|model_count|model_diff_half_counts|decisions_off_threshold|decision_threshold_mv|cpu_whole_s
 conversion-sweep: rtl layout
-	$(SIGNOFF) run sweeps/conversion.toml -j 4 2>&1 | tee doc/runs/conversion-sweep.txt
-	for run in build/signoff/conversion/spec/conversion/*; do \
-	  echo "$$run"; grep -hE '^ *(count|code|reading_c|predicted_reading_c|residue_half_counts|count_residue_half_counts|model_count|model_diff_half_counts|decisions_off_threshold|decision_threshold_mv|cpu_whole_s) =' $$run/command.log; \
-	done 2>&1 | tee -a doc/runs/conversion-sweep.txt
+	$(SIGNOFF) run sweeps/conversion.toml -j 4 > doc/runs/conversion-sweep.txt 2>&1 & sweep=$$!; \
+	$(SIGNOFF) run sweeps/conversion.toml -D trtol=0.5 -j 4 --out build/signoff/conversion-tight \
+	  > doc/runs/conversion-sweep-tight.txt 2>&1 & tight=$$!; \
+	wait $$sweep; status=$$?; wait $$tight || status=1; \
+	for out in conversion conversion-tight; do \
+	  for run in build/signoff/$$out/spec/conversion/*; do \
+	    echo "$$run"; grep -hE '^ *($(SWEEP_FIGURES)) =' $$run/command.log; \
+	  done >> doc/runs/$${out/conversion/conversion-sweep}.txt 2>&1; \
+	done; \
+	cat doc/runs/conversion-sweep.txt doc/runs/conversion-sweep-tight.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -303,10 +303,9 @@ that no bench used, and the trim was tried against a saturation-current spread t
      - major
      - Whole-circuit conversions at slow 0 C, fast 0 and 110 C and tt 60 C, each against its own front
        end and the model's COUNT, once the sampler and OTA are drawn.
-     - ``make conversion-sweep`` (``doc/runs/conversion-sweep.rst``), run before the sampler and the OTA
-       were drawn: the model's COUNT within one half count of the circuit's at all four points, the
-       residue within one half count except +1.01 at slow and 0 C (pending); the sweep with the three
-       drawn blocks extracted is still to run
+     - ``make conversion-sweep`` (``doc/runs/conversion-sweep.rst``), drawn blocks extracted, TRTOL 1
+       and 0.5 alike: model within one half count at all four points, residue -1.37 at slow, 0 C
+       (pending); CI's TRTOL 7 misreads that point by six half counts
    * - 31
      - The OTA bench parked OUT at VDD/2 with an ideal VCM and NBIAS and C_int straight to the summing
        node, and the bias and start-up benches loaded NBIAS with 0.5 pF and one gate.

@@ -608,12 +608,8 @@ against 0.011 mV (``make settling-slow``). The model's figures at the three corn
 (``make model-plots``). In ``make check`` on a clone of commit c3cf61c the ``loop`` bench's ones moved
 by one at most, with the model one count away in every mode at every corner, the tt conversion read
 COUNT 1003 with a residue of -0.11 half count, and the noise estimate fell to 0.025, 0.023 and 0.029 C
-rms, because the loop's bandwidth in phase 2 is narrower. The conversion sweep, run for the first time
-with the drawn sampler and OTA and with the 2 pF hold capacitor, fails both of its rows, at worst by
-+4.66 half counts of residue and a model 6 half counts off at slow and 0 C. The same slow conversion
-with the drawn blocks and the 1 pF hold capacitor (``signoff sim signoff/ilotrim.toml conversion --corner
-slow`` on commit 71985bc, by hand) reads the same COUNT 919 (residue +4.63), so the drawn
-sampler and OTA move that point and the hold capacitor does not.
+rms, because the loop's bandwidth in phase 2 is narrower. The conversion sweep with the drawn sampler
+and OTA and the 2 pF hold capacitor is recorded in ``doc/runs/conversion-sweep.rst``.
 
 The trim and the conversion see different capacitor ratios
 ------------------------------------------------------------

@@ -11,13 +11,14 @@ layout and say so; the others are on the schematic.
    * - File
      - Command
      - What it shows
-   * - ``conversion-sweep.rst``
-     - ``make conversion-sweep``, the first record's post-processing read again as written there
-     - whole 1024-cycle conversions at slow 0 C, fast 0 and 110 C and tt 60 C, each against its own
-       front end's prediction and the model's COUNT. The last record, with the drawn core, sampler and
-       OTA extracted and the 2 pF hold capacitor, fails both rows (residue +4.66 and model 6 half counts
-       off at slow, 0 C). The first, with the sampler and OTA as schematics, held the model within one
-       half count everywhere
+   * - ``conversion-sweep.rst``, ``conversion-sweep.txt``, ``conversion-sweep-tight.txt``
+     - ``make conversion-sweep`` (the two text files); the run at TRTOL 7 by hand, as written in the
+       record
+     - whole 1024-cycle conversions at slow 0 C, fast 0 and 110 C and tt 60 C at TRTOL 1 and 0.5, each
+       against its own front end's prediction and the model's COUNT, with the drawn core, sampler and
+       OTA extracted: the same COUNT at both tolerances, the model within one half count everywhere, the
+       residue within one half count except -1.37 at slow, 0 C; and slow, 0 C at CI's TRTOL 7 (COUNT
+       919 against 913)
    * - ``core-corners.txt``
      - ``make core-corners``
      - alpha_chord and the typical code at tt, slow and fast, the emitter leakage (leak_na, 0.032 nA

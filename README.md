@@ -89,7 +89,11 @@ conversion bench prints how many of its decisions lie more than 1 mV on the wron
 fast (convert, trim V, trim T), with the model one count away at each corner except in trim T at slow,
 where it reads 59 and the circuit 1.76 counts under the front end's own prediction. C_V's top plate
 now switches in trim T as well, and the injection of its switches stays in an unchopped count, which
-the model does not carry. That is the likely cause; it was not traced. The OTA is measured with OUT servoed to the bias block's own VMID (within 0.1 mV in every run),
+the model does not carry. That is the likely cause; it was not traced. The time steps are not: `loop` at
+slow with XSPICE's own truncation tolerance of 1 and with 0.5 (by hand, with `set xtrtol=7` taken out of
+the init of `signoff/ilotrim.toml` and, for 0.5, `trtol=0.5` added to its options) counts 56, 73 and 57
+ones at both, with 58.80 predicted in trim T.
+The OTA is measured with OUT servoed to the bias block's own VMID (within 0.1 mV in every run),
 with the bias block's VCM and NBIAS and with C_int behind the integrator's in-loop switch, and the bias
 and start-up benches load NBIAS with the OTA itself.
 
@@ -201,27 +205,25 @@ it; `make crossed` does.
 
 `make conversion-sweep` (`sweeps/conversion.toml`) runs one whole 1024-cycle conversion at each of four
 points that no other bench converts at, and the model at the same corner, temperature and code beside
-it. Its last record (`doc/runs/conversion-sweep.rst`, commit 3c1e7cc) simulates the core, the sampler with
-its 2 pF hold capacitor and the OTA drawn and extracted. Residues and differences are in half counts, and
-the first record, with the sampler and the OTA as schematics and the 1 pF hold capacitor, is in brackets.
+it. It runs at XSPICE's own truncation tolerance (TRTOL 1), and the same target runs the four points
+again at 0.5 beside it. Its record (`doc/runs/conversion-sweep.rst`, on the circuit of commit b73d2b5)
+simulates the core, the sampler with its 2 pF hold capacitor and the OTA drawn and extracted. Residues
+and differences are in half counts.
 
-| point | COUNT | reading (C) | front end predicts (C) | residue | model COUNT | model less circuit |
+| point | COUNT at TRTOL 1 (0.5) | reading (C) | front end predicts (C) | residue | model COUNT | model less circuit |
 |---|---|---|---|---|---|---|
-| slow, 0 C | 919 (914) | 1.74 | 0.38 | +4.51 (+1.01) | 913 | -6 (-1) |
-| fast, 0 C | 915 (914) | 0.53 | 0.26 | +0.89 (-0.40) | 914 | -1 (0) |
-| fast, 110 C | 1285 (1285) | 110.56 | 110.67 | -0.36 (-0.26) | 1286 | +1 (+1) |
-| tt, 60 C | 1113 (1113) | 60.01 | 60.18 | -0.57 (-0.20) | 1113 | 0 (0) |
+| slow, 0 C | 913 (913) | -0.08 | 0.34 | -1.37 | 913 | 0 |
+| fast, 0 C | 915 (915) | 0.53 | 0.32 | +0.69 | 914 | -1 |
+| fast, 110 C | 1286 (1286) | 110.85 | 110.64 | +0.75 | 1286 | 0 |
+| tt, 60 C | 1114 (1114) | 60.31 | 60.16 | +0.49 | 1113 | -1 |
 
-Both of the sweep's rows fail, each at slow, 0 C alone: the residue is +4.51 half counts there and the
-model misses the circuit by 6, where the first record held both within about one half count. Between
-the records the sampler and the OTA were drawn and the hold capacitor went from 1 to 2 pF. The hold
-capacitor is not what moved slow, 0 C: with the drawn blocks and 1 pF that conversion also reads COUNT
-919 (residue +4.63, commit 71985bc). The drawn sampler and OTA are, and the cause within them is not
-traced yet. The record before this one (commit b47b2a4, before C_V's and C_R's top plates switched in
-every mode) also missed at fast, 110 C and tt, 60 C by up to 1.44 half counts. Both rows and the
-comparator's thresholds in the circuit (5.2 to 47.5 mV of OUT - VMID, with 6 decisions more than 1 mV on
-their wrong side at fast, 110 C) stand in `signoff/pending`. Each point costs 25 to 29 CPU-minutes on
-the machine of that record, and the four run side by side.
+COUNT does not move when the tolerance is halved. The model lies within one half count of the circuit at
+every point. The residue row fails at slow, 0 C alone (-1.37 at TRTOL 1, -1.36 at 0.5, against +-1),
+where the model reads the circuit's own COUNT; it stands in `signoff/pending`, its cause not traced. At
+CI's TRTOL 7 the same slow, 0 C conversion reads COUNT 919 (residue +4.51, model 6 half counts off):
+there that tolerance is too coarse for a whole conversion. No decision lies more than 1 mV on the wrong side of its
+run's threshold (4.7 to 42.9 mV of OUT - VMID). Each point costs 85 to 95 CPU-minutes at TRTOL 1 and
+112 to 117 at 0.5, taken with eight to eleven runs sharing eight cores.
 
 ## The drawn core
 
