@@ -337,14 +337,14 @@ corners side by side. The operating points of the block benches start from nodes
 set by altering the gate sources instead of reloading the circuit, which took the bias, dem, supply and
 noise benches from 1835 to 206 CPU-seconds with the same figures.
 
-The last clean-clone run of `bash .ci/run` is that of commit 998daef, with an empty HOME on an otherwise
-quiet machine of 8 cores. It exited 0 in 16.1 minutes and used 79.7 CPU-minutes (4698.4 s user, 84.6 s
-system). The tt conversion took 12.4 minutes, its two halves 717 and 737 CPU-seconds side by side (the
-second half started from the right state), so its own CPU is 24.2 minutes and the CPU total is 3.29
+The last clean-clone run of `bash .ci/run` is that of commit 4d15a41, with an empty HOME on an otherwise
+quiet machine of 8 cores. It exited 0 in 17.7 minutes and used 86.0 CPU-minutes (5102.5 s user, 54.8 s
+system). The tt conversion took 13.7 minutes, its two halves 806 and 818 CPU-seconds side by side (the
+second half started from the right state), so its own CPU is 27.1 minutes and the CPU total is 3.18
 times that. The conversion meets its 30 minutes and the ratio misses 3. On 2 cores of this machine the
-CPU total alone needs about 40 minutes. The quiet run of bd45e72 before it took 17.9 minutes and 87.9
-CPU-minutes (ratio 3.28), and that of 3c1e7cc, beside the four conversions of `make conversion-sweep`,
-21.6 minutes and 87.9 CPU-minutes (ratio 3.23), each with the same figures.
+CPU total alone needs about 43 minutes. The quiet runs of
+998daef and bd45e72 before it took 16.1 and 17.9 minutes and 79.7 and 87.9 CPU-minutes (ratios 3.29 and
+3.28), each with the same figures.
 The earlier records took about three times the CPU for nearly the same benches: the run of 7177db3
 took 48.3 minutes and 243.1 CPU-minutes, and that of b47b2a4 49.2 minutes and 245.8
 CPU-minutes with a conversion of 40.9 minutes and 80.9 CPU-minutes (ratio 3.04). The row `run_time` in
@@ -356,7 +356,7 @@ CPU-minutes with a conversion of 40.9 minutes and 80.9 CPU-minutes (ratio 3.04).
 - `signoff/core.toml`, `signoff/sampler.toml` and `signoff/ota.toml`: SIGNOFF PASS.
 - The conversion read COUNT 1003 (27.14 C) with no decision more than 1 mV off one threshold.
 
-The commits after 998daef change documents, records and the text of `signoff/pending` only.
+The commit after 4d15a41 changes this record and the text of `signoff/pending` only.
 
 ## Logic
 
