@@ -11,7 +11,8 @@ The core, the sampler with its 2 pF hold capacitor and the OTA are drawn and ext
 are schematics. The runs were made on the circuit, logic and benches of commit b73d2b5 with the sweep's
 configuration and Makefile target of the commit that adds this record, in a clone under ``/tmp``, so
 the lock check printed N/A (no ``../shared`` beside the clone). The eight conversions ran side by side
-on an 8-core machine, with three more ngspice runs of the same kind for the first 60 minutes.
+on an 8-core machine, with up to three more whole-circuit ngspice runs beside them for their first 80
+minutes.
 
 What signoff printed is in ``conversion-sweep.txt`` (TRTOL 1) and ``conversion-sweep-tight.txt``
 (TRTOL 0.5), each followed by the figures of its four runs. Both runs were judged against the pending
@@ -62,7 +63,8 @@ b73d2b5, printed::
 Its cell netlist is the same, byte for byte, as that of the sweep's run at this point. At TRTOL 7 the
 trapezoidal steps leave an error that adds up to six half counts over the conversion (COUNT 919 against
 913 at TRTOL 1 and 0.5), and they move the sampled front end's prediction by 0.04 C. How it is spread
-over the cycles was not examined. The comparator's regeneration is crossed in short steps at every tolerance
-(``benches/strobe_steps.inc``), so the burst does not remove this error. ("Schematic" in the last
+over the cycles was not examined. The burst of breakpoints at each clock rise (``benches/strobe_steps.inc``)
+is in every run and shortens the steps only across the strobe and the regeneration, so it does not
+remove this error. ("Schematic" in the last
 line is the tool's word for the blocks that it does not extract; the core, the sampler and the OTA were
 extracted, as in the sweep.)

@@ -356,7 +356,7 @@ CPU-minutes with a conversion of 40.9 minutes and 80.9 CPU-minutes (ratio 3.04).
 - `signoff/core.toml`, `signoff/sampler.toml` and `signoff/ota.toml`: SIGNOFF PASS.
 - The conversion read COUNT 1003 (27.14 C) with no decision more than 1 mV off one threshold.
 
-The commit after 4d15a41 changes this record and the text of `signoff/pending` only.
+The commits after 4d15a41 change documents, records and the text of `signoff/pending` only.
 
 ## Logic
 
